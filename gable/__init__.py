@@ -1,0 +1,1 @@
+"""Measurement, deck and trim helpers for the gable-biquad benches."""

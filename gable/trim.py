@@ -1,0 +1,116 @@
+"""Trim search on the transistors, and the figures of the trimmed filter.
+
+Run by signoff as a command bench: it simulates the whole filter through
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST, searches r1_code and then gm1_code at
+27 C the way the trim controller does, and prints the figures at those codes.
+"""
+import math
+import os
+import sys
+
+from . import measure
+from .bench import AC_SOURCES, TARGET_HZ, Corner, ac_control, filter_deck
+from .spice import complex_column, read_table, run
+
+TRIM_TEMP = 27
+WIDE_SWEEP = "dec 40 100k 30meg"
+TONE_PEAK = 0.1
+
+
+class Filter:
+    def __init__(self, corner):
+        self.corner = corner
+        self.count = 0
+
+    def response(self, r1_code, gm1_code, temp, sweep):
+        self.count += 1
+        name = f"ac{self.count:02d}"
+        folder = os.path.join(self.corner.folder, name)
+        deck = filter_deck(self.corner, f"gable-biquad ac r1 {r1_code} gm1 {gm1_code} at {temp} C",
+                           temp, r1_code, gm1_code, AC_SOURCES, ac_control(sweep))
+        run(deck, folder, name)
+        table = read_table(os.path.join(folder, "ac.txt"))
+        return table["frequency"], complex_column(table, "h")
+
+    def bandwidth(self, r1_code, gm1_code, temp=TRIM_TEMP):
+        freq, h = self.response(r1_code, gm1_code, temp, WIDE_SWEEP)
+        low, high = measure.bandwidth_3db(freq, h)
+        return high - low
+
+    def leads(self, r1_code, gm1_code, temp=TRIM_TEMP):
+        freq, h = self.response(r1_code, gm1_code, temp, "lin 3 1.5meg 1.7meg")
+        return measure.phase_at_deg(freq, h, TARGET_HZ) > 0
+
+    def centre(self, r1_code, gm1_code, temp):
+        freq, h = self.response(r1_code, gm1_code, temp, WIDE_SWEEP)
+        f0 = measure.phase_zero(freq, h)
+        low, high = measure.bandwidth_3db(freq, h)
+        return f0, f0 / (high - low)
+
+    def tone(self, r1_code, gm1_code, temp, frequency, peak):
+        """bp at a sine through 1 kOhm after settling, by ngspice's fourier."""
+        self.count += 1
+        name = f"tone{self.count:02d}"
+        folder = os.path.join(self.corner.folder, name)
+        period = 1 / frequency
+        cycles = 24
+        sources = f"Vin in_src 0 sin({{vcm}} {peak} {frequency})\nVpd pd_src 0 0\n"
+        control = f"""
+tran {period / 400} {cycles * period} 0 {period / 400}
+fourier {frequency} v(in) v(bp)
+"""
+        deck = filter_deck(self.corner, f"gable-biquad tone {peak} V at {frequency} Hz",
+                           temp, r1_code, gm1_code, sources, control)
+        log = run(deck, folder, name)
+        return measure.parse_fourier(log)
+
+
+def search(filt):
+    """Successive approximation at 27 C: r1_code on bandwidth, then gm1_code on phase."""
+    r1_code = 0
+    for bit in range(3, -1, -1):
+        trial = r1_code | (1 << bit)
+        if filt.bandwidth(trial, 16) > TARGET_HZ:
+            r1_code = trial
+    gm1_code = 0
+    for bit in range(4, -1, -1):
+        trial = gm1_code | (1 << bit)
+        if not filt.leads(r1_code, trial):
+            gm1_code = trial
+    return r1_code, gm1_code
+
+
+def main():
+    corner = Corner()
+    filt = Filter(corner)
+    r1_code, gm1_code = search(filt)
+    print(f"r1_code = {r1_code}")
+    print(f"gm1_code = {gm1_code}")
+
+    f0, q = filt.centre(r1_code, gm1_code, TRIM_TEMP)
+    f0_cold, _ = filt.centre(r1_code, gm1_code, -40)
+    f0_hot, _ = filt.centre(r1_code, gm1_code, 125)
+    print(f"f0_mhz = {f0 / 1e6:.5f}")
+    print(f"q = {q:.4f}")
+    print(f"f0_cold_mhz = {f0_cold / 1e6:.5f}")
+    print(f"f0_hot_mhz = {f0_hot / 1e6:.5f}")
+    print(f"drift_pct = {measure.drift_pct(f0, [f0_cold, f0_hot]):.3f}")
+
+    temps = {TRIM_TEMP: f0, -40.0: f0_cold, 125.0: f0_hot}
+    f_tone = temps.get(corner.temp)
+    if f_tone is None:
+        f_tone, _ = filt.centre(r1_code, gm1_code, corner.temp)
+    spectra = filt.tone(r1_code, gm1_code, corner.temp, f_tone, TONE_PEAK)
+    bp, pin = spectra["v(bp)"], spectra["v(in)"]
+    print(f"thd_pct = {bp['thd']:.4f}")
+    lead = bp["harmonics"][1][3] - pin["harmonics"][1][3]
+    print(f"tone_shift_pct = {measure.centre_shift_pct(lead, q):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (measure.MeasureError, RuntimeError) as failure:
+        print(f"trim failed: {failure}", file=sys.stderr)
+        sys.exit(1)

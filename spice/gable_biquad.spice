@@ -1,0 +1,64 @@
+* gable-biquad filter core
+.subckt gable_biquad vdd vss in vcm iref pd r1_code0 r1_code1 r1_code2 r1_code3
++ gm1_code0 gm1_code1 gm1_code2 gm1_code3 gm1_code4 bp lp
+
+* gm1 core: X = in - bpi + lpi, Z integrates on C1, TA integrates on C2
+XU1 vdd vss pdb in bpi lpi hp hp bpi lpi vcm tail1 nbias ddccta
+
+* output followers, Z and O tied as a 1/gm load at vcm
+XU2 vdd vss pdb bpi vcm vcm bp bp z2 z2 vcm tail2 nbias ddccta
+XU3 vdd vss pdb lpi vcm vcm lp lp z3 z3 vcm tail3 nbias ddccta
+
+XR1 vdd vss hp vcm r1_code0 r1_code1 r1_code2 r1_code3 r1_ladder
+
+XBIAS vdd vss iref pd gm1_code0 gm1_code1 gm1_code2 gm1_code3 gm1_code4
++ pdb nbias ncas tail1 tail2 tail3 bias
+
+* C1, 16 x 0.61 pF, top plate on bpi
+XC1_00 bpi vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
+XC1_01 bpi vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
+XC1_02 bpi vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
+XC1_03 bpi vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
+XC1_04 bpi vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
+XC1_05 bpi vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
+XC1_06 bpi vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
+XC1_07 bpi vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
+XC1_08 bpi vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
+XC1_09 bpi vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
+XC1_10 bpi vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
+XC1_11 bpi vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
+XC1_12 bpi vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
+XC1_13 bpi vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
+XC1_14 bpi vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
+XC1_15 bpi vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
+
+* C2, 16 x 0.61 pF, top plate on lpi
+XC2_00 lpi vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
+XC2_01 lpi vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
+XC2_02 lpi vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
+XC2_03 lpi vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
+XC2_04 lpi vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
+XC2_05 lpi vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
+XC2_06 lpi vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
+XC2_07 lpi vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
+XC2_08 lpi vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
+XC2_09 lpi vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
+XC2_10 lpi vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
+XC2_11 lpi vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
+XC2_12 lpi vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
+XC2_13 lpi vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
+XC2_14 lpi vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
+XC2_15 lpi vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
+
+* estimated wire loads
+Cw_hp hp vss 40f
+Cw_bpi bpi vss 60f
+Cw_lpi lpi vss 60f
+Cw_bp bp vss 50f
+Cw_lp lp vss 50f
+Cw_in in vss 30f
+Cw_vcm vcm vss 150f
+Cw_nbias nbias vss 150f
+Cw_pdb pdb vss 60f
+Cw_tail1 tail1 vss 20f
+.ends gable_biquad

@@ -1,0 +1,222 @@
+import cmath
+import math
+import os
+import shutil
+
+import pytest
+
+from gable import measure
+from gable.spice import complex_column, read_table, run
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def simulate(tmp_path, case, edit=None):
+    with open(os.path.join(CASES, case)) as handle:
+        deck = handle.read()
+    if edit:
+        deck = deck.replace(*edit)
+    log = run(deck, str(tmp_path), case.replace(".sp", ""))
+    return log
+
+
+def bandpass(f, f0, q):
+    u = f / f0
+    return 1 / complex(1, q * (u - 1 / u))
+
+
+def sweep(start, stop, per_decade=100):
+    n = int(round(math.log10(stop / start) * per_decade))
+    return [start * 10 ** (k / per_decade) for k in range(n + 1)]
+
+
+# bandpass centre and bandwidth
+
+def test_biquad_centre_and_q(tmp_path):
+    simulate(tmp_path, "biquad.sp")
+    table = read_table(str(tmp_path / "ac.txt"))
+    freq, h = table["frequency"], complex_column(table, "h")
+    f0 = measure.phase_zero(freq, h)
+    low, high = measure.bandwidth_3db(freq, h)
+    assert f0 == pytest.approx(1.6e6, rel=0.005)
+    assert f0 / (high - low) == pytest.approx(1.0, rel=0.005)
+    assert measure.selectivity_db(freq, h, f0) == pytest.approx(-20 * math.log10(1 / math.hypot(1, 9.9)), rel=0.005)
+
+
+def test_biquad_doubled_centre_reads_double(tmp_path):
+    simulate(tmp_path, "biquad.sp", ("lval=989.4722u", "lval=247.36805u"))
+    table = read_table(str(tmp_path / "ac.txt"))
+    freq, h = table["frequency"], complex_column(table, "h")
+    assert measure.phase_zero(freq, h) == pytest.approx(3.2e6, rel=0.005)
+    # a quarter of L also quarters sqrt(L/C)/R, so Q falls to 0.5
+    low, high = measure.bandwidth_3db(freq, h)
+    assert (high - low) == pytest.approx(6.4e6, rel=0.005)
+
+
+def test_phase_zero_takes_crossing_nearest_peak_in_either_order():
+    freq = sweep(1e4, 1e8)
+    main = [bandpass(f, 1.6e6, 1) for f in freq]
+    small = [0.05 * bandpass(f, 2e7, 5) for f in freq]
+    # a weak second resonance above and below the main one
+    upper = [a + b for a, b in zip(main, small)]
+    lower = [a + 0.05 * bandpass(f, 1e5, 5) for a, f in zip(main, freq)]
+    assert measure.phase_zero(freq, upper) == pytest.approx(1.6e6, rel=0.01)
+    assert measure.phase_zero(freq, lower) == pytest.approx(1.6e6, rel=0.01)
+
+
+def test_selectivity_takes_larger_skirt_in_either_order():
+    freq = sweep(1e4, 1e9)
+    f0 = 1.6e6
+    # a zero lifts the upper skirt in one case and the lower skirt in the other
+    high_skirt = [bandpass(f, f0, 1) * (1 + 1j * f / (2 * f0)) for f in freq]
+    low_skirt = [bandpass(f, f0, 1) * (1 + 1j * (f0 / 2) / f) for f in freq]
+    for response in (high_skirt, low_skirt):
+        centre = abs(response[min(range(len(freq)), key=lambda i: abs(freq[i] - f0))])
+        skirts = [abs(bandpass(f0 / 10, f0, 1) * (1 + 1j * 0.05)), abs(bandpass(f0 * 10, f0, 1) * (1 + 5j))]
+        expected = 20 * math.log10(centre / max(skirts))
+        assert measure.selectivity_db(freq, response, f0) == pytest.approx(expected, abs=0.05)
+
+
+def test_phase_zero_fails_without_crossing():
+    freq = sweep(1e4, 1e8)
+    lowpass = [1 / complex(1, f / 1e6) for f in freq]
+    with pytest.raises(measure.MeasureError):
+        measure.phase_zero(freq, lowpass)
+
+
+def test_bandwidth_fails_when_edge_is_outside_sweep():
+    freq = sweep(1e6, 2e6)
+    with pytest.raises(measure.MeasureError):
+        measure.bandwidth_3db(freq, [bandpass(f, 1.6e6, 1) for f in freq])
+
+
+# phase margin
+
+def two_pole_margin(a0, p1, p2):
+    low, high = p1, 1e12
+    for _ in range(200):
+        mid = math.sqrt(low * high)
+        gain = a0 / abs(complex(1, mid / p1) * complex(1, mid / p2))
+        low, high = (mid, high) if gain > 1 else (low, mid)
+    return 180 - math.degrees(math.atan(low / p1) + math.atan(low / p2))
+
+
+def test_phase_margin_of_two_pole_loop(tmp_path):
+    simulate(tmp_path, "loop.sp")
+    table = read_table(str(tmp_path / "loop.txt"))
+    expected = two_pole_margin(1000, 1e4, 1e7)
+    assert measure.phase_margin(table["frequency"], complex_column(table, "t")) == pytest.approx(expected, abs=0.3)
+
+
+def test_phase_margin_moves_with_second_pole(tmp_path):
+    simulate(tmp_path, "loop.sp", ("C2 n2 0 15.9155p", "C2 n2 0 7.95775p"))
+    table = read_table(str(tmp_path / "loop.txt"))
+    expected = two_pole_margin(1000, 1e4, 2e7)
+    assert measure.phase_margin(table["frequency"], complex_column(table, "t")) == pytest.approx(expected, abs=0.3)
+
+
+def test_phase_margin_rejects_inverted_loop():
+    freq = sweep(1e2, 1e10)
+    loop = [-1000 / (complex(1, f / 1e4) * complex(1, f / 1e7)) for f in freq]
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(freq, loop)
+
+
+def test_phase_margin_fails_without_unity_crossing():
+    freq = sweep(1e2, 1e5)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(freq, [1000 / complex(1, f / 1e4) for f in freq])
+
+
+# drift
+
+def test_drift_takes_largest_change_in_either_order():
+    assert measure.drift_pct(1.6, [1.5, 1.84]) == pytest.approx(15.0)
+    assert measure.drift_pct(1.6, [1.84, 1.5]) == pytest.approx(15.0)
+    assert measure.drift_pct(1.6, [1.2, 1.7]) == pytest.approx(25.0)
+    assert measure.drift_pct(1.6, [1.7, 1.2]) == pytest.approx(25.0)
+
+
+def test_drift_fails_on_missing_or_bad_values():
+    with pytest.raises(measure.MeasureError):
+        measure.drift_pct(1.6, [])
+    with pytest.raises(measure.MeasureError):
+        measure.drift_pct(1.6, [float("nan")])
+    with pytest.raises(measure.MeasureError):
+        measure.drift_pct(0.0, [1.6])
+
+
+# settling
+
+def test_settle_time_of_rc_step(tmp_path):
+    simulate(tmp_path, "rc_step.sp")
+    table = read_table(str(tmp_path / "step.txt"))
+    settle = measure.settle_time(table["time"], table["v(out)"], 1e-6, 2e-3)
+    assert settle == pytest.approx(1e-6 * math.log(1 / 2e-3), rel=0.01)
+
+
+def test_settle_time_doubles_with_tau(tmp_path):
+    simulate(tmp_path, "rc_step.sp", ("C1 out 0 1n", "C1 out 0 2n"))
+    table = read_table(str(tmp_path / "step.txt"))
+    settle = measure.settle_time(table["time"], table["v(out)"], 1e-6, 2e-3)
+    assert settle == pytest.approx(2e-6 * math.log(1 / 2e-3), rel=0.01)
+
+
+def test_settle_time_fails_when_record_is_too_short(tmp_path):
+    simulate(tmp_path, "rc_step.sp", ("C1 out 0 1n", "C1 out 0 4n"))
+    table = read_table(str(tmp_path / "step.txt"))
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(table["time"], table["v(out)"], 1e-6, 2e-3)
+
+
+def test_ramp_end_of_supply():
+    time = [k * 1e-7 for k in range(301)]
+    supply = [min(1.8, 1.8 * t / 10e-6) for t in time]
+    assert measure.ramp_end(time, supply) == pytest.approx(10e-6 * 0.999, rel=0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.ramp_end(time, [1.8 - v for v in supply])
+
+
+# tone figures
+
+def test_fourier_reads_known_distortion(tmp_path):
+    log = simulate(tmp_path, "distortion.sp")
+    spectra = measure.parse_fourier(log)
+    assert spectra["v(a)"]["thd"] == pytest.approx(1.0, rel=0.02)
+    assert spectra["v(a)"]["harmonics"][1][2] == pytest.approx(1.0, rel=0.01)
+
+
+def test_fourier_fails_on_cut_or_missing_output():
+    with open(os.path.join(CASES, "fourier_cut.log")) as handle:
+        with pytest.raises(measure.MeasureError):
+            measure.parse_fourier(handle.read())
+    with pytest.raises(measure.MeasureError):
+        measure.parse_fourier("No. of Data Rows : 12\n")
+
+
+def test_centre_shift_has_size_and_sign():
+    for shift in (0.05, -0.08):
+        u = 1 / (1 + shift)
+        phase = -math.degrees(math.atan(1.0 * (u - 1 / u)))
+        assert measure.centre_shift_pct(phase, 1.0) == pytest.approx(shift * 100, rel=1e-6)
+    assert measure.centre_shift_pct(5.0, 1.0) > 0
+    with pytest.raises(measure.MeasureError):
+        measure.centre_shift_pct(120.0, 1.0)
+
+
+# tables
+
+def test_garbled_table_fails():
+    with pytest.raises(measure.MeasureError):
+        read_table(os.path.join(CASES, "garbled_ac.txt"))
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        read_table(str(tmp_path / "absent.txt"))
+
+
+def test_unordered_sweep_fails():
+    freq = [1e6, 2e6, 1.5e6]
+    with pytest.raises(measure.MeasureError):
+        measure.phase_zero(freq, [bandpass(f, 1.6e6, 1) for f in freq])
