@@ -29,7 +29,7 @@ XU1 vdd 0 pdb in vcm vcm hp hp_fb z1 z1 vcm tail1 nbias ddccta
 XR1 vdd 0 hp vcm r1_code0 r1_code1 r1_code2 r1_code3 r1_ladder
 Cw_hp hp 0 40f
 C1 z1 0 10p
-Lbreak1 hp hp_fb 1k
+Lbreak1 hp hp_fb 1g
 Cinj1 hp_fb inj1 1
 Vinj1 inj1 0 dc 0 ac 1
 
@@ -38,7 +38,7 @@ Rbp vcm ybp 1k
 XU2 vdd 0 pdb ybp vcm vcm bp bp_fb z2 z2 vcm tail2 nbias ddccta
 Cbp bp 0 2p
 Cw_bp bp 0 50f
-Lbreak2 bp bp_fb 1k
+Lbreak2 bp bp_fb 1g
 Cinj2 bp_fb inj2 1
 Vinj2 inj2 0 dc 0 ac 0
 
@@ -50,15 +50,15 @@ Clp lp 0 2p
 Cw_lp lp 0 50f
 
 .control
-ac dec 40 10k 1g
+ac dec 40 10 1g
 let tcore = -v(hp)/v(hp_fb)
 alter @vinj1[acmag]=0
 alter @vinj2[acmag]=1
-ac dec 40 10k 1g
+ac dec 40 10 1g
 let tout = -v(bp)/v(bp_fb)
 alter @vinj2[acmag]=0
 alter @vfol[acmag]=1
-ac dec 40 10k 1g
+ac dec 40 10 1g
 let follow = v(lp)/v(ylp)
 let tcore = ac1.tcore
 let tout = ac2.tout

@@ -54,7 +54,7 @@ class Filter:
         folder = os.path.join(self.corner.folder, name)
         period = 1 / frequency
         cycles = 24
-        sources = f"Vin in_src 0 sin({{vcm}} {peak} {frequency})\nVpd pd_src 0 0\n"
+        sources = f"Vvdd vdd 0 {{vdd}}\nVin in_src 0 sin({{vcm}} {peak} {frequency})\nVpd pd_src 0 0\n"
         control = f"""
 tran {period / 400} {cycles * period} 0 {period / 400}
 fourier {frequency} v(in) v(bp)
