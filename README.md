@@ -64,7 +64,37 @@ doc/trim_controller.rst.
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the schematic: the three cells simulated from their SPICE
+netlists with estimated wire loads and no extracted layout. They are the spec table of the
+`signoff run` made by CI on commit be82f68 (2026-12-24), which ended SIGNOFF OPEN. The
+rows with no figure wait for the model and the trim controller (signoff/pending).
+Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot
+(ff, 1.98 V, 125 C, low R and C). Trimmed codes were r1 7 and gm1 9 at tt, r1 0 and
+gm1 19 at ss_cold, r1 15 and gm1 1 at ff_hot.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| f0 after trim, at 27 C | at least 1.536, at most 1.664 | 1.5867 | MHz | ff_hot temp=27 | 1.5867 | 1.5921 | met on the schematic |
+| Q after trim, at 27 C | at least 0.85, at most 1.15 | 0.9229 |  | ff_hot temp=27 | 0.9229 | 0.9915 | met on the schematic |
+| Q after trim, at 27 C, fixed-seed mismatch | at least 0.85, at most 1.15 | 0.9755 |  | tt sample 8 | 0.9755 | 0.9944 | met on the schematic |
+| f0 drift from -40 to 125 C at the 27 C trim | at most 15 | 14.157 | % | ff_hot | 10.304 | 14.157 | met on the schematic |
+| f0 drift from -40 to 125 C, stretch | at most 8 | 14.157 | % | ff_hot | 10.304 | 14.157 | missed on the schematic (stretch) |
+| Bandpass THD at f0, 100 mV peak input | at most 2 | 1.0379 | % | ff_hot | 0.3524 | 1.0379 | met on the schematic |
+| Bandpass THD at f0, stretch | at most 1 | 1.0379 | % | ff_hot | 0.3524 | 1.0379 | missed on the schematic (stretch) |
+| Power-down release until lowpass DC is within 2 mV of final | at most 5 | 1.8228 | us | ff_hot | 1.5916 | 1.8228 | met on the schematic |
+| Supply current awake | at most 1000 | 693.17 | uA | tt | 693.17 | 693.17 | met on the schematic |
+| Supply current in power-down | at most 2 | 0.014566 | uA | ff_hot | 0.014566 | 0.014566 | met on the schematic |
+| Bandpass f0 at mid trim codes, typical corner | at least 1.44, at most 1.76 | 1.6876 | MHz | tt | 1.6876 | 1.6876 | met on the schematic |
+| Bandpass gain at f0 over the larger of the gains at f0/10 and 10 f0, mid trim codes | at least 14 | 20.175 | dB | tt | 20.175 | 20.858 | met on the schematic |
+| Phase margin of the gm1 DDCCTA X follower, loaded by R1 | at least 60 | 96.37 | deg | tt | 96.37 | 101.24 | met on the schematic |
+| Phase margin of an output DDCCTA X follower, loaded by 2 pF | at least 60 | 65.96 | deg | tt | 65.96 | 71.51 | met on the schematic |
+| Supply ramp end until lowpass DC is within 2 mV of final, power-down low | at most 10 | 1.5888 | us | ss_cold | 0.5013 | 1.5888 | met on the schematic |
+| Model f0 against the transistors, at the codes that the model found | at most 2 |  | % |  |  |  | not measured |
+| Self-checking trim controller bench, failed checks | at most 0 |  |  |  |  |  | not measured |
+| Reset test in Icarus, outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| Trim controller through the stock flow, routing and DRC violations | at most 0 |  |  |  |  |  | not measured |
+| Trim controller worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Trim controller worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 
 ## Running it
 
