@@ -6,7 +6,9 @@ only the specification and the plan, and worked concrete cases through it by
 hand. Each fault they could show is listed below with its fix and the run in
 this project that now covers it. A second reading of the plan later added the
 trim-tone, handshake and wake cases at the end of the table (10 to 12). The
-figures in the last column come from ``signoff sim`` runs of the schematic.
+figures in the last column are schematic figures from ``signoff sim`` runs of
+the named bench on the netlists of commit afb733e. The CI sign-off run of commit
+be82f68 gave the same figures for the rows it judges.
 
 .. list-table::
    :header-rows: 1
@@ -54,7 +56,8 @@ figures in the last column come from ``signoff sim`` runs of the schematic.
      - Planted fault moved to the nbias pull-down, driven from pdb instead of pd.
      - ``[[fault]]`` with the patch under tests/faults. In this design it cannot
        move idd_sleep either, because every DDCCTA has its own supply header
-       that is off asleep (0.016 uA at ff_hot with the fault in). Awake it holds
+       that is off asleep (0.016 uA from the supply bench at ff_hot on a patched
+       copy, schematic). Awake it holds
        nbias at ground, and the bias check (tests/bias_check.py) catches it.
    * - 6
      - The pins bp and lp shared names with the C1 and C2 nodes, so both 2 pF

@@ -2,8 +2,14 @@ Design failures
 ===============
 
 Each entry is a failure met while the first cut was brought up on the
-schematic, with its cause and the fix that now stands. Figures are from
-``signoff sim`` runs of the named bench at the named corner.
+schematic, with its cause and the fix that now stands. Every figure is a
+schematic figure. Those after a fix come from ``signoff sim`` runs of the named
+bench on the netlists of commit afb733e, which the CI sign-off run of commit
+be82f68 repeated for the rows it judges. Figures of the failing versions come
+from the same benches before the fix, except the gain margins, the follower
+distortion at 400 kHz and the 0.4 uA leak, which came from scratch ngspice
+copies of the ``stability`` bench, of one follower driven alone, and of the
+``ddccta_block`` bench with operating-point prints. Those copies are not kept.
 
 Follower phase margin of 14 degrees
 -----------------------------------
@@ -36,7 +42,8 @@ Sleep current through the output gate pull-up
 The pull-up that holds ``na`` high asleep first went to vdd. At ff and 125 C it
 back-fed the internal rail through the mirror PMOS, and the lvt devices behind
 the header then leaked about 0.4 uA a cell. The pull-up now goes to the
-switched rail vddi, and the cell draws 14 nA at ff_hot.
+switched rail vddi, and the ``ddccta_block`` bench (two cells and the bias)
+draws 14 nA asleep at ff_hot.
 
 Bandpass THD of 4.5%
 --------------------

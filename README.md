@@ -6,7 +6,7 @@ an ultrasonic flow meter, built as a hard macro on SKY130. It is centred at
 drives 2 pF on each of its bandpass and lowpass pins, and runs from 1.62 to
 1.98 V over -40 to 125 C. Between bursts the meter pulls `pd` high, the macro
 draws nanoamps, and on the schematic it is back within 2 mV of its lp level
-less than 2 us after release.
+less than 2 us after release (see Results).
 
 The filter is the DDCCTA universal biquad: three differential-difference
 current conveyors with transconductance amplifiers (DDCCTA), a grounded
@@ -54,8 +54,8 @@ v(bp)/v(in) crosses 0 degrees at the pins.
 | vcm | input | 1.0 V reference, sinks and sources up to 20 uA of R1 current |
 | iref | input | 10 uA sunk by the macro, constant over temperature |
 | pd | input | high for power-down |
-| r1_code0..3 | input | R1 trim, R1 = Rc (0.8 + 0.4 code/15), Rc about 10.4 kOhm |
-| gm1_code0..4 | input | gm1 tail, I = I_nom (0.5 + code/31), I_nom about 23 uA |
+| r1_code0..3 | input | R1 trim, R1 = Rc (0.8 + 0.4 code/15), Rc about 10.4 kOhm (design value; the ladder_block bench at tt reads 8.3 to 12.5 kOhm on the schematic) |
+| gm1_code0..4 | input | gm1 tail, I = I_nom (0.5 + code/31), I_nom about 23 uA (bias_block bench at tt, schematic) |
 | bp, lp | output | bandpass and lowpass, 2 pF each; float asleep |
 
 The trim codes come from the tester through the trim controller, whose rules
