@@ -6,7 +6,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 BENCHES := trim ac wake supply startup stability ddccta_block bias_block ladder_block
 
-.PHONY: all venv test signoff $(BENCHES)
+.PHONY: all venv test signoff crossings $(BENCHES)
 
 all: test
 
@@ -25,3 +25,23 @@ $(BENCHES): venv
 
 signoff: venv
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $(CONFIG)
+
+# trim, wake and stability at the crossings outside the lock, kept out of CI
+crossings: venv
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PYTHON) -m gable.crossings
+
+# drawn cells, each built by its own klayout.db script, e.g. make layout LAYOUT_CELLS=r1_ladder
+LAYOUT_CELLS := r1_ladder
+PYTHON_EXE ?= python3
+
+.PHONY: layout pictures
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.py layout/kit.py
+	$(PYTHON_EXE) $< $@
+
+pictures: $(LAYOUT_CELLS:%=doc/layout_%.png)
+
+doc/layout_%.png: build/layout/%.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@

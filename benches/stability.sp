@@ -35,7 +35,7 @@ Vinj1 inj1 0 dc 0 ac 1
 
 * output follower, loop broken
 Rbp vcm ybp 1k
-XU2 vdd 0 pdb ybp vcm vcm bp bp_fb z2 z2 vcm tail2 nbias ddccta
+XU2 vdd 0 pdb ybp bp_fb bp_fb bp bp_fb z2 z2 vcm tail2 nbias ddccta
 Cbp bp 0 2p
 Cw_bp bp 0 50f
 Lbreak2 bp bp_fb 1g
@@ -45,7 +45,7 @@ Vinj2 inj2 0 dc 0 ac 0
 * output follower, loop closed, for its lag at f0
 Vfol fol_src 0 dc {vcm} ac 0
 Rfol fol_src ylp 1k
-XU3 vdd 0 pdb ylp vcm vcm lp lp z3 z3 vcm tail3 nbias ddccta
+XU3 vdd 0 pdb ylp lp lp lp lp z3 z3 vcm tail3 nbias ddccta
 Clp lp 0 2p
 Cw_lp lp 0 50f
 

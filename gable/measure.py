@@ -144,6 +144,29 @@ def phase_margin(freq, loop_gain):
     raise MeasureError("phase_margin: the loop gain never falls through 1")
 
 
+def gain_margin_db(freq, loop_gain):
+    """How far the loop gain stays below 0 dB wherever its phase lag is 180 degrees or more.
+
+    A loop whose gain rises again past the phase crossover (a feed-forward
+    path, say) is judged by that peak, not by the gain at the first crossing.
+    """
+    _check_pair(freq, loop_gain, "gain_margin_db")
+    db = magnitude_db(loop_gain)
+    if db[0] <= 0:
+        raise MeasureError("gain_margin_db: the loop gain is below 1 at the lowest frequency")
+    phase = unwrapped_phase_deg(loop_gain)
+    if abs(phase[0]) > 45:
+        raise MeasureError(f"gain_margin_db: loop gain phase {phase[0]:.1f} deg at the lowest frequency, not a positive return ratio")
+    peaks = [db[i] for i in range(len(db)) if phase[i] <= -180]
+    for i in range(len(db) - 1):
+        if phase[i] > -180 >= phase[i + 1]:
+            share = (phase[i] + 180) / (phase[i] - phase[i + 1])
+            peaks.append(db[i] + share * (db[i + 1] - db[i]))
+    if not peaks:
+        raise MeasureError("gain_margin_db: the phase lag never reaches 180 degrees within the sweep")
+    return -max(peaks)
+
+
 def drift_pct(reference, others):
     """Largest change of a figure against its reference, in percent."""
     values = list(others)

@@ -31,6 +31,8 @@ def stability(folder):
     freq = data["frequency"]
     print(f"pm_core_deg = {measure.phase_margin(freq, complex_column(data, 'tcore')):.2f}")
     print(f"pm_out_deg = {measure.phase_margin(freq, complex_column(data, 'tout')):.2f}")
+    print(f"gm_core_db = {measure.gain_margin_db(freq, complex_column(data, 'tcore')):.2f}")
+    print(f"gm_out_db = {measure.gain_margin_db(freq, complex_column(data, 'tout')):.2f}")
     lag = -measure.phase_at_deg(freq, complex_column(data, "follow"), TARGET_HZ)
     print(f"out_lag_deg = {lag:.3f}")
 

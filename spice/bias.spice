@@ -21,8 +21,9 @@ XMp_diode pgate pgate vdd_sw vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as
 XMp_dac dac_gate pgate vdd_sw vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * tail1 DAC gate line
-* 27 half-LSB units share the 10 uA, so a unit carries 0.37 uA and I_nom is
-* 62 units, about 23 uA: code 10 centres the trim at tt.
+* 27 half-LSB units share the 10 uA, so a unit carries 0.37 uA. The fixed part
+* is 23 units, so the trim lands near code 13 at tt and between codes 8 and 23
+* over the five corners and both supply ends.
 XMdiode1 dac_gate dac_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMdiode2 dac_gate dac_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMdiode3 dac_gate dac_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -51,7 +52,7 @@ XMdiode25 dac_gate dac_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 a
 XMdiode26 dac_gate dac_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMdiode27 dac_gate dac_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* tail1 DAC, fixed half, 31 units
+* tail1 DAC, fixed part, 23 units
 XMfixed1 tail1 dac_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMfixed2 tail1 dac_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMfixed3 tail1 dac_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -75,14 +76,6 @@ XMfixed20 tail1 dac_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0
 XMfixed21 tail1 dac_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMfixed22 tail1 dac_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMfixed23 tail1 dac_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMfixed24 tail1 dac_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMfixed25 tail1 dac_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMfixed26 tail1 dac_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMfixed27 tail1 dac_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMfixed28 tail1 dac_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMfixed29 tail1 dac_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMfixed30 tail1 dac_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMfixed31 tail1 dac_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * tail1 DAC, bit 0
 XMbit0_1 dac0 dac_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58

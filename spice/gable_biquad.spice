@@ -6,8 +6,11 @@
 XU1 vdd vss pdb in bpi lpi hp hp bpi lpi vcm tail1 nbias ddccta
 
 * output followers, Z and O tied as a 1/gm load at vcm
-XU2 vdd vss pdb bpi vcm vcm bp bp z2 z2 vcm tail2 nbias ddccta
-XU3 vdd vss pdb lpi vcm vcm lp lp z3 z3 vcm tail3 nbias ddccta
+* y2 and y3 sit on the output, so pair A carries only the tracking error and
+* pair B idles. With both at vcm each pair carried the whole 100 mV, and its
+* second harmonic cancelled only as far as the pairs matched.
+XU2 vdd vss pdb bpi bp bp bp bp z2 z2 vcm tail2 nbias ddccta
+XU3 vdd vss pdb lpi lp lp lp lp z3 z3 vcm tail3 nbias ddccta
 
 XR1 vdd vss hp vcm r1_code0 r1_code1 r1_code2 r1_code3 r1_ladder
 

@@ -128,6 +128,52 @@ def test_phase_margin_fails_without_unity_crossing():
         measure.phase_margin(freq, [1000 / complex(1, f / 1e4) for f in freq])
 
 
+def three_pole(f, gain, poles, zero=None):
+    h = gain
+    for p in poles:
+        h /= complex(1, f / p)
+    if zero:
+        h *= complex(1, f / zero)
+    return h
+
+
+def test_gain_margin_of_three_equal_poles():
+    # 180 degrees at sqrt(3) times the pole, where the gain has fallen by 8
+    freq = sweep(1e2, 1e10)
+    loop = [three_pole(f, 4.0, [1e6, 1e6, 1e6]) for f in freq]
+    assert measure.gain_margin_db(freq, loop) == pytest.approx(20 * math.log10(2), abs=0.05)
+    loop = [three_pole(f, 2.0, [1e6, 1e6, 1e6]) for f in freq]
+    assert measure.gain_margin_db(freq, loop) == pytest.approx(20 * math.log10(4), abs=0.05)
+
+
+def test_gain_margin_takes_the_peak_past_crossover():
+    # a resonance at 10 MHz lifts the gain again after the phase has passed -180
+    freq = sweep(1e2, 1e10)
+    plain = [three_pole(f, 4.0, [1e6, 1e6, 1e6]) for f in freq]
+    peaked = [h / complex(1 - (f / 1e7) ** 2, f / 1e7 / 200) for h, f in zip(plain, freq)]
+    phase = measure.unwrapped_phase_deg(peaked)
+    expected = -max(d for d, p in zip(measure.magnitude_db(peaked), phase) if p <= -180)
+    assert expected < 4
+    assert measure.gain_margin_db(freq, peaked) == pytest.approx(expected, abs=0.01)
+    assert measure.gain_margin_db(freq, plain) == pytest.approx(20 * math.log10(2), abs=0.05)
+
+
+def test_gain_margin_is_negative_for_an_unstable_loop():
+    freq = sweep(1e2, 1e10)
+    loop = [three_pole(f, 20.0, [1e6, 1e6, 1e6]) for f in freq]
+    assert measure.gain_margin_db(freq, loop) == pytest.approx(-20 * math.log10(20 / 8), abs=0.05)
+
+
+def test_gain_margin_fails_without_180_degrees():
+    freq = sweep(1e2, 1e10)
+    with pytest.raises(measure.MeasureError):
+        measure.gain_margin_db(freq, [1000 / complex(1, f / 1e4) for f in freq])
+    with pytest.raises(measure.MeasureError):
+        measure.gain_margin_db(freq, [-h for h in (three_pole(f, 4.0, [1e6] * 3) for f in freq)])
+    with pytest.raises(measure.MeasureError):
+        measure.gain_margin_db(freq[:1], [4.0])
+
+
 # drift
 
 def test_drift_takes_largest_change_in_either_order():

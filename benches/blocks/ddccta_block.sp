@@ -71,6 +71,15 @@ let rz = 0.1/abs(i(vza) - $iz_low)/1e3
 let ro = 0.1/abs(i(vob) - $io_low)/1e3
 echo "rz_kohm = $&rz"
 echo "ta_ro_kohm = $&ro"
+
+* Z resistance at the top of the swing, z from 1.05 to 1.15 V
+alter vza dc = 0.05
+op
+set iz_top_low = "$&i(vza)"
+alter vza dc = 0.15
+op
+let rz_top = 0.1/abs(i(vza) - $iz_top_low)/1e3
+echo "rz_top_kohm = $&rz_top"
 alter vza dc = 0
 alter vob dc = 0
 

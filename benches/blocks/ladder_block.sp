@@ -62,7 +62,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 let code = vector(16)
 * Error against the design values, meaningful at tt only
-let ideal = 10.4e3 * (0.8 + 0.4 * code / 15)
+let ideal = 6.48e3 + 579.3 * code
 let error_pct = 100 * (r / ideal - 1)
 let lsb = (r[15] - r[0]) / 15
 let steps = r[1,15] - r[0,14]

@@ -118,6 +118,26 @@ stability, ddccta_block, bias_block, ladder_block) at tt, ss_cold or ff_hot,
 and `make signoff` runs the whole sign-off. CI (.ci/run) runs the tests and
 then `signoff run` on each configuration in signoff/.
 
+`make crossings` runs the trim, wake and stability benches at the four
+crossings that the locked corners leave out, and the trim bench's ten
+fixed-seed mismatch samples at ff_hot_low and fs_hot_low. Its configuration,
+benches/crossings.toml, includes the locked limits and adds these corners, each
+with vcm at 1.0 V:
+
+| Corner | Process | vdd | Temperature | R and C |
+|---|---|---|---|---|
+| ss_cold_rc_low | ss | 1.62 V | -40 C | low |
+| ff_hot_rc_high | ff | 1.98 V | 125 C | high |
+| ss_hot_rc_high | ss | 1.62 V | 125 C | high |
+| sf_hot_rc_low | sf | 1.98 V | 125 C | low |
+
+Because it lives outside signoff/, CI never runs it. The cases run one after
+another, two simulations at a time, and each leaves its log in build/crossings/.
+build/crossings/summary.txt lists the figures of every run and sample with the
+commit and date. A missed limit is only listed there, but a case that does not
+run to the end, or prints a figure that cannot be read, is marked FAILED and
+makes the target exit non-zero once the other cases are done.
+
 ## Open items
 
 signoff/pending lists every row and part that is not met or not built yet: the
