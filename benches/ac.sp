@@ -7,7 +7,7 @@ Vin in_src 0 dc {vcm} ac 1
 Vpd pd_src 0 0
 
 .control
-ac dec 50 10k 100meg
+ac dec 50 100 100meg
 let h = v(bp)/v(in)
 set wr_singlescale
 set wr_vecnames

@@ -111,3 +111,72 @@ be82f68 gave the same figures for the rows it judges.
      - ``wake`` bench at three corners (row wake_up): 1.59 us at tt, 1.74 us at
        ss_cold, 1.82 us at ff_hot, so the hold switches of finding 9 are not
        needed.
+
+Review of the first cut
+-----------------------
+
+The first cut met every transistor row at tt, ss_cold and ff_hot. A second
+review ran the sign-off benches at six more crossings and worked operating
+points by hand, and its findings are listed below under the numbers of the
+design review's own section, "Review of the first cut". Since then the lock
+holds five corners, f0 and Q after trim at both supply ends, and THD over ten
+fixed-seed mismatch samples at tt. The last column gives schematic figures
+from ``signoff sim`` runs on commit 6aea90f. The failures met on the way are
+in the design failures notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 10
+     - At 1.62 V and 125 C the X and Z PMOS cascodes were in triode, because
+       ``pcas`` hung one diode below ``vddi``. Z fell to 47 kOhm, Iz/Ix rose
+       to 1.28, Q after trim was 0.84 and THD 3.4 to 3.6%.
+     - serious
+     - Replica bias in each cell (Mr1 copies Mpx in triode, Mr2 copies the
+       cascode), wider output devices and cascodes, a wider header.
+     - ``ddccta_block`` at the five corners: Iz/Ix 1.016 to 1.039, Z at
+       z = 1.1 V 259 kOhm or more. Rows q_trimmed (0.930 to 0.999) and thd_bp
+       (0.54% worst, fs_hot_low).
+   * - 11
+     - The mirror output Mpn was in triode at ff and fs, 125 C, because the
+       lvt Vth at L = 0.35 um falls to 0.04 V there.
+     - serious
+     - Mirror and output devices at L = 0.75 um, at one current density.
+     - Row f0_drift: 13.07% worst (fs_hot_low), against 17.1% before.
+       ``stability`` out_lag_deg 4.4 to 6.9 degrees.
+   * - 12
+     - Both trims ran to their ends.
+     - serious
+     - R1 ladder widened to 6.48 to 15.17 kOhm at tt (ratio 2.34) and the
+       fixed part of the gm1 DAC cut to 23 units.
+     - Rows f0_trimmed and q_trimmed at both supply ends of the five corners:
+       r1 codes 2 to 13, gm1 codes 8 to 20.
+   * - 13
+     - THD depended on how well the follower pairs matched, because each
+       carried the whole 100 mV.
+     - serious
+     - In U2 and U3, y2 and y3 sit on the output, so pair A carries only the
+       tracking error and pair B idles.
+     - Row thd_bp_mismatch: 0.25 to 0.31% over the ten samples at tt, against
+       0.33 to 1.74% before. The samples at ff_hot_low and fs_hot_low are in
+       the crossings record.
+   * - 14
+     - The core X loop had 6.2 to 7.8 dB of gain margin, because Cc and Rc fed
+       the pair current straight into R1.
+     - serious
+     - Current-buffer compensation: Cc returns the X current into ``na``
+       through a common-gate device at 20 uA. Rc is gone.
+     - Own rows gain_margin_core and gain_margin_out, at least 10 dB:
+       17.1 to 18.9 dB and 15.0 to 17.5 dB over the five corners.
+   * - 15
+     - The nbias fault was caught only by an own check that built its own kit
+       header outside sign-off.
+     - minor
+     - The fault is aimed at bandpass_tt and the own check is gone.
+     - ``[[fault]]`` nbias_pulldown_pdb with fails = "spec:bandpass_tt".

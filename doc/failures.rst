@@ -87,3 +87,82 @@ The ``stability`` bench first broke the loop with a 1 kH inductor. Below about
 1 kHz that inductor loaded hp, and the sweep had to start at 10 kHz, above the
 dominant pole of the core loop. The inductor is now 1 GH and the sweep starts
 at 10 Hz.
+
+Failures at the five corners
+============================
+
+The entries below were met while the schematic was brought to the five locked
+corners. Figures of the failing versions come from ``signoff sim`` runs of the
+named bench on commit e288660, or on the working copies between it and commit
+6aea90f, and from a scratch ngspice copy of the ``ddccta_block`` bench with
+operating-point prints (not kept). Figures after a fix come from
+``signoff sim`` runs on commit 6aea90f.
+
+Output cascodes in triode at 1.62 V and 125 C
+---------------------------------------------
+
+The PMOS cascode gate ``pcas`` hung one lvt diode below ``vddi``, so it did
+not follow the output device at all. At ff, 1.62 V and 125 C with x at 1.1 V
+the X cascode had 0.10 V across it against a Vdsat of 0.30 V. The Z output fell
+to 47 kOhm, Iz/Ix rose to 1.28, Q after trim came out at 0.84 and bp carried
+3.4% THD.
+
+Fix: a Sooch replica in each cell. Mr1 copies the output device in triode under
+the cascode gate and Mr2 copies the cascode at its current density. The output
+devices went to 140/0.75 and the cascodes to 400/0.75 so that both fit in the
+0.48 V between ``vddi`` and x at the top of the swing, and the header doubled
+to 160/0.5. The ``ddccta_block`` bench now reads Iz/Ix of 1.016 to 1.039 and a
+Z resistance of 259 kOhm or more at z = 1.1 V over the five corners.
+
+Mirror output in triode at ff and fs, 125 C
+-------------------------------------------
+
+At L = 0.35 um the lvt PMOS has a Vth of 0.04 V at ff and 125 C, so the Vsg of
+Mpx, which is the whole drain voltage of the mirror output Mpn, was 0.22 V
+against a Vdsat of 0.23 V. The X offset grew to 28 to 46 mV and the X gain
+fell to 0.82 at fs_hot_low.
+
+Fix: the mirror and the output devices at L = 0.75 um, where Vth stays near
+0.17 V, at one current density, so that ``d`` still sits at ``na``. Mpn now
+keeps 0.11 V above Vdsat at fs_hot_low and 0.17 V at ff_hot_low, and the X
+offset is below 3.5 mV at every corner. A regular-Vt output device would have
+given Mpn a full volt, but at ss_cold it leaves the input pair's drain only
+0.19 V above its source at the bottom of the swing and nothing at the top.
+
+Current buffer too weak
+-----------------------
+
+The first current-buffer cut ran its common-gate devices at 5 uA. Their 1/gm
+in series with Cc put a pole close to the loop crossover, and the output
+follower kept 10 to 30 degrees of phase margin with 2 to 7 dB of gain margin.
+Shortening the output devices to L = 0.5 um made it worse (10 degrees at tt),
+since the extra bandwidth only moved the crossover further up.
+
+Fix: the buffer runs at 20 uA on each side, and Cc grew from 0.5 to 0.7 pF.
+The ``stability`` bench reads 66 to 80 degrees and 15 to 17.5 dB for the
+followers and 89 to 93 degrees and 17 to 19 dB for the core. The follower
+lag at 1.6 MHz is 4.4 to 6.9 degrees.
+
+Trim ranges at their ends
+-------------------------
+
+The first re-centred ladder (7 fixed units of 7.2 um, 7.15 to 13.97 kOhm)
+trimmed at r1 code 15 at ff_hot and ff_hot_low and at 1 or 2 at ss_cold and
+fs_hot_low, so the corners used the whole ladder and left nothing for
+mismatch. The conveyors' own errors move the R1 that Q needs by several
+percent beyond the 0.76 to 1.27 span of R times C. The DAC at the same time
+trimmed at gm1 code 4 at ff_hot.
+
+Fix: 5 fixed units of 9.4 um, so the ladder spans 6.48 to 15.17 kOhm, and the
+fixed part of the DAC cut from 31 to 23 units. The five corners now trim at r1
+codes 2 to 13 and gm1 codes 8 to 20 at both supply ends.
+
+nbias fault gave no figure
+--------------------------
+
+With the nbias pull-down driven from ``pdb`` the bias does not die. The
+kick follower holds nbias a little above ground, every tail carries a trickle,
+and the filter still works as a bandpass at 3.5 kHz with a Q of 0.99. The
+``ac`` bench swept from 10 kHz, found no phase zero and gave no value, which
+sign-off does not count as a catch. The sweep now starts at 100 Hz, and
+bandpass_tt reads 0.0035 MHz on the faulty copy.
