@@ -31,7 +31,7 @@ crossings: venv
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PYTHON) -m gable.crossings
 
 # drawn cells, each built by its own klayout.db script, e.g. make layout LAYOUT_CELLS=r1_ladder
-LAYOUT_CELLS := r1_ladder
+LAYOUT_CELLS := r1_ladder ddccta
 PYTHON_EXE ?= python3
 
 .PHONY: layout pictures

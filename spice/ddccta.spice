@@ -20,14 +20,14 @@ XMa1a na y1 sa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 XMa1b na y1 sa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMa2a d y2 sa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMa2b d y2 sa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMta sa nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two bias units, 20 uA
+XMta sa nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two bias units, 20 uA
 
 * input pair B: y3 to na, fed-back X to the diode
 XMb1a na y3 sb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMb1b na y3 sb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMb2a d xs sb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMb2b d xs sb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMtb sb nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMtb sb nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * shared mirror load
 * At l=0.75 the lvt PMOS keeps a Vth near 0.17 V at ff and 125 C, so Mpn sees
@@ -42,9 +42,9 @@ XMpn na d vddi vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=0.75 nf=2 ad=10.15 as=20.3
 * mirror balanced. The buffer needs its 20 uA: at 5 uA its 1/gm put a pole
 * near the loop's crossover and the output follower kept 25 degrees.
 XMcb_a na ref cb_a vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XMcb_as cb_a nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two bias units, 20 uA
+XMcb_as cb_a nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two bias units, 20 uA
 XMcb_d d ref cb_d vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XMcb_ds cb_d nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMcb_ds cb_d nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XCc cb_a x sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ about 0.7 pF, 66 degrees for the output follower at ff and 1.62 V
 
 * PMOS cascode bias
@@ -59,13 +59,13 @@ XMr_sink pcas nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2
 XMpx xc na vddi vdd sky130_fd_pr__pfet_01v8_lvt w=140 l=0.75 nf=8 ad=20.3 as=25.375 pd=144.64 ps=180.8 $ 80 uA, wide for a low Vdsat at 1.62 V
 XMpx_cas x pcas xc vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=0.75 nf=16 ad=58 as=65.25 pd=407.25 ps=458.13
 XMnx_cas x ref xs_n vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
-XMnx xs_n nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16 $ eight bias units, 80 uA
+XMnx xs_n nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ eight bias units of 4/1, 80 uA
 
 * Z output, a copy of the X branch
 XMpz zc na vddi vdd sky130_fd_pr__pfet_01v8_lvt w=140 l=0.75 nf=8 ad=20.3 as=25.375 pd=144.64 ps=180.8
 XMpz_cas z pcas zc vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=0.75 nf=16 ad=58 as=65.25 pd=407.25 ps=458.13
 XMnz_cas z ref zs_n vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
-XMnz zs_n nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+XMnz zs_n nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 
 * TA: ref non-inverting, z inverting, output on the z side
 XMt1a td ref tail vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ near 0.15 V overdrive at the 9 uA of a trimmed tail
