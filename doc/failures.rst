@@ -166,3 +166,16 @@ and the filter still works as a bandpass at 3.5 kHz with a Q of 0.99. The
 ``ac`` bench swept from 10 kHz, found no phase zero and gave no value, which
 sign-off does not count as a catch. The sweep now starts at 100 Hz, and
 bandpass_tt reads 0.0035 MHz on the faulty copy.
+
+Sinks drawn in another model bin
+--------------------------------
+
+The output sinks were written as w=32 nf=2 and the pair tails as single 8 um
+devices, but the layout draws every sink from 4 um fingers, exact copies of the
+10 uA unit in the bias cell. The kit bins its models by finger width, so in a
+one-off ngspice check at tt (not kept) the schematic's w=32 nf=2 sink carried
+84.9 uA where eight unit copies carry 79.1 uA, and the extracted cell drew 7%
+less than its schematic. The schematic
+now gives the finger counts that are drawn (nf=8 for the output sinks, nf=2 for
+the tails and the buffer sinks), and the filter rows were run again on the
+extracted cells.

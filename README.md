@@ -40,9 +40,9 @@ v(bp)/v(in) crosses 0 degrees at the pins.
 
 | Block | File | Contents |
 |---|---|---|
-| `ddccta` | spice/ddccta.spice | two nfet_01v8_lvt pairs, PMOS mirror, class-A X and Z outputs (cascoded), five-transistor TA, supply header |
+| `ddccta` | spice/ddccta.spice | two nfet_01v8_lvt pairs, PMOS mirror, current-buffer compensation, class-A X and Z outputs with replica-biased cascodes, five-transistor TA, supply header |
 | `bias` | spice/bias.spice | low-voltage cascode mirror, 5-bit tail DAC, follower tails, pd inverter, power-down switches, fast charge |
-| `r1_ladder` | spice/r1_ladder.spice | 22 res_high_po units, PMOS bypass switches at the vcm end |
+| `r1_ladder` | spice/r1_ladder.spice | 16 res_high_po units, lvt PMOS bypass switches at the vcm end |
 | `gable_biquad` | spice/gable_biquad.spice | U1 to U3, ladder, C1 and C2 (16 MIM units each), bias, wire loads |
 
 ## Pins
@@ -54,8 +54,8 @@ v(bp)/v(in) crosses 0 degrees at the pins.
 | vcm | input | 1.0 V reference, sinks and sources up to 20 uA of R1 current |
 | iref | input | 10 uA sunk by the macro, constant over temperature |
 | pd | input | high for power-down |
-| r1_code0..3 | input | R1 trim, R1 = Rc (0.8 + 0.4 code/15), Rc about 10.4 kOhm (design value; the ladder_block bench at tt reads 8.3 to 12.5 kOhm on the schematic) |
-| gm1_code0..4 | input | gm1 tail, I = I_nom (0.5 + code/31), I_nom about 23 uA (bias_block bench at tt, schematic) |
+| r1_code0..3 | input | R1 trim, about 6.48 + 0.579 code kOhm at tt (ladder_block bench at tt, schematic) |
+| gm1_code0..4 | input | gm1 tail, about 8.45 + 0.735 code uA at tt (bias_block bench at tt, schematic) |
 | bp, lp | output | bandpass and lowpass, 2 pF each; float asleep |
 
 The trim codes come from the tester through the trim controller, whose rules
