@@ -27,8 +27,10 @@ signoff: venv
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $(CONFIG)
 
 # trim, wake and stability at the crossings outside the lock, kept out of CI
+CROSSINGS_CORES ?= 2
+
 crossings: venv
-	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PYTHON) -m gable.crossings
+	CROSSINGS_CORES=$(CROSSINGS_CORES) PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PYTHON) -m gable.crossings
 
 # drawn cells, each built by its own klayout.db script, e.g. make layout LAYOUT_CELLS=r1_ladder
 LAYOUT_CELLS := r1_ladder ddccta

@@ -12,7 +12,8 @@ OUT = "build/crossings"
 CROSSINGS = ["ss_cold_rc_low", "ff_hot_rc_high", "ss_hot_rc_high", "sf_hot_rc_low"]
 SAMPLED = ["ff_hot_low", "fs_hot_low"]
 SAMPLES = 10
-CORES = 2
+# cores for each signoff sim, e.g. make crossings CROSSINGS_CORES=8 on an idle machine
+CORES = int(os.environ.get("CROSSINGS_CORES", "2"))
 
 FIGURES = {
     "trim": ["r1_code", "gm1_code", "f0_mhz", "q", "drift_pct", "thd_pct"],
