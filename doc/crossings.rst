@@ -8,11 +8,11 @@ fixed-seed mismatch samples at ff_hot_low and fs_hot_low. Its configuration,
 benches/crossings.toml, is kept outside signoff/, so CI never runs it, and the
 rows it prints are judged against the locked limits but sign nothing off.
 
-The figures below are schematic figures from the run of 2026-12-25 on commit
-6aea90f (its summary says the work tree was dirty: the uncommitted files were
-layout scripts and documents, which the crossings configuration does not
-read). Every case ran. The only row missed anywhere is the f0 drift stretch
-goal of 8%, which no corner meets either.
+The figures below come from the run of 2026-12-25 on commit 2499dab, with a
+clean work tree. The DDCCTA cells and the R1 ladder are simulated from their
+extracted netlists, the bias cell and the top level from their schematics.
+Every case ran. The only row missed anywhere is the f0 drift stretch goal of
+8%, which no corner meets either.
 
 Crossings
 ---------
@@ -35,48 +35,48 @@ the slowest of the four start states.
      - GM core, out (dB)
      - Lag (deg)
    * - ss, 1.62 V, -40 C, R and C low
-     - 13, 11
-     - 1.585
-     - 0.974
-     - 10.90
-     - 0.385
-     - 1.66
-     - 90.3, 71.0
-     - 18.5, 17.2
-     - 3.60
+     - 13, 12
+     - 1.591
+     - 0.988
+     - 10.92
+     - 0.368
+     - 1.71
+     - 89.7, 69.9
+     - 17.7, 17.2
+     - 3.99
    * - ff, 1.98 V, 125 C, R and C high
-     - 2, 16
-     - 1.588
-     - 0.953
-     - 11.68
-     - 0.276
-     - 1.75
-     - 92.2, 77.4
-     - 16.7, 15.6
-     - 6.46
+     - 2, 17
+     - 1.594
+     - 0.963
+     - 11.76
+     - 0.295
+     - 1.76
+     - 91.4, 75.7
+     - 16.3, 16.0
+     - 6.89
    * - ss, 1.62 V, 125 C, R and C high
-     - 2, 22
-     - 1.595
-     - 0.946
-     - 11.48
-     - 0.324
-     - 1.61
-     - 92.0, 78.6
-     - 16.5, 15.7
-     - 6.58
+     - 2, 23
+     - 1.593
+     - 0.956
+     - 11.52
+     - 0.300
+     - 1.68
+     - 91.3, 76.8
+     - 16.2, 15.9
+     - 7.09
    * - sf, 1.98 V, 125 C, R and C low
-     - 13, 9
-     - 1.584
-     - 0.995
-     - 10.77
-     - 0.203
-     - 1.92
-     - 90.0, 69.9
-     - 16.7, 15.1
-     - 4.97
+     - 12, 8
+     - 1.578
+     - 0.963
+     - 10.74
+     - 0.218
+     - 1.95
+     - 89.1, 68.3
+     - 16.3, 15.4
+     - 5.35
 
-At the other supply end of each crossing, f0 after trim lies between 1.581 and
-1.595 MHz and Q between 0.945 and 0.990.
+At the other supply end of each crossing, f0 after trim lies between 1.591 and
+1.598 MHz and Q between 0.954 and 1.004.
 
 Mismatch samples
 ----------------
@@ -91,17 +91,18 @@ Mismatch samples
      - Drift (%)
      - THD (%)
    * - ff_hot_low, ten samples
-     - 13 to 14, 8 to 13
-     - 1.581 to 1.600
-     - 0.967 to 1.004
-     - 10.80 to 11.51
-     - 0.307 to 0.449
+     - 12 to 13, 9 to 11
+     - 1.586 to 1.600
+     - 0.972 to 0.998
+     - 10.70 to 11.42
+     - 0.308 to 0.442
    * - fs_hot_low, ten samples
-     - 2 to 3, 17 to 27
-     - 1.586 to 1.599
-     - 0.936 to 0.986
-     - 12.63 to 13.28
-     - 0.501 to 0.632
+     - 2, 19 to 24
+     - 1.588 to 1.598
+     - 0.936 to 0.962
+     - 12.87 to 13.46
+     - 0.454 to 0.695
 
-The widest gm1 code among the samples is 27 (fs_hot_low, sample 8), four codes
-from the end of the DAC.
+An earlier run on the schematic (commit 6aea90f, before the cells were drawn)
+put the widest gm1 code among the samples at 27 (fs_hot_low). On the extracted
+cells it is 24, seven codes from the end of the DAC.

@@ -180,3 +180,9 @@ in the design failures notes.
      - minor
      - The fault is aimed at bandpass_tt and the own check is gone.
      - ``[[fault]]`` nbias_pulldown_pdb with fails = "spec:bandpass_tt".
+
+With the DDCCTA and the R1 ladder drawn and extracted, the CI sign-off run of
+commit b68d844 reads Q after trim 0.949 to 1.000 (samples included), drift
+13.2% at worst (fs_hot_low), THD 0.54% at worst, and gain margins of 16.7 dB
+(core) and 15.6 dB (followers) at worst, so every finding above still holds
+on the extracted cells.
