@@ -4,9 +4,9 @@ CONFIG := signoff/gable_biquad.toml
 CORNER ?= tt
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-BENCHES := trim ac wake supply startup stability ddccta_block bias_block ladder_block
+BENCHES := trim ac wake supply startup stability ddccta_block bias_block ladder_block noise logic flow
 
-.PHONY: all venv test signoff crossings $(BENCHES)
+.PHONY: all venv test signoff crossings trim_transistors $(BENCHES)
 
 all: test
 
@@ -14,7 +14,7 @@ venv: $(PYTHON)
 
 $(PYTHON):
 	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet pytest
+	$(PYTHON) -m pip install --quiet pytest matplotlib==3.11.2
 
 test: venv
 	$(PYTHON) -m pytest tests
@@ -22,6 +22,10 @@ test: venv
 # one bench at one corner, e.g. make ac CORNER=ss_cold
 $(BENCHES): venv
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# the first cut's successive approximation on the transistors, for comparison
+trim_transistors: venv
+	TRIM_SEARCH=transistors PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) trim --corner $(CORNER) --samples 0 --out build/trim_transistors
 
 signoff: venv
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $(CONFIG)
@@ -47,3 +51,25 @@ pictures: $(LAYOUT_CELLS:%=doc/layout_%.png)
 
 doc/layout_%.png: build/layout/%.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
+
+# datasheet plots and tables from a finished sign-off run, e.g.
+# make datasheet RUN=../clone/build/signoff/gable_biquad
+RUN ?= build/signoff/gable_biquad
+NOISE_RUN ?= $(RUN)
+THD_TABLE ?=
+run_name = $(shell sed -n 's/^\.\. |$(1)| replace:: //p' doc/datasheet.rst)
+
+.PHONY: datasheet
+
+datasheet: venv
+	$(PYTHON) -m gable.datasheet $(RUN) --name "$(call run_name,run)" \
+		--noise-run $(NOISE_RUN) --noise-name "$(call run_name,noise run)" \
+		$(if $(THD_TABLE),--thd $(THD_TABLE) --thd-name "$(call run_name,model run)")
+
+# trim controller against a scripted tester, e.g. make directed SEED=3
+SEED ?= 1
+.PHONY: directed
+directed:
+	mkdir -p build/tb
+	iverilog -g2012 -o build/tb/directed tb/trim_ctrl_directed_tb.sv rtl/trim_ctrl.sv
+	vvp -n build/tb/directed +seed=$(SEED)

@@ -1,14 +1,18 @@
-"""Trim search on the transistors, and the figures of the trimmed filter.
+"""The trimmed filter: codes from the controller on the model, figures from the transistors.
 
-Run by signoff as a command bench: it simulates the whole filter through
-$SIGNOFF_HEADER and $SIGNOFF_NETLIST, searches r1_code and then gm1_code at
-27 C the way the trim controller does, and prints the figures at those codes.
+Run by signoff as a command bench. The block decks give the model its
+parameters at the bench's corner and sample, the trim controller searches the
+codes against the model in Icarus, and the whole transistor filter is then
+simulated at those codes through $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
+With TRIM_SEARCH=transistors in the environment (make trim_transistors) the
+search runs on the transistors instead, the way the first cut did, for
+comparison.
 """
 import math
 import os
 import sys
 
-from . import measure
+from . import logic, measure, params
 from .bench import AC_SOURCES, TARGET_HZ, Corner, ac_control, filter_deck
 from .spice import complex_column, read_table, run
 
@@ -80,10 +84,31 @@ def search(filt):
     return r1_code, gm1_code
 
 
-def main():
+def model_codes(corner):
+    """Codes that the controller finds on the model, and the model's own figures."""
+    folder = os.path.join(corner.folder, "model")
+    values = params.extract(corner, TRIM_TEMP, folder)
+    path = os.path.join(folder, "model_params.txt")
+    params.write(values, path)
+    for code in (15, 16, 31):
+        print(f"model_gm1_c{code}_uav = {values[f'gm1_s[{code}]'] * 1e6:.4f}")
+    found = logic.trim_run(path, os.path.join(folder, "trim_run"))
+    return found
+
+
+def main(argv):
     corner = Corner()
     filt = Filter(corner)
-    r1_code, gm1_code = search(filt)
+    mode = os.environ.get("TRIM_SEARCH", "model")
+    if len(argv) != 1 or mode not in ("model", "transistors"):
+        print("usage: [TRIM_SEARCH=model|transistors] python3 -m gable.trim", file=sys.stderr)
+        return 2
+    if mode == "transistors":
+        r1_code, gm1_code = search(filt)
+        model = None
+    else:
+        model = model_codes(corner)
+        r1_code, gm1_code = model["r1_code"], model["gm1_code"]
     print(f"r1_code = {r1_code}")
     print(f"gm1_code = {gm1_code}")
 
@@ -105,12 +130,16 @@ def main():
     print(f"thd_pct = {bp['thd']:.4f}")
     lead = bp["harmonics"][1][3] - pin["harmonics"][1][3]
     print(f"tone_shift_pct = {measure.centre_shift_pct(lead, q):.3f}")
+    if model is not None:
+        print(f"model_f0_mhz = {model['model_f0_hz'] / 1e6:.5f}")
+        print(f"model_error_pct = {abs(model['model_f0_hz'] / f0 - 1) * 100:.3f}")
+        print(f"model_thd_pct = {model['model_thd_pct']:.4f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
-    except (measure.MeasureError, RuntimeError) as failure:
+        sys.exit(main(sys.argv))
+    except (measure.MeasureError, RuntimeError, KeyError, OSError) as failure:
         print(f"trim failed: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -1,4 +1,4 @@
-"""Wake-up from power-down at the corner's own trimmed codes.
+"""Wake-up from power-down at the codes that the controller finds on the model.
 
 The filter sleeps with bpi and lpi at a rail (all four combinations, as a
 long sleep at 125 C can leave them), pd is released with a 1 ns edge, and
@@ -11,7 +11,7 @@ import sys
 from . import measure
 from .bench import Corner, filter_deck
 from .spice import read_table, run
-from .trim import Filter, search
+from .trim import model_codes
 
 RELEASE = 2e-6
 RECORD = 16e-6
@@ -34,7 +34,8 @@ wrdata wake.txt v(lp)
 
 def main():
     corner = Corner()
-    r1_code, gm1_code = search(Filter(corner))
+    found = model_codes(corner)
+    r1_code, gm1_code = found["r1_code"], found["gm1_code"]
     print(f"r1_code = {r1_code}")
     print(f"gm1_code = {gm1_code}")
     worst = None
@@ -54,6 +55,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (measure.MeasureError, RuntimeError) as failure:
+    except (measure.MeasureError, RuntimeError, KeyError, OSError) as failure:
         print(f"wake failed: {failure}", file=sys.stderr)
         sys.exit(1)

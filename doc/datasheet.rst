@@ -1,0 +1,342 @@
+gable-biquad datasheet
+======================
+
+.. make datasheet reads these names for the plot footnotes, so change them
+   together with the RUN and NOISE_RUN folders it is given.
+
+.. |run| replace:: CI sign-off run of commit ee8a1a4
+.. |noise run| replace:: signoff sim run of the noise bench on the netlists of commit ee8a1a4
+
+gable-biquad is a second-order bandpass filter for the receive path of an
+ultrasonic flow meter, made as a hard macro for SKY130. It is centred at 1.6 MHz with a Q of
+1, and each part is trimmed to its centre frequency through two static code
+words. Between bursts the meter raises ``pd``, the macro draws a few tens of
+nanoamps, and it is back in band less than 2 us after ``pd`` falls.
+
+Unless a section names another source, every figure, plot and table below
+comes from the |run|. In that run the three DDCCTA cells and the R1 ladder are
+simulated from the netlists that Magic extracted from their layouts
+(capacitance only). The bias cell, C1, C2 and the wiring of the top level are
+still schematic, with estimated wire loads, which is why sign-off labels these
+rows "on the schematic". The tables and plots are generated from the run's
+folders by ``make datasheet`` (gable/datasheet.py), and each plot names its run
+in its footnote.
+
+Block diagram
+-------------
+
+The filter is the DDCCTA universal biquad. U1 is a differential-difference
+current conveyor with a transconductance amplifier (DDCCTA). It forms
+hp = in - bpi + lpi on its X terminal across the grounded resistor R1, its Z
+current integrates on C1 to give bpi, and its TA integrates -gm1 (bpi - vcm)
+on C2 to give lpi. U2 and U3 are the same cell wired as unity followers, and
+they drive the pins from bpi and lpi.
+
+::
+
+                 +-----------+ X: hp = in - bpi + lpi
+     in -------->| y1        |------+---[ R1 ladder ]--- vcm
+    bpi -------->| y2   U1   |      |   r1_code[3:0]
+    lpi -------->| y3        |<-----+ xs
+    vcm -------->| ref       | Z: Iz = Ix ---------- bpi ---[ C1 ]--- vss
+                 |        TA | O: -gm1 (bpi - vcm) -- lpi ---[ C2 ]--- vss
+                 +-----------+
+                   tail1 <-- bias, gm1 DAC, gm1_code[4:0]
+
+    bpi --> U2 (follower) --> bp, 2 pF
+    lpi --> U3 (follower) --> lp, 2 pF
+    pd  --> bias and the supply header of every cell
+
+The transfer functions follow from the two integrators:
+
+* w0 = sqrt(gm1 / (R1 C1 C2))
+* BW = 1 / (R1 C1)
+* Q = sqrt(gm1 R1 C1 / C2)
+
+C1 and C2 are 16 MIM units of 0.61 pF each. Because BW depends on R1 alone,
+the trim sets R1 first and then gm1. f0 is defined as the frequency at
+which v(bp)/v(in) crosses 0 degrees at the pins, so the lag of the output
+follower is part of it.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - in
+     - input
+     - Signal at a 1.0 V common mode, driven through 1 kOhm
+   * - vcm
+     - input
+     - 1.0 V reference, sinks and sources up to 20 uA of R1 current
+   * - iref
+     - input
+     - 10 uA sunk by the macro, constant over temperature
+   * - pd
+     - input
+     - High for power-down
+   * - r1_code0 to r1_code3
+     - input
+     - R1 trim, static. R1 is about 6.48 + 0.579 x code kOhm at tt.
+   * - gm1_code0 to gm1_code4
+     - input
+     - gm1 trim, static. The U1 TA tail is about 8.45 + 0.735 x code uA at tt.
+   * - bp, lp
+     - output
+     - Bandpass and lowpass, each loaded by at most 2 pF. They float in
+       power-down.
+
+The R1 and tail steps come from ``signoff sim`` runs of the ladder_block bench
+(extracted ladder) and the bias_block bench (schematic) at tt on the netlists
+of commit ee8a1a4.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply
+     - 1.62 to 1.98 V
+   * - Junction temperature
+     - -40 to 125 C
+   * - Input
+     - 1.0 V common mode, 1 kOhm source
+   * - Load on bp and lp
+     - 2 pF each
+   * - iref
+     - 10 uA
+
+The sign-off corners are listed with their trim codes under Trim.
+
+Electrical characteristics
+--------------------------
+
+Min and Max are taken over the five corners, and also over both supply ends
+or the ten fixed-seed mismatch samples at tt where a row has them. Typ is the
+tt figure. Where a row has several tt figures (both supply ends, or the
+mismatch samples) Typ is their mean, and where it is judged at another corner
+alone Typ is left blank. "Extracted cells" means the DDCCTA and the R1 ladder
+from their extracted netlists with the rest on the schematic, as described
+above. The limits are the specification's, except for the two gain-margin
+rows, which the project added. Stretch rows gate nothing.
+
+.. include:: plots/electrical.rst
+
+Six rows are not yet measured: the agreement of the real-number model's f0
+with the transistors, the trim controller's self-checking bench and its reset
+test, and the trim controller's routing violations and setup and hold slack.
+They wait for the model and the trim controller.
+
+Frequency response
+------------------
+
+The bandpass response at each corner's trimmed codes, at 27 C and the corner's
+supply, is shown below. The corners differ mainly above 5 MHz.
+
+.. image:: plots/response.png
+
+At a fixed trim, f0 rises by about 10 to 11% at -40 C and falls by 11 to 13%
+at 125 C. The drift meets the 15% limit but not the 8% stretch goal.
+
+.. image:: plots/f0_temperature.png
+
+Trim
+----
+
+The trim is done once per part, at 27 C, on the tester. The trim controller
+(``trim_ctrl``) searches the codes by successive approximation from the tester's
+answers. The controller is not signed off yet (see Open items). The rules
+below come from the trim controller description, sections Search, Handshake,
+Ports and Tone amplitude.
+
+1. After a rising edge on ``start``, gm1_code is held at 16 and r1_code is
+   searched from the MSB down with ``measure_bw`` high. The tester measures
+   the -3 dB bandwidth of bp over in and answers ``flag`` high when it is above
+   1.6 MHz, which keeps the bit.
+2. r1_code is then fixed, and gm1_code is searched from the MSB down with
+   ``measure_phase`` high. The tester measures the phase of bp over in at
+   1.6 MHz and answers ``flag`` high when bp leads in, which clears the bit.
+3. The search ends when ``flag_valid`` of the ninth trial has fallen. ``busy``
+   then falls, ``done`` rises and both codes are final.
+
+Out of reset the controller holds the codes at mid scale (r1 8, gm1 16), where
+an untrimmed part runs near its centre (the "Bandpass f0 at mid trim codes"
+row). The filter sees only its static code pins, so the chip must keep the
+final codes (for example in fuses) and drive them at every later power-up.
+
+.. list-table:: Tester interface of the trim controller
+   :header-rows: 1
+   :widths: 22 14 64
+
+   * - Signal
+     - Direction
+     - Function
+   * - clk
+     - input
+     - Controller clock
+   * - rst_n
+     - input
+     - Asynchronous reset, active low
+   * - start
+     - input
+     - A rising edge starts a search, synchronous to clk
+   * - measure_bw
+     - output
+     - High while the tester is asked for the bandwidth (R1 trials)
+   * - measure_phase
+     - output
+     - High while the tester is asked for the phase at 1.6 MHz (gm1 trials)
+   * - flag
+     - input
+     - The tester's answer, asynchronous to clk
+   * - flag_valid
+     - input
+     - High while ``flag`` is valid, asynchronous to clk
+   * - r1_code[3:0], gm1_code[4:0]
+     - output
+     - Trial codes, then the final codes, to the filter's code pins
+   * - busy
+     - output
+     - High from the clock after ``start`` until the last handshake is complete
+   * - done
+     - output
+     - High when the codes are final, until the next ``start``
+
+Every trial is one four-phase handshake. The controller drives the trial code
+and raises its measure line. The tester settles its tone, measures, sets
+``flag`` and then raises ``flag_valid``. The controller samples ``flag`` on the
+synchronised rising edge of ``flag_valid`` and lowers the measure line, and
+the tester then lowers ``flag_valid``. The timing rules are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Rule
+     - Requirement
+   * - ``flag`` set before ``flag_valid`` rises
+     - at least two clk periods
+   * - ``flag`` while ``flag_valid`` is high
+     - stable
+   * - ``flag_valid`` high time
+     - any length, each pulse decides one bit
+   * - Next trial
+     - only after ``flag_valid`` is low
+   * - Tone at the in pin
+     - at most 20 mV peak
+
+The tone must stay small because the TA compresses. f0 falls with signal
+level, and the trim bench records the shift at a 100 mV peak tone, which is
+-1.3 to -2.4% in the table below. The shift goes as the square of the
+amplitude, so at 20 mV it is below 0.1%. A part trimmed with a 100 mV tone
+would end 1.3 to 2.4% high in small-signal f0.
+
+The codes that the search reaches at 27 C are listed for each sign-off corner
+at its own supply and at both supply ends, with f0 over temperature at the
+corner's own supply and codes.
+
+.. include:: plots/codes.rst
+
+Power-down
+----------
+
+While ``pd`` is high the bias and the supply header of every DDCCTA are off,
+bp and lp float, and the supply current is the one in the "Supply current in
+power-down" row. After ``pd`` falls, lp is within 2 mV of its final value in
+the time of the "Power-down release" row. That bench releases ``pd`` with a
+1 ns edge after a sleep that has left bpi and lpi at either rail, tries all
+four combinations and reports the slowest, so the row covers a long sleep at
+125 C. The plot shows the four starts at tt.
+
+.. image:: plots/wake.png
+
+At power-up with ``pd`` low, lp settles within 2 mV in the time of the "Supply
+ramp end" row, counted from the end of a 1 us supply ramp. In that bench the
+code pins are held at their levels from the start of the ramp.
+
+Output noise
+------------
+
+Output noise is taken from an ngspice .noise analysis of bp against the in
+source, at mid trim codes (r1 8, gm1 16) with the 1 kOhm source resistor in
+the circuit (the noise bench, rows "Output noise density at bp" and "Output
+noise at bp from 0.8 to 3.2 MHz", printed only). The figures in this section
+come from the |noise run|, with the DDCCTA cells and the R1 ladder extracted
+and the bias cell and top level on the schematic. The specification sets no
+noise limit.
+
+.. include:: plots/noise.rst
+
+A device summary of the same deck at tt (a one-off ngspice run, not kept)
+shows where the noise comes from. At 1.6 MHz U1 gives 164 nV/rtHz at bp, of
+which 111 nV/rtHz is flicker noise, the bp follower U2 gives 88 nV/rtHz, the
+R1 ladder 12 nV/rtHz and the 1 kOhm source resistor 4 nV/rtHz. At 100 kHz
+the flicker noise of U2 dominates, because the follower's own noise reaches bp
+without passing the filter.
+
+.. image:: plots/noise.png
+
+Distortion
+----------
+
+THD at bp with a 100 mV peak tone at f0 is in the electrical table, at every
+corner and over the mismatch samples. THD over the input amplitude will be
+taken from the real-number model, because the sweep is too long for the
+transistor benches. That plot is not made yet.
+
+Layout
+------
+
+The DDCCTA and the R1 ladder are drawn. In their own sign-off configurations
+of the same CI run both are clean in Magic and KLayout DRC and match their
+schematics in Netgen LVS. The top level is not drawn yet, so the
+macro's outline and pin placement are not fixed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Outline
+     - Area
+   * - ddccta (U1, U2, U3)
+     - 57.0 x 68.4 um
+     - 3898 um2
+   * - r1_ladder
+     - 109.9 x 19.0 um
+     - 2083 um2
+
+The DDCCTA has its supply header and compensation MIM at the top, then the
+output and mirror PMOS row, the cascode row, the NMOS cascodes and buffers,
+and at the bottom the common-centroid row of both input pairs with the TA
+pair. The X and Z branches are interleaved finger by finger in every row that
+they share.
+
+.. image:: layout_ddccta.png
+
+The ladder's 16 res_high_po units sit in one row with a dummy at each end, and
+the lvt PMOS bypass switches sit at the vcm end in one n-well.
+
+.. image:: layout_r1_ladder.png
+
+Open items
+----------
+
+* The real-number model and its f0 agreement row, and the THD over amplitude
+  plot that will come from it.
+* The trim controller, its bench, its reset test and its pass through the
+  OpenROAD flow.
+* The top-level layout. Until it is drawn, the bias cell, C1, C2 and the
+  wiring are simulated from the schematic with estimated wire loads.
+* The noise figures come from a separate ``signoff sim`` run until a sign-off
+  run carries the noise rows.

@@ -1,0 +1,5 @@
+# Timing repair after the tree, against the constraints read again
+set ::clock_tree_built 1
+source $::env(TRIM_CTRL_SDC)
+repair_timing_helper
+detailed_placement

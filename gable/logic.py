@@ -1,0 +1,145 @@
+"""The trim controller in Icarus: its self-checking bench on the model, its reset test, and trim runs."""
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+from . import reset
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SHARED = ("tb/gable_tester.sv", "model/gable_biquad_model.sv", "rtl/trim_ctrl.sv")
+BENCH = "tb/trim_tb.sv"
+TRIM_RUN = "tb/trim_run_tb.sv"
+
+# parameter sets and the codes that each is meant to need
+CASES = [
+    ("model_params_tt.txt", 6, 17),
+    ("model_params_rc_high_fast.txt", 0, 0),
+    ("model_params_rc_low_slow.txt", 15, 31),
+    ("model_params_r1_5.txt", 5, 18),
+    ("model_params_ss_cold.txt", 2, 23),
+]
+JOBS = 2
+TIMEOUT_S = 1200
+
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+COUNT = re.compile(r"\d+")
+
+
+class LogicError(RuntimeError):
+    pass
+
+
+def figures(text, counts=(), values=()):
+    """Each named figure from its one 'name = value' line, counts as int and values as float."""
+    found = {}
+    for name in list(counts) + list(values):
+        lines = re.findall(rf"^{re.escape(name)} = (.*)$", text, re.MULTILINE)
+        if len(lines) != 1:
+            raise LogicError(f"expected one '{name} = ...' line, found {len(lines)}")
+        word = lines[0].strip()
+        if name in counts:
+            if not COUNT.fullmatch(word):
+                raise LogicError(f"{name} is not a count: {word!r}")
+            found[name] = int(word)
+        else:
+            if not NUMBER.fullmatch(word) or not math.isfinite(float(word)):
+                raise LogicError(f"{name} is not a number: {word!r}")
+            found[name] = float(word)
+    return found
+
+
+def check_tools():
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise LogicError(f"{tool} is not installed")
+
+
+def build(top, sources, image):
+    check_tools()
+    os.makedirs(os.path.dirname(image), exist_ok=True)
+    done = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", image, *sources], cwd=ROOT,
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    if done.returncode != 0:
+        raise LogicError(f"iverilog failed on {top}:\n{done.stderr.strip()}")
+
+
+def simulate(image, args, log):
+    try:
+        done = subprocess.run(["vvp", "-n", image, *args], cwd=ROOT, capture_output=True, text=True,
+                              stdin=subprocess.DEVNULL, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise LogicError(f"vvp timed out after {TIMEOUT_S} s, see {log}") from None
+    with open(log, "w") as handle:
+        handle.write(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise LogicError(f"vvp exited {done.returncode}, see {log}")
+    return done.stdout
+
+
+def bench_case(image, folder, seed, case):
+    name, r1_code, gm1_code = case
+    params = os.path.join(ROOT, "tests", "cases", name)
+    log = os.path.join(folder, name.replace(".txt", ".log"))
+    text = simulate(image, [f"+model_params={params}", f"+seed={seed}",
+                            f"+expect_r1_code={r1_code}", f"+expect_gm1_code={gm1_code}"], log)
+    count = figures(text, counts=["failures"])["failures"]
+    for line in text.splitlines():
+        if line.startswith("FAIL"):
+            print(f"{name}: {line}", file=sys.stderr)
+    return count
+
+
+def bench(folder):
+    """Failed checks of the self-checking bench, summed over every parameter set."""
+    folder = os.path.join(folder, "trim_tb")
+    image = os.path.join(folder, "trim_tb.vvp")
+    build("trim_tb", [BENCH, *SHARED], image)
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        runs = [pool.submit(bench_case, image, folder, seed, case) for seed, case in enumerate(CASES, start=1)]
+        return sum(run.result() for run in runs)
+
+
+def trim_run(params, folder, thd_table=None):
+    """Codes that trim_ctrl finds on the model for one parameter file, with the model's f0 and THD.
+
+    With thd_table, the model's THD over amplitude at that f0 is also
+    written there as a table of amplitude_mv and thd_pct.
+    """
+    image = os.path.join(folder, "trim_run_tb.vvp")
+    build("trim_run_tb", [TRIM_RUN, *SHARED], image)
+    args = [f"+model_params={os.path.abspath(params)}"]
+    if thd_table:
+        table = os.path.abspath(thd_table)
+        if os.path.exists(table):
+            os.remove(table)
+        args.append(f"+thd_table={table}")
+    text = simulate(image, args, os.path.join(folder, "trim_run.log"))
+    found = figures(text, counts=["r1_code", "gm1_code"], values=["model_f0_hz", "model_thd_pct"])
+    if thd_table and not os.path.exists(table):
+        raise LogicError(f"trim_run_tb wrote no THD table to {table}")
+    return found
+
+
+def main():
+    folder = os.path.abspath(os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "logic"))
+    started = time.monotonic()
+    try:
+        failures = bench(folder)
+        unknown = reset.run(os.path.join(folder, "reset"), [os.path.join(ROOT, s) for s in reset.SOURCES])
+    except (LogicError, reset.ResetTestError, OSError) as error:
+        print(f"logic: {error}", file=sys.stderr)
+        return 1
+    print(f"logic: {len(CASES)} parameter sets and the reset test in {time.monotonic() - started:.0f} s",
+          file=sys.stderr)
+    print(f"failures = {failures}")
+    print(f"unknown_outputs = {unknown}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

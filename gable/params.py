@@ -1,0 +1,339 @@
+"""Parameters of the real-number model, from block decks at the bench's corner.
+
+Every figure comes from the cells that signoff hands the bench, so on a drawn
+cell it is the extracted netlist's. The file it writes is the model's
++model_params input, one `name value` or `name[index] value` per line.
+"""
+import math
+import os
+import re
+
+from .bench import TARGET_HZ
+from .measure import MeasureError
+from .spice import read_table, run
+
+TA_SWEEP_V = 0.3
+TA_POINTS = 25
+CURVE_CODE = 16
+CONVEYOR_LOAD = 10e3
+PIN_LOAD = 2.05e-12
+
+
+def header(corner, title, temp):
+    return f"{title}\n.include {corner.header}\n.temp {temp}\n.include {corner.netlist}\n"
+
+
+def code_sources(prefix, node, bits, code):
+    lines = []
+    for bit in range(bits):
+        level = "{vdd}" if (code >> bit) & 1 else "0"
+        lines.append(f"V{prefix}{bit} {node}{bit} 0 {level}")
+    return "\n".join(lines) + "\n"
+
+
+def ladder_deck(corner, temp):
+    deck = header(corner, "gable-biquad model: R1 at every code", temp)
+    deck += "Vvdd vdd 0 {vdd}\nVb b 0 {vcm}\n"
+    for code in range(16):
+        gates = " ".join("vdd" if (code >> bit) & 1 else "0" for bit in range(4))
+        deck += f"Va{code} a{code} b 0.01\nXl{code} vdd 0 a{code} b {gates} r1_ladder\n"
+    deck += ".control\nop\n"
+    for code in range(16):
+        deck += f"let r{code} = 0.01 / (-i(va{code}))\necho \"r1_ohm[{code}] = $&r{code}\"\n"
+    return deck + ".endc\n.end\n"
+
+
+def ta_deck(corner, temp):
+    """Bias and a TA cell on tail1, as in U1, at every gm1 code."""
+    deck = header(corner, "gable-biquad model: TA at every code", temp)
+    deck += f"""
+Vvdd vdd 0 {{vdd}}
+Vvcm vcm 0 {{vcm}}
+Iiref 0 iref 10u
+Riref iref 0 10meg
+Vpd pd 0 0
+{code_sources("g", "gm", 5, CURVE_CODE)}
+Xbias vdd 0 iref pd gm0 gm1 gm2 gm3 gm4 pdb nbias ncas tail1 tail2 tail3 bias
+Cnbias nbias 0 150f
+
+* TA: z driven, o held at vcm, tail current through a probe
+Vz z 0 dc {{vcm}} ac 0
+Vtail tail1 tail_ta 0
+Xta vdd 0 pdb vcm vcm vcm xt xt z o vcm tail_ta nbias ddccta
+Rxt xt vcm 10k
+Vo o vcm dc 0 ac 0
+
+"""
+    f = TARGET_HZ
+    w = 2 * math.pi * f
+    control = "op\n"
+    for code in range(32):
+        for bit in range(5):
+            control += f"alter vg{bit} dc = {corner.vdd if (code >> bit) & 1 else 0}\n"
+        control += (f"op\nlet tail = abs(i(vtail))\necho \"tail_a[{code}] = $&tail\"\n"
+                    f"alter @vz[acmag] = 1\nac lin 1 {f} {f}\n"
+                    f"let g = mag(i(vo))\necho \"gm1_s[{code}] = $&g\"\n"
+                    f"alter @vz[acmag] = 0\n")
+    for bit in range(5):
+        control += f"alter vg{bit} dc = {corner.vdd if (CURVE_CODE >> bit) & 1 else 0}\n"
+    control += f"""op
+let tail = abs(i(vtail))
+set curve_tail = $&tail
+dc vz {corner.vcm - TA_SWEEP_V:.4f} {corner.vcm + TA_SWEEP_V:.4f} {2 * TA_SWEEP_V / (TA_POINTS - 1):.4f}
+set wr_singlescale
+set wr_vecnames
+let dv = v(z) - v(vcm)
+let io = i(vo) / $curve_tail
+wrdata ta_curve.txt dv io
+alter @vo[acmag] = 1
+ac lin 1 {f} {f}
+let go = real(-i(vo))
+let co = imag(-i(vo)) / {w}
+echo "go_s = $&go"
+echo "co_f = $&co"
+alter @vo[acmag] = 0
+"""
+    return deck + ".control\n" + control + ".endc\n.end\n"
+
+
+def conveyor_deck(corner, temp):
+    """Bias, a conveyor cell as in U1 and a follower cell into the pin load."""
+    deck = header(corner, "gable-biquad model: conveyor and follower", temp)
+    deck += f"""
+Vvdd vdd 0 {{vdd}}
+Vvcm vcm 0 {{vcm}}
+Iiref 0 iref 10u
+Riref iref 0 10meg
+Vpd pd 0 0
+{code_sources("g", "gm", 5, CURVE_CODE)}
+Xbias vdd 0 iref pd gm0 gm1 gm2 gm3 gm4 pdb nbias ncas tail1 tail2 tail3 bias
+Cnbias nbias 0 150f
+
+* conveyor: y1 driven, X into 10 kOhm, Z held at vcm
+Vy y1 0 dc {{vcm}} ac 0
+Xcv vdd 0 pdb y1 vcm vcm xc xc zc oc vcm tail2 nbias ddccta
+Rxc xc xl {CONVEYOR_LOAD}
+Vxl xl vcm 0
+Vzc zc vcm dc 0 ac 0
+Voc oc vcm 0
+
+* follower into the pin load
+Vf yf 0 dc {{vcm}} ac 0
+Xfo vdd 0 pdb yf bpf bpf bpf bpf zf zf vcm tail3 nbias ddccta
+Cf bpf 0 {PIN_LOAD}
+"""
+    f = TARGET_HZ
+    w = 2 * math.pi * f
+    control = f"""op
+alter @vy[acmag] = 1
+ac lin 1 {f} {f}
+let alpha = mag(i(vzc) / i(vxl))
+let zphase = cph(i(vzc) / i(vxl))
+let xgain = mag(v(xc) / v(y1))
+let xphase = cph(v(xc) / v(y1))
+echo "z_alpha = $&alpha"
+echo "z_phase_rad = $&zphase"
+echo "x_gain = $&xgain"
+echo "x_phase_rad = $&xphase"
+alter @vy[acmag] = 0
+alter @vzc[acmag] = 1
+ac lin 1 {f} {f}
+let gz = real(-i(vzc))
+let cz = imag(-i(vzc)) / {w}
+echo "gz_s = $&gz"
+echo "cz_f = $&cz"
+alter @vzc[acmag] = 0
+alter @vf[acmag] = 1
+ac lin 1 {f} {f}
+let lag = -cph(v(bpf) / v(yf))
+echo "out_lag_rad = $&lag"
+alter @vf[acmag] = 0
+dc vf {corner.vcm - 0.1:.4f} {corner.vcm + 0.1:.4f} 0.01
+let err = v(bpf) - v(yf)
+set wr_singlescale
+set wr_vecnames
+wrdata follower.txt err
+alter rxc = 1k
+alter vy dc = {corner.vcm - 0.5}
+op
+let izmax = abs(i(vzc))
+echo "iz_max_a = $&izmax"
+"""
+    return deck + ".control\n" + control + ".endc\n.end\n"
+
+
+def capacitor_deck(corner, temp, units):
+    """One deck per MIM unit size found on bpi and lpi."""
+    deck = header(corner, "gable-biquad model: MIM unit", temp)
+    deck += "Va a 0 dc 0 ac 1\n"
+    for number, (w, l) in enumerate(units):
+        deck += f"Vp{number} a p{number} 0\nXc{number} p{number} 0 sky130_fd_pr__cap_mim_m3_1 w={w} l={l}\n"
+    deck += f".control\nac lin 1 {TARGET_HZ} {TARGET_HZ}\n"
+    for number in range(len(units)):
+        deck += (f"let c{number} = imag(i(vp{number})) / {2 * math.pi * TARGET_HZ}\n"
+                 f"echo \"unit_f[{number}] = $&c{number}\"\n")
+    return deck + ".endc\n.end\n"
+
+
+RELEASE_AT = 0.5e-6
+
+
+def release_deck(corner, temp):
+    """The bias alone released from power-down: time until nbias is within 1% of final."""
+    deck = header(corner, "gable-biquad model: gate lines on release", temp)
+    deck += f"""
+Vvdd vdd 0 {{vdd}}
+Iiref 0 iref 10u
+Riref iref 0 10meg
+Vpd pd 0 pwl(0 {{vdd}} {RELEASE_AT} {{vdd}} {RELEASE_AT + 1e-9} 0)
+{code_sources("g", "gm", 5, CURVE_CODE)}
+Xbias vdd 0 iref pd gm0 gm1 gm2 gm3 gm4 pdb nbias ncas tail1 tail2 tail3 bias
+Cnbias nbias 0 450f
+Vt1 tail1 0 0.4
+Vt2 tail2 0 0.4
+Vt3 tail3 0 0.4
+.control
+tran 2n 4u 0 2n
+let final = v(nbias)[length(v(nbias)) - 1]
+meas tran t_gate_s when v(nbias) = final*0.99 rise=1
+.endc
+.end
+"""
+    return deck
+
+
+def integrator_loads(netlist_text):
+    """MIM units and wire loads on bpi and lpi in the gable_biquad subcircuit."""
+    body = re.search(r"^\.subckt gable_biquad\b.*?^\.ends", netlist_text, re.M | re.S | re.I)
+    if not body:
+        raise MeasureError("no gable_biquad subcircuit in the netlist")
+    loads = {"bpi": {"units": [], "wire": 0.0}, "lpi": {"units": [], "wire": 0.0}}
+    for line in body.group(0).splitlines():
+        words = line.split()
+        if len(words) < 3 or words[0].startswith("*"):
+            continue
+        node = words[1].lower()
+        if node not in loads:
+            continue
+        if words[0].upper().startswith("X") and "cap_mim_m3_1" in line:
+            w = re.search(r"\bw=([\d.]+)", line)
+            l = re.search(r"\bl=([\d.]+)", line)
+            if not (w and l):
+                raise MeasureError(f"MIM line without w and l: {line.strip()}")
+            loads[node]["units"].append((float(w.group(1)), float(l.group(1))))
+        elif words[0].upper().startswith("C") and words[2] in ("vss", "0"):
+            loads[node]["wire"] += parse_value(words[3])
+    for node, load in loads.items():
+        if not load["units"]:
+            raise MeasureError(f"no MIM units found on {node}")
+    return loads
+
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def parse_value(text):
+    match = re.fullmatch(r"([\d.]+(?:e-?\d+)?)([fpnum]?)", text.lower())
+    if not match:
+        raise MeasureError(f"unreadable value {text}")
+    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+
+
+ECHO = re.compile(r"^(\w+(?:\[\d+\])?)\s+=\s+(\S+)$")
+
+
+def echoed(log):
+    values = {}
+    for line in log.splitlines():
+        match = ECHO.match(line.strip())
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise MeasureError(f"unreadable figure: {line.strip()}") from None
+    return values
+
+
+def fit_quadratic(x, y):
+    """Least-squares y = a + b x + c x^2, returns c."""
+    n = len(x)
+    if n < 3:
+        raise MeasureError("fit_quadratic: fewer than three points")
+    sums = [sum(v ** k for v in x) for k in range(5)]
+    rhs = [sum(yv * xv ** k for xv, yv in zip(x, y)) for k in range(3)]
+    matrix = [[sums[i + j] for j in range(3)] for i in range(3)]
+    # Cramer's rule on the normal equations
+    def det(m):
+        return (m[0][0] * (m[1][1] * m[2][2] - m[1][2] * m[2][1])
+                - m[0][1] * (m[1][0] * m[2][2] - m[1][2] * m[2][0])
+                + m[0][2] * (m[1][0] * m[2][1] - m[1][1] * m[2][0]))
+    base = det(matrix)
+    if base == 0:
+        raise MeasureError("fit_quadratic: singular fit")
+    last = [row[:2] + [r] for row, r in zip(matrix, rhs)]
+    return det(last) / base
+
+
+def extract(corner, temp, folder):
+    """Runs the block decks and returns the model's parameters as a dict."""
+    params = {"vcm_v": corner.vcm}
+
+    log = run(ladder_deck(corner, temp), os.path.join(folder, "ladder"), "ladder")
+    params.update(echoed(log))
+
+    cells = os.path.join(folder, "cells")
+    figures = echoed(run(ta_deck(corner, temp), cells, "ta"))
+    figures.update(echoed(run(conveyor_deck(corner, temp), cells, "conveyor")))
+    params.update({k: v for k, v in figures.items() if k.startswith(("tail_a[", "gm1_s["))})
+    for name in ("go_s", "gz_s"):
+        params[name] = figures[name]
+
+    # X loop as a DC gain and one pole, Z copy as a gain and one lead, both
+    # fitted to their magnitude and phase at 1.6 MHz
+    phase, lag, lead = -figures["x_phase_rad"], figures["out_lag_rad"], figures["z_phase_rad"]
+    for name, angle in (("X loop phase", phase), ("follower lag", lag), ("Z lead", lead)):
+        if not 0 < angle < math.pi / 2:
+            raise MeasureError(f"{name} of {angle} rad is out of range")
+    params["x_gain_dc"] = figures["x_gain"] / math.cos(phase)
+    params["f_core_hz"] = TARGET_HZ / math.tan(phase)
+    params["alpha"] = figures["z_alpha"] * math.cos(lead)
+    params["f_zlead_hz"] = TARGET_HZ / math.tan(lead)
+    params["f_out_hz"] = TARGET_HZ / math.tan(lag)
+
+    curve = read_table(os.path.join(cells, "ta_curve.txt"))
+    volts, currents = curve["dv"], curve["io"]
+    if len(volts) != TA_POINTS:
+        raise MeasureError(f"TA curve has {len(volts)} points, not {TA_POINTS}")
+    for index, (v, i) in enumerate(zip(volts, currents)):
+        params[f"ta_curve_v[{index}]"] = v
+        params[f"ta_curve_i[{index}]"] = i
+
+    follower = read_table(os.path.join(cells, "follower.txt"))
+    sweep = [x - corner.vcm for x in follower[next(iter(follower))]]
+    params["k2_per_v"] = fit_quadratic(sweep, follower["err"])
+
+    with open(corner.netlist) as handle:
+        text = handle.read()
+    top = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "spice", "gable_biquad.spice")
+    if "subckt gable_biquad" not in text.lower():
+        with open(top) as handle:
+            text += handle.read()
+    loads = integrator_loads(text)
+    units = sorted({u for load in loads.values() for u in load["units"]})
+    log = run(capacitor_deck(corner, temp, units), os.path.join(folder, "mim"), "mim")
+    unit_f = echoed(log)
+    value = {u: unit_f[f"unit_f[{n}]"] for n, u in enumerate(units)}
+    params["c1_f"] = sum(value[u] for u in loads["bpi"]["units"]) + loads["bpi"]["wire"] + figures["cz_f"]
+    params["c2_f"] = sum(value[u] for u in loads["lpi"]["units"]) + loads["lpi"]["wire"] + figures["co_f"]
+    params["iz_max_a"] = figures["iz_max_a"]
+
+    log = run(release_deck(corner, temp), os.path.join(folder, "release"), "release")
+    params["t_gate_s"] = echoed(log)["t_gate_s"] - RELEASE_AT
+    return params
+
+
+def write(params, path):
+    with open(path, "w") as handle:
+        handle.write("# model parameters, written by gable.params from block decks\n")
+        for name, value in params.items():
+            handle.write(f"{name} {value:.6e}\n")

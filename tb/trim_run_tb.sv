@@ -1,0 +1,105 @@
+// Trim of one parameter set: codes from trim_ctrl, f0 and THD from the model
+`timescale 1ns/1ps
+
+module trim_run_tb;
+
+    parameter real STEP_NS = 2.0;
+    localparam real CLOCK_NS = 20.0;
+    localparam real TARGET_HZ = 1.6e6;
+    localparam real TRIM_PEAK = 0.02;
+    localparam real THD_PEAK = 0.1;
+    localparam real TIMEOUT_NS = 40.0e6;
+
+    // f0 is taken with a small tone, as an ac analysis of the transistors
+    // takes it, because the TA already moves it at 20 mV
+    localparam real F0_PEAK = 0.001;
+
+    logic       clk = 0;
+    logic       rst_n = 0;
+    logic       start = 0;
+    logic       flag, flag_valid;
+    logic       measure_bw, measure_phase;
+    logic [3:0] r1_code;
+    logic [4:0] gm1_code;
+    logic       busy, done;
+    real        in, vcm, bp, lp;
+    bit         pd;
+
+    trim_ctrl controller (
+        .clk, .rst_n, .start, .flag, .flag_valid, .measure_bw, .measure_phase,
+        .r1_code, .gm1_code, .busy, .done
+    );
+
+    gable_biquad_model #(.step_ns(STEP_NS)) model (
+        .in, .vcm, .pd, .r1_code, .gm1_code, .bp, .lp
+    );
+
+    gable_tester #(.step_ns(STEP_NS), .clock_ns(CLOCK_NS), .target_hz(TARGET_HZ), .tone_peak(TRIM_PEAK)) tester (
+        .in, .vcm, .pd, .bp, .measure_bw, .measure_phase, .flag, .flag_valid
+    );
+
+    always #(CLOCK_NS / 2) clk = ~clk;
+
+    // THD over amplitude at the trimmed f0, for the datasheet
+    function automatic real table_mv(input int k);
+        case (k)
+            0: return 5.0;
+            1: return 10.0;
+            2: return 20.0;
+            3: return 50.0;
+            4: return 100.0;
+            5: return 150.0;
+            default: return 200.0;
+        endcase
+    endfunction
+
+    task automatic write_thd_table(input string path, input real f0);
+        int fd;
+        real thd, f_thd;
+        fd = $fopen(path, "w");
+        if (fd == 0) $fatal(1, "trim_run_tb: cannot write %s", path);
+        $fdisplay(fd, "amplitude_mv thd_pct");
+        for (int k = 0; k < 7; k++) begin
+            tester.thd(f0, table_mv(k) * 1e-3, thd, f_thd);
+            $fdisplay(fd, "%0g %.6f", table_mv(k), thd);
+        end
+        $fclose(fd);
+    endtask
+
+    initial begin
+        real f0, thd, f_thd;
+        bit finished;
+        string thd_path;
+
+        wait (model.loaded);
+        repeat (5) @(negedge clk);
+        rst_n = 1;
+        repeat (3) @(negedge clk);
+        start = 1;
+        @(negedge clk);
+        start = 0;
+
+        finished = 0;
+        fork
+            begin
+                wait (done === 1);
+                finished = 1;
+            end
+            #(TIMEOUT_NS);
+        join_any
+        disable fork;
+        if (!finished) $fatal(1, "trim_run_tb: no done within %0.0f ms", TIMEOUT_NS / 1e6);
+        if (^{r1_code, gm1_code} === 1'bx) $fatal(1, "trim_run_tb: codes unknown at done");
+        wait (flag_valid === 0);
+
+        tester.phase_zero(F0_PEAK, f0);
+        tester.thd(f0, THD_PEAK, thd, f_thd);
+        $display("r1_code = %0d", r1_code);
+        $display("gm1_code = %0d", gm1_code);
+        $display("model_f0_hz = %.6e", f0);
+        $display("model_thd_pct = %.6f", thd);
+        if ($value$plusargs("thd_table=%s", thd_path)) write_thd_table(thd_path, f0);
+        $finish;
+    end
+
+endmodule

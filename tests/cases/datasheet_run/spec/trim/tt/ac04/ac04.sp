@@ -1,0 +1,2 @@
+gable-biquad ac r1 6 gm1 14 at -40 C
+.end

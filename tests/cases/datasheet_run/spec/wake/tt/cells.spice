@@ -1,0 +1,10 @@
+* The cells of bench wake
+* ddccta, extracted by Magic
+.subckt ddccta a b
+.ends
+* r1_ladder, extracted by Magic
+.subckt r1_ladder a b
+.ends
+* bias
+.subckt bias a b
+.ends

@@ -1,0 +1,49 @@
+import os
+
+from gable import datasheet, runs
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+RUN = os.path.join(CASES, "datasheet_run")
+CONFIG = "tests/cases/datasheet_config.toml"
+
+
+def test_electrical_table_known_answer(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    rows = runs.summarize(runs.spec_table(RUN), runs.spec_values(RUN), runs.config_rows(CONFIG))
+    text = datasheet.electrical_table(RUN, rows)
+    f0 = text.split("   * - f0 after trim\n")[1].split("   * - ")[0].split("\n")
+    assert [line.strip() for line in f0[:7]] == [
+        "- 1.580", "- 1.600", "- 1.620", "- MHz", "- at least 1.536, at most 1.664", "- met",
+        "- extracted cells"]
+    assert "- missed (stretch goal)" in text
+    assert "- not yet measured\n     - model against the transistors" in text
+
+
+def test_numbers_keep_four_digits():
+    assert datasheet.number(1.59961) == "1.600"
+    assert datasheet.number(0.0224617) == "0.02246"
+    assert datasheet.number(761.472) == "761.5"
+    assert datasheet.number(0.0) == "0"
+    assert datasheet.number(None) == ""
+
+
+def test_thd_plot_is_small(tmp_path):
+    amplitudes, thd = runs.read_thd_table(os.path.join(CASES, "thd_model.txt"))
+    path = tmp_path / "thd.png"
+    datasheet.plot_thd(amplitudes, thd, str(path), "test model run", "Real-number model")
+    assert 0 < path.stat().st_size < 100_000
+
+
+def test_missing_run_folder_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    code = datasheet.main([str(tmp_path / "none"), "--name", "no run", "--out", str(tmp_path)])
+    assert code == 1
+    assert "missing" in capsys.readouterr().err
+
+
+def test_incomplete_run_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    code = datasheet.main([RUN, "--name", "test run", "--config", CONFIG, "--out", str(tmp_path)])
+    assert code == 1
+    assert "no such run folder" in capsys.readouterr().err

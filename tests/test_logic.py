@@ -1,0 +1,123 @@
+import os
+
+import pytest
+
+from gable import logic
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+
+BENCH_OUTPUT = """FAIL at 2780.220 us: trial 6 codes r1 15 gm1 8, expected r1 0 gm1 24
+FAIL at 3277.200 us: ended at r1 15 gm1 0, the model needs r1 6 gm1 17
+trimmed to r1_code 15 gm1_code 0 in 3.277 ms, 103 tones
+failures = 2
+tb/trim_tb.sv:355: $finish called at 3277200000 (1ps)
+"""
+
+RUN_OUTPUT = """r1_code = 6
+gm1_code = 17
+model_f0_hz = 1.593359e+06
+model_thd_pct = 0.318395
+tb/trim_run_tb.sv:74: $finish called at 3302755000 (1ps)
+"""
+
+RUN_FIGURES = dict(counts=["r1_code", "gm1_code"], values=["model_f0_hz", "model_thd_pct"])
+
+
+# figure lines
+
+def test_bench_count():
+    assert logic.figures(BENCH_OUTPUT, counts=["failures"]) == {"failures": 2}
+
+
+def test_trim_run_figures():
+    found = logic.figures(RUN_OUTPUT, **RUN_FIGURES)
+    assert found == {"r1_code": 6, "gm1_code": 17, "model_f0_hz": 1.593359e6, "model_thd_pct": 0.318395}
+    assert isinstance(found["r1_code"], int)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "trimmed to r1_code 6 gm1_code 17\n",
+    "failures = 0\nfailures = 0\n",
+    "failures = \n",
+    "failures = x\n",
+    "failures = -1\n",
+    "failures = 1.0\n",
+    "failures = 3 checks\n",
+    "  failures = 0\n",
+])
+def test_bench_count_missing_or_garbled(text):
+    with pytest.raises(logic.LogicError):
+        logic.figures(text, counts=["failures"])
+
+
+@pytest.mark.parametrize("old, new", [
+    ("r1_code = 6\n", ""),
+    ("model_thd_pct = 0.318395\n", ""),
+    ("gm1_code = 17", "gm1_code = 17.5"),
+    ("model_f0_hz = 1.593359e+06", "model_f0_hz = nan"),
+    ("model_f0_hz = 1.593359e+06", "model_f0_hz = inf"),
+    ("model_f0_hz = 1.593359e+06", "model_f0_hz = 1.593359e+06 Hz"),
+    ("model_thd_pct = 0.318395", "model_thd_pct = 0.318395\nmodel_thd_pct = 0.3"),
+])
+def test_trim_run_missing_or_garbled(old, new):
+    assert old in RUN_OUTPUT
+    with pytest.raises(logic.LogicError):
+        logic.figures(RUN_OUTPUT.replace(old, new), **RUN_FIGURES)
+
+
+# tools and sources
+
+def test_missing_tool_gives_no_figure(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    assert logic.main() != 0
+    assert capsys.readouterr().out == ""
+
+
+def test_compile_error(tmp_path):
+    broken = tmp_path / "broken.sv"
+    broken.write_text("module trim_tb; initial begin $display(\"x\") end endmodule\n")
+    with pytest.raises(logic.LogicError):
+        logic.build("trim_tb", [str(broken)], str(tmp_path / "broken.vvp"))
+
+
+# the model's parameter file
+
+def test_missing_parameter_file_stops_the_run(tmp_path):
+    with pytest.raises(logic.LogicError):
+        logic.trim_run(str(tmp_path / "absent.txt"), str(tmp_path))
+
+
+@pytest.mark.parametrize("old, new", [
+    ("alpha 1.02\n", ""),
+    ("alpha 1.02\n", "alpha 1.02x\n"),
+    ("alpha 1.02\n", "alpha\n"),
+    ("alpha 1.02\n", "alpah 1.02\n"),
+    ("ta_curve_i[5] ", "ta_curve_q[5] "),
+])
+def test_bad_parameter_file_stops_the_run(tmp_path, old, new):
+    with open(os.path.join(CASES, "model_params_tt.txt")) as handle:
+        text = handle.read()
+    assert old in text
+    params = tmp_path / "params.txt"
+    params.write_text(text.replace(old, new, 1))
+    with pytest.raises(logic.LogicError):
+        logic.trim_run(str(params), str(tmp_path))
+
+
+# The one run of the controller on the model, about 11 s in Icarus. The
+# transfer function of the typical set puts f0 at 1.59337 MHz at these codes.
+def test_trim_run_on_the_typical_part(tmp_path):
+    table = tmp_path / "thd.txt"
+    found = logic.trim_run(os.path.join(CASES, "model_params_tt.txt"), str(tmp_path), thd_table=str(table))
+    assert (found["r1_code"], found["gm1_code"]) == (6, 17)
+    assert found["model_f0_hz"] == pytest.approx(1.59337e6, rel=1e-4)
+    assert 0.1 < found["model_thd_pct"] < 1.0
+
+    lines = table.read_text().split("\n")
+    assert lines[0] == "amplitude_mv thd_pct"
+    thd = dict(tuple(map(float, line.split())) for line in lines[1:] if line)
+    assert thd[100.0] == pytest.approx(found["model_thd_pct"], rel=1e-6)
+    assert list(thd.values()) == sorted(thd.values())

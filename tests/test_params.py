@@ -1,0 +1,56 @@
+import pytest
+
+from gable import params
+from gable.measure import MeasureError
+
+TOP = """* top
+.subckt gable_biquad vdd vss in vcm bp lp
+XC1_00 bpi vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
+XC1_01 bpi vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
+XC2_00 lpi vss sky130_fd_pr__cap_mim_m3_1 w=10 l=12
+Cw_bpi bpi vss 60f
+Cw_lpi lpi vss 0.05p
+Cw_hp hp vss 40f
+.ends gable_biquad
+"""
+
+
+def test_values_with_suffixes():
+    assert params.parse_value("60f") == pytest.approx(60e-15)
+    assert params.parse_value("0.05p") == pytest.approx(50e-15)
+    assert params.parse_value("2.4e-12") == pytest.approx(2.4e-12)
+    with pytest.raises(MeasureError):
+        params.parse_value("60fF")
+
+
+def test_integrator_loads_by_node():
+    loads = params.integrator_loads(TOP)
+    assert loads["bpi"]["units"] == [(17.25, 17.25), (17.25, 17.25)]
+    assert loads["lpi"]["units"] == [(10.0, 12.0)]
+    assert loads["bpi"]["wire"] == pytest.approx(60e-15)
+    assert loads["lpi"]["wire"] == pytest.approx(50e-15)
+
+
+def test_integrator_loads_fail_without_capacitors():
+    with pytest.raises(MeasureError):
+        params.integrator_loads("* nothing here\n")
+    with pytest.raises(MeasureError):
+        params.integrator_loads(TOP.replace("XC2_00 lpi", "XC2_00 hp"))
+    with pytest.raises(MeasureError):
+        params.integrator_loads(TOP.replace("w=10 l=12", "w=10"))
+
+
+def test_quadratic_fit_known_answer_and_sign():
+    x = [-0.1 + 0.01 * k for k in range(21)]
+    assert params.fit_quadratic(x, [0.002 + 0.01 * v - 0.5 * v * v for v in x]) == pytest.approx(-0.5)
+    assert params.fit_quadratic(x, [0.3 * v * v for v in x]) == pytest.approx(0.3)
+    with pytest.raises(MeasureError):
+        params.fit_quadratic([0.0, 0.1], [0.0, 0.1])
+
+
+def test_echoed_figures():
+    log = "Note: something\nr1_ohm[3]   =  8.2e+03\nalpha = 1.02\nt_gate_s            =  5.3e-07\n"
+    figures = params.echoed(log)
+    assert figures == {"r1_ohm[3]": 8.2e3, "alpha": 1.02, "t_gate_s": 5.3e-7}
+    with pytest.raises(MeasureError):
+        params.echoed("alpha = 1.0x2\n")
