@@ -54,17 +54,22 @@ doc/layout_%.png: build/layout/%.gds layout/picture.py
 
 # datasheet plots and tables from a finished sign-off run, e.g.
 # make datasheet RUN=../clone/build/signoff/gable_biquad
+# THD over amplitude comes from the model, on the parameters that the run's
+# trim bench extracted at tt.
 RUN ?= build/signoff/gable_biquad
 NOISE_RUN ?= $(RUN)
-THD_TABLE ?=
+THD_PARAMS ?= $(RUN)/spec/trim/tt/model/model_params.txt
 run_name = $(shell sed -n 's/^\.\. |$(1)| replace:: //p' doc/datasheet.rst)
 
 .PHONY: datasheet
 
 datasheet: venv
+	mkdir -p build/datasheet
+	$(PYTHON) -c 'import sys; from gable import logic; logic.trim_run(sys.argv[1], sys.argv[2], thd_table=sys.argv[3])' \
+		$(THD_PARAMS) build/datasheet build/datasheet/thd.txt
 	$(PYTHON) -m gable.datasheet $(RUN) --name "$(call run_name,run)" \
 		--noise-run $(NOISE_RUN) --noise-name "$(call run_name,noise run)" \
-		$(if $(THD_TABLE),--thd $(THD_TABLE) --thd-name "$(call run_name,model run)")
+		--thd build/datasheet/thd.txt --thd-name "$(call run_name,model run)"
 
 # trim controller against a scripted tester, e.g. make directed SEED=3
 SEED ?= 1

@@ -4,8 +4,9 @@ gable-biquad datasheet
 .. make datasheet reads these names for the plot footnotes, so change them
    together with the RUN and NOISE_RUN folders it is given.
 
-.. |run| replace:: CI sign-off run of commit ee8a1a4
-.. |noise run| replace:: signoff sim run of the noise bench on the netlists of commit ee8a1a4
+.. |run| replace:: CI sign-off run of commit 51c1c59
+.. |noise run| replace:: CI sign-off run of commit 51c1c59
+.. |model run| replace:: real-number model on the tt parameters of the CI sign-off run of commit 51c1c59
 
 gable-biquad is a second-order bandpass filter for the receive path of an
 ultrasonic flow meter, made as a hard macro for SKY130. It is centred at 1.6 MHz with a Q of
@@ -133,10 +134,8 @@ rows, which the project added. Stretch rows gate nothing.
 
 .. include:: plots/electrical.rst
 
-Six rows are not yet measured: the agreement of the real-number model's f0
-with the transistors, the trim controller's self-checking bench and its reset
-test, and the trim controller's routing violations and setup and hold slack.
-They wait for the model and the trim controller.
+The model row compares the real-number model's f0 with the transistors' at
+the codes that the trim controller found on the model, at 27 C.
 
 Frequency response
 ------------------
@@ -156,8 +155,12 @@ Trim
 
 The trim is done once per part, at 27 C, on the tester. The trim controller
 (``trim_ctrl``) searches the codes by successive approximation from the tester's
-answers. The controller is not signed off yet (see Open items). The rules
-below come from the trim controller description, sections Search, Handshake,
+answers. In sign-off the ``trim`` bench runs the same controller in Icarus
+against the real-number model, with the model's parameters taken from block
+decks at the corner, and applies the codes it finds to the transistor filter.
+The ``logic`` bench checks the controller against an exhaustive search on the
+model for five parameter sets, and the ``flow`` bench takes it through the
+OpenROAD flow on sky130hd. The rules below come from the trim controller description, sections Search, Handshake,
 Ports and Tone amplitude.
 
 1. After a rising edge on ``start``, gm1_code is held at 16 and r1_code is
@@ -291,9 +294,16 @@ Distortion
 ----------
 
 THD at bp with a 100 mV peak tone at f0 is in the electrical table, at every
-corner and over the mismatch samples. THD over the input amplitude will be
-taken from the real-number model, because the sweep is too long for the
-transistor benches. That plot is not made yet.
+corner and over the mismatch samples. THD over the input amplitude comes from
+the real-number model, because the sweep is too long for the transistor
+benches. The model carries the TA's large-signal curve and the followers'
+second-order term from block decks at the corner, and its THD at 100 mV is
+printed by the trim bench beside the transistors' figure. In the |run| the
+model reads 0.17 to 0.24% at 100 mV over the five corners against 0.28 to
+0.54% on the transistors, so the curve below understates the distortion by up
+to a factor of three and shows its shape rather than its level.
+
+.. image:: plots/thd.png
 
 Layout
 ------
@@ -332,11 +342,5 @@ the lvt PMOS bypass switches sit at the vcm end in one n-well.
 Open items
 ----------
 
-* The real-number model and its f0 agreement row, and the THD over amplitude
-  plot that will come from it.
-* The trim controller, its bench, its reset test and its pass through the
-  OpenROAD flow.
 * The top-level layout. Until it is drawn, the bias cell, C1, C2 and the
   wiring are simulated from the schematic with estimated wire loads.
-* The noise figures come from a separate ``signoff sim`` run until a sign-off
-  run carries the noise rows.

@@ -179,3 +179,15 @@ less than its schematic. The schematic
 now gives the finger counts that are drawn (nf=8 for the output sinks, nf=2 for
 the tails and the buffer sinks), and the filter rows were run again on the
 extracted cells.
+
+Model f0 1.6% high
+------------------
+
+The first parameter set gave the X loop only a pole and the Z copy only a gain.
+Evaluated from its transfer function (a scratch calculation, not kept), it put
+f0 at 1.622 MHz at the tt codes r1 6 and gm1 14, where the transistors read
+1.596 MHz. The X loop's DC gain is 0.982 rather than 1, and Iz leads Ix by
+5.5 degrees at 1.6 MHz because the Cc current passes the output devices. Both
+are now fitted from their magnitude and phase at 1.6 MHz (``x_gain_dc`` with
+``f_core_hz``, ``alpha`` with ``f_zlead_hz``), and the same calculation gives
+1.600 MHz. The trim bench reads a model error of 0.25% at tt.

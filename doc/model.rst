@@ -190,3 +190,15 @@ compare with an ac analysis) and ``model_thd_pct`` (harmonics 2 to 9 of bp at
 100 mV peak at that f0). Given ``thd_table``, it also writes the THD at 5 to
 200 mV peak at that f0 as a table of ``amplitude_mv`` and ``thd_pct`` for the
 datasheet, which adds about 2 s.
+
+Agreement with the transistors
+------------------------------
+
+In the CI sign-off run of commit 51c1c59 the model's f0 at the codes it found
+differs from the transistors' by 0.09 to 0.61% at the five corners (row
+model_f0). Over the ten tt mismatch samples it differs by up to 3.0%, because
+the block decks that give the model its parameters draw their own mismatch,
+not that of the filter's cells, so the model is a typical part of the sample's
+corner rather than the sample itself. Its THD at 100 mV is 0.17 to 0.24%
+against 0.28 to 0.54% on the transistors, since the input pairs' and mirrors'
+distortion is not modelled.

@@ -13,33 +13,33 @@
      - 6, 14
      - 1.764, 1.596, 1.418
      - -2.2
-     - 6, 15
+     - 6, 14
      - 6, 13
    * - ss_cold
      - ss, 1.62 V, -40 C, R and C high
-     - 2, 23
-     - 1.766, 1.593, 1.410
-     - -2.4
-     - 2, 23
-     - 2, 21
+     - 2, 22
+     - 1.752, 1.581, 1.400
+     - -2.5
+     - 2, 22
+     - 2, 20
    * - ff_hot
      - ff, 1.98 V, 125 C, R and C low
      - 12, 8
      - 1.761, 1.599, 1.421
      - -2.1
-     - 13, 10
+     - 12, 9
      - 12, 8
    * - ff_hot_low
      - ff, 1.62 V, 125 C, R and C low
-     - 13, 10
-     - 1.757, 1.594, 1.415
-     - -1.8
-     - 13, 10
+     - 12, 9
+     - 1.764, 1.601, 1.421
+     - -1.9
+     - 12, 9
      - 12, 8
    * - fs_hot_low
      - fs, 1.62 V, 125 C, R and C high
-     - 2, 21
-     - 1.778, 1.600, 1.388
+     - 2, 20
+     - 1.762, 1.587, 1.377
      - -1.3
-     - 2, 21
-     - 2, 19
+     - 2, 20
+     - 2, 18

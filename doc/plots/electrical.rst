@@ -11,25 +11,25 @@
      - Status
      - From
    * - f0 after trim, at 27 C, both supply ends
-     - 1.588
-     - 1.594
-     - 1.600
+     - 1.581
+     - 1.585
+     - 1.601
      - MHz
      - at least 1.536, at most 1.664
      - met
      - extracted cells
    * - Q after trim, at 27 C, both supply ends
-     - 0.9515
-     - 0.9642
-     - 0.9952
+     - 0.9451
+     - 0.9592
+     - 0.9785
      -
      - at least 0.85, at most 1.15
      - met
      - extracted cells
    * - Q after trim, at 27 C, fixed-seed mismatch
-     - 0.9493
-     - 0.9705
-     - 1.000
+     - 0.9373
+     - 0.9656
+     - 0.9944
      -
      - at least 0.85, at most 1.15
      - met
@@ -37,7 +37,7 @@
    * - f0 drift from -40 to 125 C at the 27 C trim
      - 11.13
      - 11.13
-     - 13.23
+     - 13.18
      - %
      - at most 15
      - met
@@ -45,7 +45,7 @@
    * - f0 drift from -40 to 125 C, stretch
      - 11.13
      - 11.13
-     - 13.23
+     - 13.18
      - %
      - at most 8
      - missed (stretch goal)
@@ -53,15 +53,15 @@
    * - Bandpass THD at f0, 100 mV peak input
      - 0.2810
      - 0.2810
-     - 0.5355
+     - 0.5367
      - %
      - at most 2
      - met
      - extracted cells
    * - Bandpass THD at f0, 100 mV peak input, fixed-seed mismatch
-     - 0.2467
-     - 0.2785
-     - 0.3135
+     - 0.2521
+     - 0.2796
+     - 0.3084
      - %
      - at most 2
      - met
@@ -69,13 +69,13 @@
    * - Bandpass THD at f0, stretch
      - 0.2810
      - 0.2810
-     - 0.5355
+     - 0.5367
      - %
      - at most 1
      - met (stretch goal)
      - extracted cells
    * - Power-down release until lowpass DC is within 2 mV of final
-     - 1.671
+     - 1.682
      - 1.774
      - 1.798
      - us
@@ -139,52 +139,52 @@
      - met
      - extracted cells
    * - Model f0 against the transistors, at the codes that the model found
-     -
-     -
-     -
+     - 0.08600
+     - 0.2520
+     - 0.6130
      - %
      - at most 2
-     - not yet measured
-     - model against the transistors
+     - met
+     - model against extracted cells
    * - Self-checking trim controller bench, failed checks
-     -
-     -
-     -
+     - 0
+     - 0
+     - 0
      -
      - at most 0
-     - not yet measured
+     - met
      - RTL
    * - Reset test in Icarus, outputs unknown after reset
-     -
-     -
-     -
+     - 0
+     - 0
+     - 0
      -
      - at most 0
-     - not yet measured
+     - met
      - RTL
    * - Trim controller through the stock flow, routing and DRC violations
-     -
-     -
-     -
+     - 0
+     - 0
+     - 0
      -
      - at most 0
-     - not yet measured
+     - met
      - trim controller layout
    * - Trim controller worst setup slack, slow and fast corners, 5% derate
-     -
-     -
-     -
+     - 9.399
+     - 9.399
+     - 9.399
      - ns
      - at least 0
-     - not yet measured
+     - met
      - trim controller layout
    * - Trim controller worst hold slack, slow and fast corners, 5% derate
-     -
-     -
-     -
+     - 0.1622
+     - 0.1622
+     - 0.1622
      - ns
      - at least 0
-     - not yet measured
+     - met
      - trim controller layout
    * - Gain margin of the gm1 DDCCTA X follower, loaded by R1
      - 16.74

@@ -44,6 +44,8 @@ v(bp)/v(in) crosses 0 degrees at the pins.
 | `bias` | spice/bias.spice | low-voltage cascode mirror, 5-bit tail DAC, follower tails, pd inverter, power-down switches, fast charge |
 | `r1_ladder` | spice/r1_ladder.spice | 16 res_high_po units, lvt PMOS bypass switches at the vcm end |
 | `gable_biquad` | spice/gable_biquad.spice | U1 to U3, ladder, C1 and C2 (16 MIM units each), bias, wire loads |
+| `trim_ctrl` | rtl/trim_ctrl.sv | successive approximation of r1_code and gm1_code on the tester's flags, four-phase handshake |
+| `gable_biquad_model` | model/gable_biquad_model.sv | real-number model with the trim pins and power-down timing, parameters from block decks |
 
 ## Pins
 
@@ -65,33 +67,34 @@ doc/trim_controller.rst.
 ## Results
 
 The figures below are the spec table of the `signoff run` that CI made on commit
-b68d844 (2026-12-25), which ended SIGNOFF OPEN. The three DDCCTA cells and the R1
-ladder are simulated from the netlists that Magic extracted from their drawn
-layouts (capacitance only). The bias cell, C1, C2 and the wiring between the
-cells are still schematic, with the estimated wire loads of the top level, which
-is why signoff labels every row "on the schematic". The rows with no figure wait
-for the model and the trim controller (signoff/pending). The trims landed at
-these codes (r1, gm1) at 27 C:
+51c1c59 (2026-12-25), which ended SIGNOFF PASS for all three configurations.
+The three DDCCTA cells and the R1 ladder are simulated from the netlists that
+Magic extracted from their drawn layouts (capacitance only). The bias cell, C1,
+C2 and the wiring between the cells are still schematic, with the estimated
+wire loads of the top level, which is why signoff labels those rows "on the
+schematic". The logic and flow rows come from Icarus and the OpenROAD flow.
+The trim controller found these codes (r1, gm1) on the real-number model at
+27 C, and the transistor figures are taken at them:
 
 | Corner | Process, vdd, temperature, R and C | 1.62 V | 1.98 V |
 |---|---|---|---|
-| tt | tt, 1.8 V, 27 C | 6, 15 | 6, 13 |
-| ss_cold | ss, 1.62 V, -40 C, high | 2, 23 | 2, 21 |
-| ff_hot | ff, 1.98 V, 125 C, low | 13, 10 | 12, 8 |
-| ff_hot_low | ff, 1.62 V, 125 C, low | 13, 10 | 12, 8 |
-| fs_hot_low | fs, 1.62 V, 125 C, high | 2, 21 | 2, 19 |
+| tt | tt, 1.8 V, 27 C | 6, 14 | 6, 13 |
+| ss_cold | ss, 1.62 V, -40 C, high | 2, 22 | 2, 20 |
+| ff_hot | ff, 1.98 V, 125 C, low | 12, 9 | 12, 8 |
+| ff_hot_low | ff, 1.62 V, 125 C, low | 12, 9 | 12, 8 |
+| fs_hot_low | fs, 1.62 V, 125 C, high | 2, 20 | 2, 18 |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| f0 after trim, at 27 C, both supply ends | at least 1.536, at most 1.664 | 1.5885 | MHz | tt temp=27 vdd=1.98 | 1.5885 | 1.5996 | met on the schematic |
-| Q after trim, at 27 C, both supply ends | at least 0.85, at most 1.15 | 0.9515 |  | fs_hot_low temp=27 vdd=1.62 | 0.9515 | 0.9952 | met on the schematic |
-| Q after trim, at 27 C, fixed-seed mismatch | at least 0.85, at most 1.15 | 0.9493 |  | tt sample 4 | 0.9493 | 1.0003 | met on the schematic |
-| f0 drift from -40 to 125 C at the 27 C trim | at most 15 | 13.233 | % | fs_hot_low | 11.131 | 13.233 | met on the schematic |
-| f0 drift from -40 to 125 C, stretch | at most 8 | 13.233 | % | fs_hot_low | 11.131 | 13.233 | missed on the schematic (stretch) |
-| Bandpass THD at f0, 100 mV peak input | at most 2 | 0.5355 | % | fs_hot_low | 0.281 | 0.5355 | met on the schematic |
-| Bandpass THD at f0, 100 mV peak input, fixed-seed mismatch | at most 2 | 0.3135 | % | tt sample 1 | 0.2467 | 0.3135 | met on the schematic |
-| Bandpass THD at f0, stretch | at most 1 | 0.5355 | % | fs_hot_low | 0.281 | 0.5355 | met on the schematic (stretch) |
-| Power-down release until lowpass DC is within 2 mV of final | at most 5 | 1.7982 | us | ff_hot | 1.6708 | 1.7982 | met on the schematic |
+| f0 after trim, at 27 C, both supply ends | at least 1.536, at most 1.664 | 1.581 | MHz | ss_cold temp=27 vdd=1.62 | 1.581 | 1.6006 | met on the schematic |
+| Q after trim, at 27 C, both supply ends | at least 0.85, at most 1.15 | 0.9451 |  | fs_hot_low temp=27 vdd=1.62 | 0.9451 | 0.9785 | met on the schematic |
+| Q after trim, at 27 C, fixed-seed mismatch | at least 0.85, at most 1.15 | 0.9373 |  | tt sample 8 | 0.9373 | 0.9944 | met on the schematic |
+| f0 drift from -40 to 125 C at the 27 C trim | at most 15 | 13.179 | % | fs_hot_low | 11.131 | 13.179 | met on the schematic |
+| f0 drift from -40 to 125 C, stretch | at most 8 | 13.179 | % | fs_hot_low | 11.131 | 13.179 | missed on the schematic (stretch) |
+| Bandpass THD at f0, 100 mV peak input | at most 2 | 0.5367 | % | fs_hot_low | 0.281 | 0.5367 | met on the schematic |
+| Bandpass THD at f0, 100 mV peak input, fixed-seed mismatch | at most 2 | 0.3084 | % | tt sample 1 | 0.2521 | 0.3084 | met on the schematic |
+| Bandpass THD at f0, stretch | at most 1 | 0.5367 | % | fs_hot_low | 0.281 | 0.5367 | met on the schematic (stretch) |
+| Power-down release until lowpass DC is within 2 mV of final | at most 5 | 1.7982 | us | ff_hot | 1.6817 | 1.7982 | met on the schematic |
 | Supply current awake | at most 1000 | 761.47 | uA | tt | 761.47 | 761.47 | met on the schematic |
 | Supply current in power-down | at most 2 | 0.022462 | uA | ff_hot | 0.022462 | 0.022462 | met on the schematic |
 | Bandpass f0 at mid trim codes, typical corner | at least 1.44, at most 1.76 | 1.5531 | MHz | tt | 1.5531 | 1.5531 | met on the schematic |
@@ -99,17 +102,24 @@ these codes (r1, gm1) at 27 C:
 | Phase margin of the gm1 DDCCTA X follower, loaded by R1 | at least 60 | 88.3 | deg | ff_hot_low | 88.3 | 92.4 | met on the schematic |
 | Phase margin of an output DDCCTA X follower, loaded by 2 pF | at least 60 | 65.88 | deg | ff_hot_low | 65.88 | 78.76 | met on the schematic |
 | Supply ramp end until lowpass DC is within 2 mV of final, power-down low | at most 10 | 1.8823 | us | ss_cold | 0.7573 | 1.8823 | met on the schematic |
-| Model f0 against the transistors, at the codes that the model found | at most 2 |  | % |  |  |  | not measured |
-| Self-checking trim controller bench, failed checks | at most 0 |  |  |  |  |  | not measured |
-| Reset test in Icarus, outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Trim controller through the stock flow, routing and DRC violations | at most 0 |  |  |  |  |  | not measured |
-| Trim controller worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Trim controller worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Model f0 against the transistors, at the codes that the model found | at most 2 | 0.613 | % | ss_cold temp=27 | 0.086 | 0.613 | met on the schematic |
+| Self-checking trim controller bench, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Reset test in Icarus, outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Trim controller through the stock flow, routing and DRC violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Trim controller worst setup slack, slow and fast corners, 5% derate | at least 0 | 9.3992 | ns | tt | 9.3992 | 9.3992 | met |
+| Trim controller worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1622 | ns | tt | 0.1622 | 0.1622 | met |
 | Gain margin of the gm1 DDCCTA X follower, loaded by R1 | at least 10 | 16.74 | dB | ff_hot | 16.74 | 17.37 | met on the schematic |
 | Gain margin of an output DDCCTA X follower, loaded by 2 pF | at least 10 | 15.63 | dB | ff_hot | 15.63 | 17.39 | met on the schematic |
+| Output noise density at bp, 1.6 MHz, mid trim codes | no limit | 186.47 | nV/rtHz | tt | 173.12 | 199.33 | measured on the schematic (stretch) |
+| Output noise at bp from 0.8 to 3.2 MHz, mid trim codes | no limit | 240.84 | uV rms | tt | 219.95 | 272.15 | measured on the schematic (stretch) |
 
-The own rows at the end hold the gain margin of each X loop at 10 dB or more.
-The two drawn cells pass their own sign-off in the same CI run (SIGNOFF PASS):
+The model row is judged at the five corners. Over the ten tt mismatch samples
+the model's f0 differs from the transistors' by up to 3.0%, because the block
+decks that give the model its parameters draw their own mismatch, not that of
+the filter's cells. The noise rows have no limit and gate nothing.
+
+The own rows hold the gain margin of each X loop at 10 dB or more. The two
+drawn cells pass their own sign-off in the same CI run (SIGNOFF PASS):
 
 | Cell | Size | DRC (Magic, KLayout) | LVS | Row on the extracted netlist, five corners |
 |---|---|---|---|---|
@@ -117,12 +127,15 @@ The two drawn cells pass their own sign-off in the same CI run (SIGNOFF PASS):
 | r1_ladder | 109.9 x 19.0 um | clean | match | code 15 over code 0, 2.33 to 2.37 (at least 1.67) |
 
 The planted faults are caught in that run: the nbias pull-down driven from
-`pdb` (bandpass_tt reads 0.0035 MHz), the gm1 DAC MSB drained to vss (f0 after
-trim comes out low at the slow corners) and two pair drains swapped in the
-layout script (LVS).
+`pdb` (bandpass_tt), the gm1 DAC MSB drained to vss (the model's gm1 at code 16
+falls from 111 to 65 uA/V and f0 after trim comes out at 1.484 MHz at
+ss_cold), two pair drains swapped in the layout script (LVS) and the trim
+controller's flag sense inverted (50 failed checks in the logic bench).
 
 The crossings that the five corners leave out, and the mismatch samples at
-ff_hot_low and fs_hot_low, are recorded in doc/crossings.rst. Every row there
+ff_hot_low and fs_hot_low, are recorded in doc/crossings.rst (a run of commit
+2499dab, which searched the codes on the transistors; the circuits are the
+same). Every row there
 holds except the 8% drift stretch goal.
 
 ## Layout
@@ -147,7 +160,8 @@ the lvt bypass switches sit at the b end in one n-well tied to b.
 Needed tools: `signoff` (the project's sign-off command), ngspice 45, Magic,
 Netgen and KLayout with the sky130A kit under `$PDK_ROOT`, a Python with the
 klayout module in `$PYTHON_EXE` (CI installs it from PyPI where it is missing),
-python3 with venv, and make. `signoff` is the
+Icarus Verilog (iverilog and vvp), Yosys and OpenROAD with
+OpenROAD-flow-scripts in `$FLOW_HOME`, python3 with venv, and make. `signoff` is the
 only judge of the design. A run is signed off only when the last line that
 `signoff run` prints is `SIGNOFF PASS`; `SIGNOFF OPEN` means that every failing
 item is on the list in signoff/pending.
@@ -161,8 +175,19 @@ Run the tests:
 
     make test
 
+The trim bench extracts the real-number model's parameters from block decks at
+its corner, runs the trim controller against the model in Icarus, and
+simulates the transistor filter at the codes it finds. `make trim_transistors
+CORNER=C` runs the first cut's successive approximation on the transistors
+instead, for comparison. `make logic` runs the controller's self-checking
+bench on the model and its reset test, `make flow` takes it through the
+OpenROAD flow, `make directed` runs a short directed testbench, and
+`make datasheet RUN=...` regenerates the datasheet's plots and tables from a
+sign-off run. The model is described in doc/model.rst and the controller in
+doc/trim_controller.rst.
+
 `make BENCH CORNER=C` runs any one bench (trim, ac, wake, supply, startup,
-stability, ddccta_block, bias_block, ladder_block) at any of the five corners,
+stability, ddccta_block, bias_block, ladder_block, noise) at any of the five corners,
 and `make signoff` runs the whole sign-off. CI (.ci/run) builds the layouts,
 runs the tests and then `signoff run` on each configuration in signoff/.
 
@@ -188,9 +213,9 @@ makes the target exit non-zero once the other cases are done.
 
 ## Open items
 
-signoff/pending lists every row and part that is not met or not built yet: the
-real-number model and its agreement row, the trim controller with its bench,
-reset test and flow, and the planted fault that waits for the controller.
-doc/design_review.rst keeps the reviews of the plan and of the first cut, with
-the run that covers each finding, and doc/failures.rst the design failures met
-so far.
+signoff/pending lists what is not met or not built yet. The top level is not
+drawn, so the bias cell, C1, C2 and the wiring between the cells are still
+simulated from the schematic with estimated wire loads. doc/datasheet.rst is
+the datasheet, doc/design_review.rst keeps the reviews of the plan and of the
+first cut with the run that covers each finding, and doc/failures.rst the
+design failures met so far.
