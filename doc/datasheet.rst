@@ -97,7 +97,7 @@ Pins
 
 The R1 and tail steps come from ``signoff sim`` runs of the ladder_block bench
 (extracted ladder) and the bias_block bench (schematic) at tt on the netlists
-of commit ee8a1a4.
+of commit 8e30af0.
 
 Operating conditions
 --------------------

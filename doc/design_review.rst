@@ -120,9 +120,12 @@ review ran the sign-off benches at six more crossings and worked operating
 points by hand, and its findings are listed below under the numbers of the
 design review's own section, "Review of the first cut". Since then the lock
 holds five corners, f0 and Q after trim at both supply ends, and THD over ten
-fixed-seed mismatch samples at tt. The last column gives schematic figures
-from ``signoff sim`` runs on commit 6aea90f. The failures met on the way are
-in the design failures notes.
+fixed-seed mismatch samples at tt. In the last column the rows' figures come
+from the CI sign-off run of commit 51c1c59, and the block figures (Iz/Ix, Z
+resistance, follower lag) from a ``signoff sim`` run of the ``ddccta_block``
+and ``stability`` benches at the five corners on commit 8e30af0. In both the
+DDCCTA and the R1 ladder are extracted, the bias cell and the top level
+schematic. The failures met on the way are in the design failures notes.
 
 .. list-table::
    :header-rows: 1
@@ -140,23 +143,24 @@ in the design failures notes.
      - serious
      - Replica bias in each cell (Mr1 copies Mpx in triode, Mr2 copies the
        cascode), wider output devices and cascodes, a wider header.
-     - ``ddccta_block`` at the five corners: Iz/Ix 1.016 to 1.039, Z at
-       z = 1.1 V 259 kOhm or more. Rows q_trimmed (0.930 to 0.999) and thd_bp
+     - ``ddccta_block`` at the five corners: Iz/Ix 1.016 to 1.035, Z at
+       z = 1.1 V 333 kOhm or more. Rows q_trimmed (0.945 to 0.979) and thd_bp
        (0.54% worst, fs_hot_low).
    * - 11
      - The mirror output Mpn was in triode at ff and fs, 125 C, because the
        lvt Vth at L = 0.35 um falls to 0.04 V there.
      - serious
      - Mirror and output devices at L = 0.75 um, at one current density.
-     - Row f0_drift: 13.07% worst (fs_hot_low), against 17.1% before.
-       ``stability`` out_lag_deg 4.4 to 6.9 degrees.
+     - Row f0_drift: 13.18% worst (fs_hot_low), against 17.1% before.
+       ``stability`` out_lag_deg 5.0 to 7.7 degrees, X offset 3.0 mV or less
+       in ``ddccta_block``.
    * - 12
      - Both trims ran to their ends.
      - serious
      - R1 ladder widened to 6.48 to 15.17 kOhm at tt (ratio 2.34) and the
        fixed part of the gm1 DAC cut to 23 units.
      - Rows f0_trimmed and q_trimmed at both supply ends of the five corners:
-       r1 codes 2 to 13, gm1 codes 8 to 20.
+       r1 codes 2 to 12, gm1 codes 8 to 22.
    * - 13
      - THD depended on how well the follower pairs matched, because each
        carried the whole 100 mV.
@@ -173,13 +177,14 @@ in the design failures notes.
      - Current-buffer compensation: Cc returns the X current into ``na``
        through a common-gate device at 20 uA. Rc is gone.
      - Own rows gain_margin_core and gain_margin_out, at least 10 dB:
-       17.1 to 18.9 dB and 15.0 to 17.5 dB over the five corners.
+       16.7 to 17.4 dB and 15.6 to 17.4 dB over the five corners.
    * - 15
      - The nbias fault was caught only by an own check that built its own kit
        header outside sign-off.
      - minor
      - The fault is aimed at bandpass_tt and the own check is gone.
-     - ``[[fault]]`` nbias_pulldown_pdb with fails = "spec:bandpass_tt".
+     - ``[[fault]]`` nbias_pulldown_pdb with fails = "spec:bandpass_tt",
+       caught in the CI sign-off run of commit 51c1c59.
 
 With the DDCCTA and the R1 ladder drawn and extracted, the CI sign-off run of
 commit b68d844 reads Q after trim 0.949 to 1.000 (samples included), drift

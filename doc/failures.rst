@@ -95,8 +95,11 @@ The entries below were met while the schematic was brought to the five locked
 corners. Figures of the failing versions come from ``signoff sim`` runs of the
 named bench on commit e288660, or on the working copies between it and commit
 6aea90f, and from a scratch ngspice copy of the ``ddccta_block`` bench with
-operating-point prints (not kept). Figures after a fix come from
-``signoff sim`` runs on commit 6aea90f.
+operating-point prints on those working copies (not kept). Block figures after
+a fix come from a ``signoff sim`` run of the ``ddccta_block`` and
+``stability`` benches at the five corners on commit 8e30af0, and row figures
+from the CI sign-off run of commit 51c1c59. In both the DDCCTA and the R1
+ladder are extracted, the bias cell and the top level schematic.
 
 Output cascodes in triode at 1.62 V and 125 C
 ---------------------------------------------
@@ -111,8 +114,8 @@ Fix: a Sooch replica in each cell. Mr1 copies the output device in triode under
 the cascode gate and Mr2 copies the cascode at its current density. The output
 devices went to 140/0.75 and the cascodes to 400/0.75 so that both fit in the
 0.48 V between ``vddi`` and x at the top of the swing, and the header doubled
-to 160/0.5. The ``ddccta_block`` bench now reads Iz/Ix of 1.016 to 1.039 and a
-Z resistance of 259 kOhm or more at z = 1.1 V over the five corners.
+to 160/0.5. The ``ddccta_block`` bench now reads Iz/Ix of 1.016 to 1.035 and a
+Z resistance of 333 kOhm or more at z = 1.1 V over the five corners.
 
 Mirror output in triode at ff and fs, 125 C
 -------------------------------------------
@@ -123,9 +126,10 @@ against a Vdsat of 0.23 V. The X offset grew to 28 to 46 mV and the X gain
 fell to 0.82 at fs_hot_low.
 
 Fix: the mirror and the output devices at L = 0.75 um, where Vth stays near
-0.17 V, at one current density, so that ``d`` still sits at ``na``. Mpn now
-keeps 0.11 V above Vdsat at fs_hot_low and 0.17 V at ff_hot_low, and the X
-offset is below 3.5 mV at every corner. A regular-Vt output device would have
+0.17 V, at one current density, so that ``d`` still sits at ``na``. In the
+scratch operating-point copy Mpn keeps 0.11 V above Vdsat at fs_hot_low and
+0.17 V at ff_hot_low, and ``ddccta_block`` reads an X offset of 3.0 mV or less
+at every corner. A regular-Vt output device would have
 given Mpn a full volt, but at ss_cold it leaves the input pair's drain only
 0.19 V above its source at the bottom of the swing and nothing at the top.
 
@@ -139,9 +143,9 @@ Shortening the output devices to L = 0.5 um made it worse (10 degrees at tt),
 since the extra bandwidth only moved the crossover further up.
 
 Fix: the buffer runs at 20 uA on each side, and Cc grew from 0.5 to 0.7 pF.
-The ``stability`` bench reads 66 to 80 degrees and 15 to 17.5 dB for the
-followers and 89 to 93 degrees and 17 to 19 dB for the core. The follower
-lag at 1.6 MHz is 4.4 to 6.9 degrees.
+The ``stability`` bench reads 65.9 to 78.8 degrees and 15.6 to 17.4 dB for the
+followers and 88.3 to 92.4 degrees and 16.7 to 17.4 dB for the core. The
+follower lag at 1.6 MHz is 5.0 to 7.7 degrees.
 
 Trim ranges at their ends
 -------------------------
@@ -155,7 +159,7 @@ trimmed at gm1 code 4 at ff_hot.
 
 Fix: 5 fixed units of 9.4 um, so the ladder spans 6.48 to 15.17 kOhm, and the
 fixed part of the DAC cut from 31 to 23 units. The five corners now trim at r1
-codes 2 to 13 and gm1 codes 8 to 20 at both supply ends.
+codes 2 to 12 and gm1 codes 8 to 22 at both supply ends.
 
 nbias fault gave no figure
 --------------------------
@@ -164,8 +168,9 @@ With the nbias pull-down driven from ``pdb`` the bias does not die. The
 kick follower holds nbias a little above ground, every tail carries a trickle,
 and the filter still works as a bandpass at 3.5 kHz with a Q of 0.99. The
 ``ac`` bench swept from 10 kHz, found no phase zero and gave no value, which
-sign-off does not count as a catch. The sweep now starts at 100 Hz, and
-bandpass_tt reads 0.0035 MHz on the faulty copy.
+sign-off does not count as a catch (faults check of commit 6aea90f, run
+outside CI). The sweep now starts at 100 Hz, and a ``signoff sim`` run of the
+``ac`` bench at tt on a patched copy of commit b847eab read 0.0035 MHz.
 
 Sinks drawn in another model bin
 --------------------------------
@@ -190,4 +195,5 @@ f0 at 1.622 MHz at the tt codes r1 6 and gm1 14, where the transistors read
 5.5 degrees at 1.6 MHz because the Cc current passes the output devices. Both
 are now fitted from their magnitude and phase at 1.6 MHz (``x_gain_dc`` with
 ``f_core_hz``, ``alpha`` with ``f_zlead_hz``), and the same calculation gives
-1.600 MHz. The trim bench reads a model error of 0.25% at tt.
+1.600 MHz. In the CI sign-off run of commit 51c1c59 the trim bench reads a
+model error of 0.25% at tt and 0.61% at worst over the five corners.

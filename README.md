@@ -56,8 +56,8 @@ v(bp)/v(in) crosses 0 degrees at the pins.
 | vcm | input | 1.0 V reference, sinks and sources up to 20 uA of R1 current |
 | iref | input | 10 uA sunk by the macro, constant over temperature |
 | pd | input | high for power-down |
-| r1_code0..3 | input | R1 trim, about 6.48 + 0.579 code kOhm at tt (ladder_block bench at tt, schematic) |
-| gm1_code0..4 | input | gm1 tail, about 8.45 + 0.735 code uA at tt (bias_block bench at tt, schematic) |
+| r1_code0..3 | input | R1 trim, about 6.48 + 0.579 code kOhm at tt (signoff sim run of ladder_block at tt on commit 8e30af0, extracted ladder) |
+| gm1_code0..4 | input | gm1 tail, about 8.45 + 0.735 code uA at tt (signoff sim run of bias_block at tt on commit 8e30af0, schematic bias cell) |
 | bp, lp | output | bandpass and lowpass, 2 pF each; float asleep |
 
 The trim codes come from the tester through the trim controller, whose rules
