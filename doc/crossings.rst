@@ -11,6 +11,12 @@ rows it prints are judged against the locked limits but sign nothing off.
 The figures below come from the run of 2026-12-25 on commit 2499dab, with a
 clean work tree. The DDCCTA cells and the R1 ladder are simulated from their
 extracted netlists, the bias cell and the top level from their schematics.
+At that commit the ``trim`` and ``wake`` benches still searched the codes by
+successive approximation on the transistors. The circuits have not changed
+since, and the codes that the trim controller finds on the model are the
+same or one code apart at the five locked corners (a signoff sim run of the
+trim bench on the circuits of commit b68d844 against the CI sign-off run of
+commit 51c1c59).
 Every case ran. The only row missed anywhere is the f0 drift stretch goal of
 8%, which no corner meets either.
 
