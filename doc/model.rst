@@ -43,11 +43,15 @@ which the self-checking bench uses as its reference.
 Parameter file
 --------------
 
-The model reads its parameters at time zero from the file named by
-``+model_params=FILE``. Every line holds ``name value`` or
-``name[index] value``, and ``#`` starts a comment. A missing file, a missing
-or unknown name, a name given twice, a value that is not a number or a line
-with more than two words stops the simulation with ``$fatal``.
+A parameter set is kept as a text file, one ``name value`` or
+``name[index] value`` a line, with ``#`` starting a comment. The model does
+not read it. Before each compile, gable/params.py turns it into
+``gable_biquad_params.svh`` beside the compiled image, a list of
+``localparam`` scalars and initialised tables, and the model takes it with
+`` `include`` through iverilog's ``-I``. A missing or unknown name, a name
+given twice, a table with a gap, a value that is not a finite number, and a
+value out of its range (negative capacitance, a TA curve that does not fall
+through zero) are refused there, so no compile starts.
 
 .. list-table::
    :header-rows: 1
@@ -66,7 +70,7 @@ with more than two words stops the simulation with ``$fatal``.
      - U1's TA tail current at each code
    * - ``ta_curve_v[0..N-1]``
      - V
-     - TA input, v(bpi) - v(vcm), rising, spanning zero, 4 to 256 points
+     - TA input, v(bpi) - v(vcm), rising, spanning zero, at least 4 points
    * - ``ta_curve_i[0..N-1]``
      -
      - TA output current into C2 over its tail current, falling through zero

@@ -8,7 +8,9 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
+from . import params as model_params
 from . import reset
+from .measure import MeasureError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SHARED = ("tb/gable_tester.sv", "model/gable_biquad_model.sv", "rtl/trim_ctrl.sv")
@@ -59,10 +61,18 @@ def check_tools():
             raise LogicError(f"{tool} is not installed")
 
 
-def build(top, sources, image):
+def build(top, sources, image, params=None):
+    """Compiles top; with a parameter file, the model's include is written beside the image."""
     check_tools()
-    os.makedirs(os.path.dirname(image), exist_ok=True)
-    done = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", image, *sources], cwd=ROOT,
+    folder = os.path.dirname(image)
+    os.makedirs(folder, exist_ok=True)
+    include = []
+    if params is not None:
+        try:
+            include = ["-I", model_params.write_include(params, folder)]
+        except (MeasureError, OSError) as error:
+            raise LogicError(f"parameter set {params}: {error}") from None
+    done = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", image, *include, *sources], cwd=ROOT,
                           capture_output=True, text=True, stdin=subprocess.DEVNULL)
     if done.returncode != 0:
         raise LogicError(f"iverilog failed on {top}:\n{done.stderr.strip()}")
@@ -81,11 +91,14 @@ def simulate(image, args, log):
     return done.stdout
 
 
-def bench_case(image, folder, seed, case):
+def bench_case(folder, seed, case):
     name, r1_code, gm1_code = case
     params = os.path.join(ROOT, "tests", "cases", name)
-    log = os.path.join(folder, name.replace(".txt", ".log"))
-    text = simulate(image, [f"+model_params={params}", f"+seed={seed}",
+    folder = os.path.join(folder, name.replace(".txt", ""))
+    image = os.path.join(folder, "trim_tb.vvp")
+    build("trim_tb", [BENCH, *SHARED], image, params)
+    log = os.path.join(folder, "trim_tb.log")
+    text = simulate(image, [f"+seed={seed}",
                             f"+expect_r1_code={r1_code}", f"+expect_gm1_code={gm1_code}"], log)
     count = figures(text, counts=["failures"])["failures"]
     for line in text.splitlines():
@@ -97,10 +110,8 @@ def bench_case(image, folder, seed, case):
 def bench(folder):
     """Failed checks of the self-checking bench, summed over every parameter set."""
     folder = os.path.join(folder, "trim_tb")
-    image = os.path.join(folder, "trim_tb.vvp")
-    build("trim_tb", [BENCH, *SHARED], image)
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        runs = [pool.submit(bench_case, image, folder, seed, case) for seed, case in enumerate(CASES, start=1)]
+        runs = [pool.submit(bench_case, folder, seed, case) for seed, case in enumerate(CASES, start=1)]
         return sum(run.result() for run in runs)
 
 
@@ -111,8 +122,8 @@ def trim_run(params, folder, thd_table=None):
     written there as a table of amplitude_mv and thd_pct.
     """
     image = os.path.join(folder, "trim_run_tb.vvp")
-    build("trim_run_tb", [TRIM_RUN, *SHARED], image)
-    args = [f"+model_params={os.path.abspath(params)}"]
+    build("trim_run_tb", [TRIM_RUN, *SHARED], image, params)
+    args = []
     if thd_table:
         table = os.path.abspath(thd_table)
         if os.path.exists(table):

@@ -1,8 +1,9 @@
 """Parameters of the real-number model, from block decks at the bench's corner.
 
 Every figure comes from the cells that signoff hands the bench, so on a drawn
-cell it is the extracted netlist's. The file it writes is the model's
-+model_params input, one `name value` or `name[index] value` per line.
+cell it is the extracted netlist's. A parameter set is kept as text, one
+`name value` or `name[index] value` per line, and handed to the model as a
+SystemVerilog include that each compile of the model reads.
 """
 import math
 import os
@@ -337,3 +338,114 @@ def write(params, path):
         handle.write("# model parameters, written by gable.params from block decks\n")
         for name, value in params.items():
             handle.write(f"{name} {value:.6e}\n")
+
+
+NAME = re.compile(r"([a-z][a-z0-9_]*)(?:\[(\d+)\])?")
+
+
+def read(path):
+    """A parameter set from its text file, in file order."""
+    values = {}
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    for number, line in enumerate(lines, start=1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        where = f"{path}:{number}"
+        if len(words) != 2 or not NAME.fullmatch(words[0]):
+            raise MeasureError(f"{where}: expected 'name value', read {line.strip()!r}")
+        try:
+            value = float(words[1])
+        except ValueError:
+            raise MeasureError(f"{where}: {words[1]} is not a number") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{where}: {words[1]} is not finite")
+        if words[0] in values:
+            raise MeasureError(f"{where}: {words[0]} given twice")
+        values[words[0]] = value
+    return values
+
+
+# Every figure that the model reads, and the length of each table. A set that
+# misses one, or carries one that the model does not know, is refused here,
+# before it reaches a compile.
+SCALARS = ("vcm_v", "c1_f", "c2_f", "alpha", "gz_s", "go_s", "f_core_hz", "f_out_hz", "k2_per_v",
+           "iz_max_a", "t_gate_s", "x_gain_dc", "f_zlead_hz")
+TABLES = {"r1_ohm": 16, "gm1_s": 32, "tail_a": 32, "ta_curve_v": None, "ta_curve_i": None}
+POSITIVE = ("c1_f", "c2_f", "alpha", "x_gain_dc", "f_core_hz", "f_zlead_hz", "f_out_hz", "iz_max_a",
+            "r1_ohm", "gm1_s", "tail_a")
+NOT_NEGATIVE = ("gz_s", "go_s", "t_gate_s")
+
+
+def tables(values):
+    """Scalars and tables of a parameter set, each table as a list in index order."""
+    scalars, found = {}, {}
+    for name, value in values.items():
+        match = NAME.fullmatch(name)
+        if not match:
+            raise MeasureError(f"bad parameter name {name}")
+        base, index = match.group(1), match.group(2)
+        if index is None:
+            if base not in SCALARS:
+                raise MeasureError(f"unknown parameter {name}")
+            scalars[base] = value
+        else:
+            if base not in TABLES:
+                raise MeasureError(f"unknown table {name}")
+            found.setdefault(base, {})[int(index)] = value
+    for name in SCALARS:
+        if name not in scalars:
+            raise MeasureError(f"parameter {name} is missing")
+    lists = {}
+    for base, length in TABLES.items():
+        entries = found.get(base, {})
+        size = length or len(entries)
+        missing = [i for i in range(size) if i not in entries]
+        if missing or len(entries) != size:
+            raise MeasureError(f"table {base} needs indices 0 to {size - 1}, has {sorted(entries)}")
+        lists[base] = [entries[i] for i in range(size)]
+    return scalars, lists
+
+
+def check(scalars, lists):
+    for name in POSITIVE:
+        for value in lists.get(name, [scalars.get(name)]):
+            if not value > 0:
+                raise MeasureError(f"{name} must be positive, is {value}")
+    for name in NOT_NEGATIVE:
+        if scalars[name] < 0:
+            raise MeasureError(f"{name} must not be negative, is {scalars[name]}")
+    volts, currents = lists["ta_curve_v"], lists["ta_curve_i"]
+    if len(volts) < 4 or len(currents) != len(volts):
+        raise MeasureError("the TA curve needs at least 4 points of voltage and current")
+    if any(b <= a for a, b in zip(volts, volts[1:])):
+        raise MeasureError("ta_curve_v must rise")
+    if any(b > a + 1e-3 for a, b in zip(currents, currents[1:])):
+        raise MeasureError("ta_curve_i must fall")
+    if not volts[0] < 0 < volts[-1]:
+        raise MeasureError("ta_curve_v must span zero")
+
+
+INCLUDE = "gable_biquad_params.svh"
+
+
+def include_text(values, source):
+    scalars, lists = tables(values)
+    check(scalars, lists)
+    lines = [f"// Model parameters from {source}, written by gable.params; do not edit",
+             f"localparam int curve_points = {len(lists['ta_curve_v'])};"]
+    for name in SCALARS:
+        lines.append(f"localparam real {name} = {scalars[name]:.9e};")
+    for base in TABLES:
+        entries = ", ".join(f"{v:.9e}" for v in lists[base])
+        lines.append(f"real {base} [0:{len(lists[base]) - 1}] = '{{{entries}}};")
+    return "\n".join(lines) + "\n"
+
+
+def write_include(path, folder):
+    """The include for the parameter file at path, in folder; returns the folder."""
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, INCLUDE), "w") as handle:
+        handle.write(include_text(read(path), os.path.basename(path)))
+    return folder

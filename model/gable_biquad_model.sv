@@ -13,25 +13,11 @@ module gable_biquad_model #(
     output real      lp
 );
 
-    localparam int CURVE_MAX = 256;
     localparam int GRID = 1024;
     localparam real PI = 3.14159265358979323846;
 
-    // parameters from the file
-    real r1_ohm[0:15];
-    real gm1_s[0:31];
-    real tail_a[0:31];
-    real ta_curve_v[0:CURVE_MAX-1];
-    real ta_curve_i[0:CURVE_MAX-1];
-    int  curve_points;
-    real c1_f, c2_f, alpha, gz_s, go_s, f_core_hz, f_out_hz, k2_per_v;
-    real iz_max_a, t_gate_s, vcm_v, x_gain_dc, f_zlead_hz;
-
-    bit r1_seen[0:15];
-    bit gm1_seen[0:31];
-    bit tail_seen[0:31];
-    bit curve_v_seen[0:CURVE_MAX-1];
-    bit curve_i_seen[0:CURVE_MAX-1];
+    // parameters of this corner, from the block decks
+    `include "gable_biquad_params.svh"
 
     // TA curve on a uniform grid
     real grid_i[0:GRID-1];
@@ -59,207 +45,15 @@ module gable_biquad_model #(
 
     bit  loaded = 0;
 
-    // parameter file
-
-    function automatic bit is_number(input string text);
-        int i, digits, exponent_digits;
-        i = 0;
-        digits = 0;
-        if (text.len() == 0) return 0;
-        if (text[0] == "+" || text[0] == "-") i++;
-        while (i < text.len() && text[i] >= "0" && text[i] <= "9") begin i++; digits++; end
-        if (i < text.len() && text[i] == ".") begin
-            i++;
-            while (i < text.len() && text[i] >= "0" && text[i] <= "9") begin i++; digits++; end
-        end
-        if (digits == 0) return 0;
-        if (i < text.len() && (text[i] == "e" || text[i] == "E")) begin
-            i++;
-            if (i < text.len() && (text[i] == "+" || text[i] == "-")) i++;
-            exponent_digits = 0;
-            while (i < text.len() && text[i] >= "0" && text[i] <= "9") begin i++; exponent_digits++; end
-            if (exponent_digits == 0) return 0;
-        end
-        return i == text.len();
-    endfunction
-
-    function automatic bit is_index(input string text);
-        if (text.len() == 0 || text.len() > 4) return 0;
-        for (int i = 0; i < text.len(); i++)
-            if (text[i] < "0" || text[i] > "9") return 0;
-        return 1;
-    endfunction
-
-    localparam int SCALARS = 13;
-    real scalar_value[0:SCALARS-1];
-    bit  scalar_seen[0:SCALARS-1];
-
-    function automatic string scalar_name(input int slot);
-        case (slot)
-            0: return "c1_f";
-            1: return "c2_f";
-            2: return "alpha";
-            3: return "gz_s";
-            4: return "go_s";
-            5: return "f_core_hz";
-            6: return "f_out_hz";
-            7: return "k2_per_v";
-            8: return "iz_max_a";
-            9: return "t_gate_s";
-            10: return "vcm_v";
-            11: return "x_gain_dc";
-            default: return "f_zlead_hz";
-        endcase
-    endfunction
-
-    task automatic assign_value(input string where, input string name, input real value);
-        string base, digits;
-        int open, index;
-        base = name;
-        index = -1;
-        open = -1;
-        for (int i = 0; i < name.len(); i++)
-            if (name[i] == "[") begin open = i; break; end
-        if (open >= 0) begin
-            digits = name.substr(open+1, name.len()-2);
-            if (open == 0 || name[name.len()-1] != "]" || !is_index(digits))
-                $fatal(1, "%s: bad name %s", where, name);
-            base = name.substr(0, open-1);
-            index = digits.atoi();
-        end
-
-        if (base == "r1_ohm") begin
-            if (index < 0 || index > 15) $fatal(1, "%s: %s needs an index 0 to 15", where, name);
-            if (r1_seen[index]) $fatal(1, "%s: %s given twice", where, name);
-            r1_seen[index] = 1;
-            r1_ohm[index] = value;
-        end else if (base == "gm1_s") begin
-            if (index < 0 || index > 31) $fatal(1, "%s: %s needs an index 0 to 31", where, name);
-            if (gm1_seen[index]) $fatal(1, "%s: %s given twice", where, name);
-            gm1_seen[index] = 1;
-            gm1_s[index] = value;
-        end else if (base == "tail_a") begin
-            if (index < 0 || index > 31) $fatal(1, "%s: %s needs an index 0 to 31", where, name);
-            if (tail_seen[index]) $fatal(1, "%s: %s given twice", where, name);
-            tail_seen[index] = 1;
-            tail_a[index] = value;
-        end else if (base == "ta_curve_v") begin
-            if (index < 0 || index >= CURVE_MAX)
-                $fatal(1, "%s: %s needs an index 0 to %0d", where, name, CURVE_MAX - 1);
-            if (curve_v_seen[index]) $fatal(1, "%s: %s given twice", where, name);
-            curve_v_seen[index] = 1;
-            ta_curve_v[index] = value;
-        end else if (base == "ta_curve_i") begin
-            if (index < 0 || index >= CURVE_MAX)
-                $fatal(1, "%s: %s needs an index 0 to %0d", where, name, CURVE_MAX - 1);
-            if (curve_i_seen[index]) $fatal(1, "%s: %s given twice", where, name);
-            curve_i_seen[index] = 1;
-            ta_curve_i[index] = value;
-        end else begin
-            if (index >= 0) $fatal(1, "%s: unknown table %s", where, name);
-            for (int slot = 0; slot < SCALARS; slot++)
-                if (name == scalar_name(slot)) begin
-                    if (scalar_seen[slot]) $fatal(1, "%s: %s given twice", where, name);
-                    scalar_seen[slot] = 1;
-                    scalar_value[slot] = value;
-                    return;
-                end
-            $fatal(1, "%s: unknown name %s", where, name);
-        end
-    endtask
-
-    task automatic read_params;
-        string path, line, name, value, extra, where;
-        int fd, count, number, hash;
-        if (!$value$plusargs("model_params=%s", path))
-            $fatal(1, "gable_biquad_model: no +model_params=FILE given");
-        fd = $fopen(path, "r");
-        if (fd == 0) $fatal(1, "gable_biquad_model: cannot open %s", path);
-        number = 0;
-        while (!$feof(fd)) begin
-            line = "";
-            if ($fgets(line, fd) == 0) break;
-            number++;
-            where = $sformatf("%s:%0d", path, number);
-            hash = -1;
-            for (int i = 0; i < line.len(); i++)
-                if (line[i] == "#") begin hash = i; break; end
-            if (hash == 0) continue;
-            if (hash > 0) line = line.substr(0, hash-1);
-            while (line.len() > 0 && (line[line.len()-1] == "\n" || line[line.len()-1] == "\r"))
-                line = line.substr(0, line.len()-2);
-            name = "";
-            value = "";
-            extra = "";
-            count = $sscanf(line, "%s %s %s", name, value, extra);
-            if (count <= 0) continue;
-            if (count != 2) $fatal(1, "%s: expected 'name value', read '%s'", where, line);
-            if (!is_number(value)) $fatal(1, "%s: %s is not a number", where, value);
-            assign_value(where, name, value.atoreal());
-        end
-        $fclose(fd);
-        check_params(path);
-    endtask
-
-    task automatic check_params(input string path);
-        for (int i = 0; i < SCALARS; i++)
-            if (!scalar_seen[i]) $fatal(1, "%s: %s is missing", path, scalar_name(i));
-        c1_f = scalar_value[0];
-        c2_f = scalar_value[1];
-        alpha = scalar_value[2];
-        gz_s = scalar_value[3];
-        go_s = scalar_value[4];
-        f_core_hz = scalar_value[5];
-        f_out_hz = scalar_value[6];
-        k2_per_v = scalar_value[7];
-        iz_max_a = scalar_value[8];
-        t_gate_s = scalar_value[9];
-        vcm_v = scalar_value[10];
-        x_gain_dc = scalar_value[11];
-        f_zlead_hz = scalar_value[12];
-        for (int i = 0; i < 16; i++) begin
-            if (!r1_seen[i]) $fatal(1, "%s: r1_ohm[%0d] is missing", path, i);
-            if (!(r1_ohm[i] > 0)) $fatal(1, "%s: r1_ohm[%0d] must be positive", path, i);
-        end
-        for (int i = 0; i < 32; i++) begin
-            if (!gm1_seen[i]) $fatal(1, "%s: gm1_s[%0d] is missing", path, i);
-            if (!tail_seen[i]) $fatal(1, "%s: tail_a[%0d] is missing", path, i);
-            if (!(gm1_s[i] > 0) || !(tail_a[i] > 0))
-                $fatal(1, "%s: gm1_s[%0d] and tail_a[%0d] must be positive", path, i, i);
-        end
-
-        curve_points = 0;
-        for (int i = 0; i < CURVE_MAX; i++)
-            if (curve_v_seen[i] || curve_i_seen[i]) curve_points = i + 1;
-        if (curve_points < 4) $fatal(1, "%s: ta_curve needs at least 4 points", path);
-        for (int i = 0; i < curve_points; i++) begin
-            if (!curve_v_seen[i]) $fatal(1, "%s: ta_curve_v[%0d] is missing", path, i);
-            if (!curve_i_seen[i]) $fatal(1, "%s: ta_curve_i[%0d] is missing", path, i);
-            if (i > 0 && !(ta_curve_v[i] > ta_curve_v[i-1]))
-                $fatal(1, "%s: ta_curve_v must rise at index %0d", path, i);
-            if (i > 0 && ta_curve_i[i] > ta_curve_i[i-1] + 1e-3)
-                $fatal(1, "%s: ta_curve_i must fall at index %0d", path, i);
-        end
-        if (!(ta_curve_v[0] < 0 && ta_curve_v[curve_points-1] > 0))
-            $fatal(1, "%s: ta_curve_v must span zero", path);
-
-        if (!(c1_f > 0 && c2_f > 0 && alpha > 0 && x_gain_dc > 0 && f_core_hz > 0 && f_zlead_hz > 0
-              && f_out_hz > 0 && iz_max_a > 0))
-            $fatal(1, "%s: c1_f, c2_f, alpha, x_gain_dc, f_core_hz, f_zlead_hz, f_out_hz and iz_max_a must be positive",
-                   path);
-        if (gz_s < 0 || go_s < 0 || t_gate_s < 0)
-            $fatal(1, "%s: gz_s, go_s and t_gate_s must not be negative", path);
-    endtask
-
     // TA curve
 
     // The table is interpolated by a natural cubic spline, because the slope
     // at zero sets gm1 and local cubic fits miss it by about 1% on a 25 mV
     // table, which moves the 20 mV phase at 1.6 MHz by 0.3 degree.
-    real curve_m[0:CURVE_MAX-1];
+    real curve_m[0:curve_points-1];
 
     task automatic fit_spline;
-        real sub[0:CURVE_MAX-1], diag[0:CURVE_MAX-1], rhs[0:CURVE_MAX-1];
+        real sub[0:curve_points-1], diag[0:curve_points-1], rhs[0:curve_points-1];
         real h0, h1, ratio;
         int n;
         n = curve_points;
@@ -414,7 +208,6 @@ module gable_biquad_model #(
         int quiet;
         bit asleep, fresh;
 
-        read_params();
         prepare_curve();
         w_core = 2 * PI * f_core_hz;
         w_out = 2 * PI * f_out_hz;

@@ -1,3 +1,6 @@
+import os
+import re
+
 import pytest
 
 from gable import params
@@ -54,3 +57,48 @@ def test_echoed_figures():
     assert figures == {"r1_ohm[3]": 8.2e3, "alpha": 1.02, "t_gate_s": 5.3e-7}
     with pytest.raises(MeasureError):
         params.echoed("alpha = 1.0x2\n")
+
+
+# parameter sets and the model's include
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+TYPICAL = os.path.join(CASES, "model_params_tt.txt")
+
+
+def test_include_of_the_typical_set(tmp_path):
+    params.write_include(TYPICAL, str(tmp_path))
+    text = (tmp_path / params.INCLUDE).read_text()
+    assert "localparam real c1_f = " in text
+    assert "localparam int curve_points = 25;" in text
+    r1 = re.search(r"real r1_ohm \[0:15\] = '\{([^}]*)\};", text).group(1).split(", ")
+    assert float(r1[0]) == pytest.approx(6480) and float(r1[15]) == pytest.approx(15165)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("alpha 1.02\n", ""),
+    ("alpha 1.02\n", "alpha 1.02x\n"),
+    ("alpha 1.02\n", "alpha -1.02\n"),
+    ("alpha 1.02\n", "alpha 1.02 3\n"),
+    ("alpha 1.02\n", "alpha nan\n"),
+    ("alpha 1.02\n", "alpha 1.02\nalpha 1.02\n"),
+    ("alpha 1.02\n", "alpah 1.02\n"),
+    ("r1_ohm[7] ", "r1_ohm[17] "),
+    ("r1_ohm[7] ", "r1_ohm[x] "),
+    ("ta_curve_i[5] ", "ta_curve_q[5] "),
+])
+def test_bad_sets_are_refused(tmp_path, old, new):
+    with open(TYPICAL) as handle:
+        text = handle.read()
+    assert old in text
+    path = tmp_path / "params.txt"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(MeasureError):
+        params.write_include(str(path), str(tmp_path))
+
+
+def test_curve_must_fall_through_zero(tmp_path):
+    values = params.read(TYPICAL)
+    first, last = values["ta_curve_i[0]"], values["ta_curve_i[24]"]
+    values["ta_curve_i[0]"], values["ta_curve_i[24]"] = last, first
+    with pytest.raises(MeasureError):
+        params.include_text(values, "swapped")
