@@ -4,7 +4,7 @@ CONFIG := signoff/gable_biquad.toml
 CORNER ?= tt
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-BENCHES := trim ac wake supply startup stability ddccta_block bias_block ladder_block noise logic flow
+BENCHES := trim tone ac wake supply startup stability ddccta_block bias_block ladder_block noise logic flow
 
 .PHONY: all venv test signoff crossings trim_transistors $(BENCHES)
 
@@ -19,9 +19,12 @@ $(PYTHON):
 test: venv
 	$(PYTHON) -m pytest tests
 
-# one bench at one corner, e.g. make ac CORNER=ss_cold
+# one bench at one corner, e.g. make ac CORNER=ss_cold; SAMPLES=10 adds the
+# fixed-seed mismatch samples of the rows that have them
+SAMPLES ?= 0
+
 $(BENCHES): venv
-	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) $@ --corner $(CORNER)
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) $@ --corner $(CORNER) --samples $(SAMPLES)
 
 # the first cut's successive approximation on the transistors, for comparison
 trim_transistors: venv

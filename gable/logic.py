@@ -130,7 +130,7 @@ def trim_run(params, folder, thd_table=None):
             os.remove(table)
         args.append(f"+thd_table={table}")
     text = simulate(image, args, os.path.join(folder, "trim_run.log"))
-    found = figures(text, counts=["r1_code", "gm1_code"], values=["model_f0_hz", "model_thd_pct"])
+    found = figures(text, counts=["r1_code", "gm1_code"], values=["model_f0_hz", "model_q", "model_thd_pct"])
     if thd_table and not os.path.exists(table):
         raise LogicError(f"trim_run_tb wrote no THD table to {table}")
     return found

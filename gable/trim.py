@@ -121,19 +121,11 @@ def main(argv):
     print(f"f0_hot_mhz = {f0_hot / 1e6:.5f}")
     print(f"drift_pct = {measure.drift_pct(f0, [f0_cold, f0_hot]):.3f}")
 
-    temps = {TRIM_TEMP: f0, -40.0: f0_cold, 125.0: f0_hot}
-    f_tone = temps.get(corner.temp)
-    if f_tone is None:
-        f_tone, _ = filt.centre(r1_code, gm1_code, corner.temp)
-    spectra = filt.tone(r1_code, gm1_code, corner.temp, f_tone, TONE_PEAK)
-    bp, pin = spectra["v(bp)"], spectra["v(in)"]
-    print(f"thd_pct = {bp['thd']:.4f}")
-    lead = bp["harmonics"][1][3] - pin["harmonics"][1][3]
-    print(f"tone_shift_pct = {measure.centre_shift_pct(lead, q):.3f}")
     if model is not None:
         print(f"model_f0_mhz = {model['model_f0_hz'] / 1e6:.5f}")
         print(f"model_error_pct = {abs(model['model_f0_hz'] / f0 - 1) * 100:.3f}")
-        print(f"model_thd_pct = {model['model_thd_pct']:.4f}")
+        print(f"model_q = {model['model_q']:.4f}")
+        print(f"model_q_error_pct = {(model['model_q'] / q - 1) * 100:.3f}")
     return 0
 
 

@@ -67,7 +67,7 @@ module trim_run_tb;
     endtask
 
     initial begin
-        real f0, thd, f_thd;
+        real f0, bw, f_peak, thd, f_thd;
         bit finished;
         string thd_path;
 
@@ -93,10 +93,12 @@ module trim_run_tb;
         wait (flag_valid === 0);
 
         tester.phase_zero(F0_PEAK, f0);
+        tester.bandwidth(F0_PEAK, bw, f_peak);
         tester.thd(f0, THD_PEAK, thd, f_thd);
         $display("r1_code = %0d", r1_code);
         $display("gm1_code = %0d", gm1_code);
         $display("model_f0_hz = %.6e", f0);
+        $display("model_q = %.6f", f0 / bw);
         $display("model_thd_pct = %.6f", thd);
         if ($value$plusargs("thd_table=%s", thd_path)) write_thd_table(thd_path, f0);
         $finish;

@@ -17,11 +17,12 @@ tb/trim_tb.sv:355: $finish called at 3277200000 (1ps)
 RUN_OUTPUT = """r1_code = 6
 gm1_code = 17
 model_f0_hz = 1.593359e+06
+model_q = 0.981200
 model_thd_pct = 0.318395
 tb/trim_run_tb.sv:74: $finish called at 3302755000 (1ps)
 """
 
-RUN_FIGURES = dict(counts=["r1_code", "gm1_code"], values=["model_f0_hz", "model_thd_pct"])
+RUN_FIGURES = dict(counts=["r1_code", "gm1_code"], values=["model_f0_hz", "model_q", "model_thd_pct"])
 
 
 # figure lines
@@ -32,7 +33,8 @@ def test_bench_count():
 
 def test_trim_run_figures():
     found = logic.figures(RUN_OUTPUT, **RUN_FIGURES)
-    assert found == {"r1_code": 6, "gm1_code": 17, "model_f0_hz": 1.593359e6, "model_thd_pct": 0.318395}
+    assert found == {"r1_code": 6, "gm1_code": 17, "model_f0_hz": 1.593359e6, "model_q": 0.9812,
+                     "model_thd_pct": 0.318395}
     assert isinstance(found["r1_code"], int)
 
 
@@ -108,12 +110,14 @@ def test_bad_parameter_file_stops_the_run(tmp_path, old, new):
 
 
 # The one run of the controller on the model, about 11 s in Icarus. The
-# transfer function of the typical set puts f0 at 1.59337 MHz at these codes.
+# transfer function of the typical set puts f0 at 1.59337 MHz at these codes,
+# and its -3 dB edges at 1.0858 and 2.7404 MHz, so Q is 0.9634.
 def test_trim_run_on_the_typical_part(tmp_path):
     table = tmp_path / "thd.txt"
     found = logic.trim_run(os.path.join(CASES, "model_params_tt.txt"), str(tmp_path), thd_table=str(table))
     assert (found["r1_code"], found["gm1_code"]) == (6, 17)
     assert found["model_f0_hz"] == pytest.approx(1.59337e6, rel=1e-4)
+    assert found["model_q"] == pytest.approx(0.9634, rel=2e-3)
     assert 0.1 < found["model_thd_pct"] < 1.0
 
     lines = table.read_text().split("\n")
