@@ -166,10 +166,16 @@ only judge of the design. A run is signed off only when the last line that
 `signoff run` prints is `SIGNOFF PASS`; `SIGNOFF OPEN` means that every failing
 item is on the list in signoff/pending.
 
-Run the trimmed filter at tt and print its figures (trim codes, f0, Q, drift,
-THD):
+Run the trimmed filter at tt and print its figures (trim codes, f0 and Q at
+both supply ends, drift, and the model's f0 and Q beside them):
 
     make trim CORNER=tt
+
+It runs the one corner without mismatch samples and takes about a minute on
+8 cores (1 min 7 s for `make trim CORNER=tt` on commit ab219a7, with other
+simulations running). `make trim CORNER=tt SAMPLES=10` adds the ten
+fixed-seed mismatch samples, and `make tone CORNER=tt` gives the bandpass THD
+at 100 mV peak.
 
 Run the tests:
 
