@@ -86,18 +86,16 @@ Pins
      - High for power-down
    * - r1_code0 to r1_code3
      - input
-     - R1 trim, static. R1 is about 6.48 + 0.579 x code kOhm at tt.
+     - R1 trim, static
    * - gm1_code0 to gm1_code4
      - input
-     - gm1 trim, static. The U1 TA tail is about 8.45 + 0.735 x code uA at tt.
+     - gm1 trim, static
    * - bp, lp
      - output
      - Bandpass and lowpass, each loaded by at most 2 pF. They float in
        power-down.
 
-The R1 and tail steps come from ``signoff sim`` runs of the ladder_block bench
-(extracted ladder) and the bias_block bench (schematic) at tt on the netlists
-of commit 8e30af0.
+.. include:: plots/steps.rst
 
 Operating conditions
 --------------------
@@ -240,10 +238,10 @@ the tester then lowers ``flag_valid``. The timing rules are:
      - at most 20 mV peak
 
 The tone must stay small because the TA compresses. f0 falls with signal
-level, and the trim bench records the shift at a 100 mV peak tone, which is
--1.3 to -2.4% in the table below. The shift goes as the square of the
-amplitude, so at 20 mV it is below 0.1%. A part trimmed with a 100 mV tone
-would end 1.3 to 2.4% high in small-signal f0.
+level, and the tone bench records the shift at a 100 mV peak tone in the
+table below. The shift goes as the square of the amplitude, so at 20 mV it is
+a twenty-fifth of that figure. A part trimmed with a 100 mV tone would end
+high in small-signal f0 by about the figure in the table.
 
 The codes that the search reaches at 27 C are listed for each sign-off corner
 at its own supply and at both supply ends, with f0 over temperature at the

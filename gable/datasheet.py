@@ -4,7 +4,7 @@ import textwrap
 import os
 import sys
 
-from . import measure, runs
+from . import measure, params, runs
 
 SCRIPT = "gable/datasheet.py"
 SIZE = (4.8, 3.4)
@@ -171,7 +171,7 @@ def row_source(run, row):
     bench = row["bench"]
     if bench not in ANALOG_BENCHES:
         return OTHER_SOURCES.get(bench, bench)
-    model = row["figure"].startswith("trim.model_")
+    model = ".model_" in row["figure"]
     if row["minimum"] is None:
         return "model against the transistors" if model else ""
     bench_root = os.path.join(run, "spec", bench)
@@ -209,9 +209,8 @@ def codes_table(run, corners):
     body = []
     for corner in corners:
         name = corner["name"]
-        folder = runs.bench_folder(run, "trim", name)
-        summary = runs.trim_summary(folder)
-        log = os.path.join(folder, "command.log")
+        summary = runs.trim_summary(runs.bench_folder(run, "trim", name))
+        log = os.path.join(runs.bench_folder(run, "tone", name), "command.log")
         (shift,) = runs.require(runs.printed_figures(log), ["tone_shift_pct"], log)
         f0 = summary["f0_mhz"]
         row = [name, corner_words(corner), f"{summary['r1_code']}, {summary['gm1_code']}",
@@ -223,6 +222,26 @@ def codes_table(run, corners):
     header = ["Corner", "Process, supply, temperature", "r1, gm1", "f0 at -40, 27, 125 C (MHz)",
               "f0 shift, 100 mV tone (%)", "r1, gm1 at 1.62 V", "r1, gm1 at 1.98 V"]
     return list_table(header, body)
+
+
+def trim_steps(params_path):
+    """R1 and the TA tail as a straight line over their codes, from a parameter set."""
+    values = params.read(params_path)
+    try:
+        r1 = [values[f"r1_ohm[{code}]"] for code in range(16)]
+        tail = [values[f"tail_a[{code}]"] for code in range(32)]
+    except KeyError as missing:
+        raise runs.RunError(f"{params_path}: no {missing}") from None
+    return {"r1_kohm": r1[0] / 1e3, "r1_step_kohm": (r1[15] - r1[0]) / 15 / 1e3,
+            "tail_ua": tail[0] * 1e6, "tail_step_ua": (tail[31] - tail[0]) / 31 * 1e6}
+
+
+def steps_text(params_path, corner="tt"):
+    steps = trim_steps(params_path)
+    return (f"At {corner}, R1 is about {steps['r1_kohm']:.2f} + {steps['r1_step_kohm']:.3f} x r1_code "
+            f"kOhm and the U1 TA tail about {steps['tail_ua']:.2f} + {steps['tail_step_ua']:.3f} x "
+            "gm1_code uA, from the block decks that gave the trim bench its model parameters "
+            "at 27 C.\n")
 
 
 def noise_table(values, corners):
@@ -284,6 +303,8 @@ def main(argv=None):
         plot_noise(noise_run, corners, os.path.join(out, "noise.png"), noise_name)
         write(os.path.join(out, "electrical.rst"), electrical_table(args.run, rows), args.name)
         write(os.path.join(out, "codes.rst"), codes_table(args.run, corners), args.name)
+        steps_params = os.path.join(runs.bench_folder(args.run, "trim", "tt"), "model", "model_params.txt")
+        write(os.path.join(out, "steps.rst"), steps_text(steps_params), args.name)
         write(os.path.join(out, "noise.rst"), noise_table(runs.spec_values(noise_run), corners), noise_name)
         if args.thd:
             amplitudes, thd = runs.read_thd_table(args.thd)

@@ -1,6 +1,9 @@
 import os
 
+import pytest
+
 from gable import datasheet, runs
+from gable.measure import MeasureError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -47,3 +50,24 @@ def test_incomplete_run_fails(tmp_path, monkeypatch, capsys):
     code = datasheet.main([RUN, "--name", "test run", "--config", CONFIG, "--out", str(tmp_path)])
     assert code == 1
     assert "no such run folder" in capsys.readouterr().err
+
+
+def test_trim_steps_known_answer():
+    steps = datasheet.trim_steps(os.path.join(CASES, "model_params_tt.txt"))
+    assert steps["r1_kohm"] == pytest.approx(6.48)
+    assert steps["r1_step_kohm"] == pytest.approx(0.579)
+    assert steps["tail_step_ua"] > 0
+    text = datasheet.steps_text(os.path.join(CASES, "model_params_tt.txt"))
+    assert "6.48 + 0.579 x r1_code kOhm" in text
+
+
+def test_trim_steps_need_every_code(tmp_path):
+    with open(os.path.join(CASES, "model_params_tt.txt")) as handle:
+        text = handle.read()
+    path = tmp_path / "params.txt"
+    path.write_text(text.replace("r1_ohm[15] 15165\n", ""))
+    with pytest.raises(runs.RunError):
+        datasheet.trim_steps(str(path))
+    path.write_text(text.replace("r1_ohm[15] 15165", "r1_ohm[15] 15k"))
+    with pytest.raises(MeasureError):
+        datasheet.trim_steps(str(path))
