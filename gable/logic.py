@@ -1,4 +1,4 @@
-"""The trim controller in Icarus: its self-checking bench on the model, its reset test, and trim runs."""
+"""The trim controller in Icarus: its benches on the model and on a scripted tester, its reset test, and trim runs."""
 import math
 import os
 import re
@@ -14,6 +14,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SHARED = ("tb/gable_tester.sv", "model/gable_biquad_model.sv", "rtl/trim_ctrl.sv")
 BENCH = "tb/trim_tb.sv"
 TRIM_RUN = "tb/trim_run_tb.sv"
+DIRECTED = ("tb/trim_ctrl_directed_tb.sv", "rtl/trim_ctrl.sv")
+SEEDS = (1, 2, 3, 4)
 
 # parameter sets and the codes that each is meant to need
 CASES = [
@@ -59,8 +61,11 @@ def check_tools():
             raise LogicError(f"{tool} is not installed")
 
 
-def build(top, sources, image):
+def build(top, sources, image, params=None):
+    """Compile top into image. A bench that contains the model gets its parameter file as params."""
     check_tools()
+    if params is not None and not os.path.isfile(params):
+        raise LogicError(f"model parameter file {params} does not exist")
     os.makedirs(os.path.dirname(image), exist_ok=True)
     done = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", image, *sources], cwd=ROOT,
                           capture_output=True, text=True, stdin=subprocess.DEVNULL)
@@ -68,12 +73,16 @@ def build(top, sources, image):
         raise LogicError(f"iverilog failed on {top}:\n{done.stderr.strip()}")
 
 
-def simulate(image, args, log):
+def simulate(image, args, log, params=None):
+    """Run image and keep its output in log. A bench that contains the model gets its parameter file as params."""
+    if params is not None:
+        args = [f"+model_params={os.path.abspath(params)}", *args]
     try:
         done = subprocess.run(["vvp", "-n", image, *args], cwd=ROOT, capture_output=True, text=True,
                               stdin=subprocess.DEVNULL, timeout=TIMEOUT_S)
     except subprocess.TimeoutExpired:
         raise LogicError(f"vvp timed out after {TIMEOUT_S} s, see {log}") from None
+    os.makedirs(os.path.dirname(log), exist_ok=True)
     with open(log, "w") as handle:
         handle.write(done.stdout + done.stderr)
     if done.returncode != 0:
@@ -81,27 +90,52 @@ def simulate(image, args, log):
     return done.stdout
 
 
-def bench_case(image, folder, seed, case):
-    name, r1_code, gm1_code = case
-    params = os.path.join(ROOT, "tests", "cases", name)
-    log = os.path.join(folder, name.replace(".txt", ".log"))
-    text = simulate(image, [f"+model_params={params}", f"+seed={seed}",
-                            f"+expect_r1_code={r1_code}", f"+expect_gm1_code={gm1_code}"], log)
+def failed_checks(text, name):
+    """The failure count of a bench's output, which must match its FAIL lines, each echoed under name."""
     count = figures(text, counts=["failures"])["failures"]
-    for line in text.splitlines():
-        if line.startswith("FAIL"):
-            print(f"{name}: {line}", file=sys.stderr)
+    lines = [line for line in text.splitlines() if line.startswith("FAIL")]
+    for line in lines:
+        print(f"{name}: {line}", file=sys.stderr)
+    if len(lines) != count:
+        raise LogicError(f"{name} counts {count} failures but prints {len(lines)} FAIL lines")
     return count
 
 
-def bench(folder):
-    """Failed checks of the self-checking bench, summed over every parameter set."""
-    folder = os.path.join(folder, "trim_tb")
-    image = os.path.join(folder, "trim_tb.vvp")
-    build("trim_tb", [BENCH, *SHARED], image)
+def model_case(folder, seed, case):
+    """Failed checks of the self-checking bench on the model, for one parameter set."""
+    name, r1_code, gm1_code = case
+    params = os.path.join(ROOT, "tests", "cases", name)
+    stem = name.replace(".txt", "")
+    image = os.path.join(folder, "trim_tb", f"{stem}.vvp")
+    build("trim_tb", [BENCH, *SHARED], image, params=params)
+    text = simulate(image, [f"+seed={seed}", f"+expect_r1_code={r1_code}", f"+expect_gm1_code={gm1_code}"],
+                    os.path.join(folder, "trim_tb", f"{stem}.log"), params=params)
+    return failed_checks(text, name)
+
+
+def directed_case(image, folder, seed):
+    """Failed checks of the directed bench for one seed."""
+    name = f"directed seed {seed}"
+    text = simulate(image, [f"+seed={seed}"], os.path.join(folder, "directed", f"seed_{seed}.log"))
+    return failed_checks(text, name)
+
+
+def benches(folder):
+    """Failed checks of every controller bench, and the reset test's unknown output bits."""
+    image = os.path.join(folder, "directed", "trim_ctrl_directed_tb.vvp")
+    build("trim_ctrl_directed_tb", DIRECTED, image)
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        runs = [pool.submit(bench_case, image, folder, seed, case) for seed, case in enumerate(CASES, start=1)]
-        return sum(run.result() for run in runs)
+        runs = [pool.submit(model_case, folder, seed, case) for seed, case in enumerate(CASES, start=1)]
+        runs += [pool.submit(directed_case, image, folder, seed) for seed in SEEDS]
+        failures = sum(run.result() for run in runs)
+
+    try:
+        text = reset.simulate(os.path.join(folder, "reset"), [os.path.join(ROOT, s) for s in reset.SOURCES])
+        unknown = reset.unknown_outputs(text)
+        failures += failed_checks(text, "reset test")
+    except reset.ResetTestError as error:
+        raise LogicError(f"reset test: {error}") from None
+    return failures, unknown
 
 
 def trim_run(params, folder, thd_table=None):
@@ -111,14 +145,14 @@ def trim_run(params, folder, thd_table=None):
     written there as a table of amplitude_mv and thd_pct.
     """
     image = os.path.join(folder, "trim_run_tb.vvp")
-    build("trim_run_tb", [TRIM_RUN, *SHARED], image)
-    args = [f"+model_params={os.path.abspath(params)}"]
+    build("trim_run_tb", [TRIM_RUN, *SHARED], image, params=params)
+    args = []
     if thd_table:
         table = os.path.abspath(thd_table)
         if os.path.exists(table):
             os.remove(table)
         args.append(f"+thd_table={table}")
-    text = simulate(image, args, os.path.join(folder, "trim_run.log"))
+    text = simulate(image, args, os.path.join(folder, "trim_run.log"), params=params)
     found = figures(text, counts=["r1_code", "gm1_code"], values=["model_f0_hz", "model_thd_pct"])
     if thd_table and not os.path.exists(table):
         raise LogicError(f"trim_run_tb wrote no THD table to {table}")
@@ -129,13 +163,12 @@ def main():
     folder = os.path.abspath(os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "logic"))
     started = time.monotonic()
     try:
-        failures = bench(folder)
-        unknown = reset.run(os.path.join(folder, "reset"), [os.path.join(ROOT, s) for s in reset.SOURCES])
-    except (LogicError, reset.ResetTestError, OSError) as error:
+        failures, unknown = benches(folder)
+    except (LogicError, OSError) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
-    print(f"logic: {len(CASES)} parameter sets and the reset test in {time.monotonic() - started:.0f} s",
-          file=sys.stderr)
+    print(f"logic: {len(CASES)} parameter sets, {len(SEEDS)} directed seeds and the reset test"
+          f" in {time.monotonic() - started:.0f} s", file=sys.stderr)
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown}")
     return 0

@@ -6,24 +6,32 @@ import subprocess
 import sys
 
 SOURCES = ("tb/trim_ctrl_reset_tb.sv", "rtl/trim_ctrl.sv")
-FIGURE = re.compile(r"^unknown_outputs = (\S*)$", re.MULTILINE)
 
 
 class ResetTestError(Exception):
     pass
 
 
-def unknown_outputs(text):
-    """The count that the reset testbench prints on its one figure line."""
-    found = FIGURE.findall(text)
+def count(text, name):
+    """The count that the reset testbench prints on its one 'name = N' line."""
+    found = re.findall(rf"^{re.escape(name)} = (\S*)$", text, re.MULTILINE)
     if len(found) != 1:
-        raise ResetTestError(f"expected one 'unknown_outputs = N' line, found {len(found)}")
-    if not found[0].isdigit():
-        raise ResetTestError(f"unknown_outputs is not a count: {found[0]!r}")
+        raise ResetTestError(f"expected one '{name} = N' line, found {len(found)}")
+    if not re.fullmatch(r"[0-9]+", found[0]):
+        raise ResetTestError(f"{name} is not a count: {found[0]!r}")
     return int(found[0])
 
 
-def run(folder, sources=SOURCES):
+def unknown_outputs(text):
+    return count(text, "unknown_outputs")
+
+
+def failed_checks(text):
+    return count(text, "failures")
+
+
+def simulate(folder, sources=SOURCES):
+    """The reset testbench's output, from a fresh build in folder."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise ResetTestError(f"{tool} is not installed")
@@ -42,17 +50,24 @@ def run(folder, sources=SOURCES):
         handle.write(simulated.stdout + simulated.stderr)
     if simulated.returncode != 0:
         raise ResetTestError(f"vvp failed, see {log}")
-    return unknown_outputs(simulated.stdout)
+    return simulated.stdout
+
+
+def run(folder, sources=SOURCES):
+    return unknown_outputs(simulate(folder, sources))
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR") or os.path.join("build", "logic")
     try:
-        count = run(folder)
+        text = simulate(folder)
+        unknown = unknown_outputs(text)
+        failures = failed_checks(text)
     except ResetTestError as error:
         print(f"reset test: {error}", file=sys.stderr)
         return 1
-    print(f"unknown_outputs = {count}")
+    print(f"unknown_outputs = {unknown}")
+    print(f"failures = {failures}")
     return 0
 
 

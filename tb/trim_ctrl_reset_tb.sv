@@ -4,7 +4,7 @@
 module trim_ctrl_reset_tb;
 
     localparam real CLOCK_NS = 50.0;
-    localparam int  OUTPUT_BITS = 13;
+    localparam int  OUTPUT_BITS = 15;
 
     logic       clk = 1'bx;
     logic       rst_n = 1'bx;
@@ -17,22 +17,32 @@ module trim_ctrl_reset_tb;
     logic [4:0] gm1_code;
     logic       busy;
     logic       done;
+    logic       at_limit;
+    logic       error;
 
     trim_ctrl dut (.*);
 
     logic [OUTPUT_BITS-1:0] outputs;
     logic [OUTPUT_BITS-1:0] unknown = '0;
+    int failures = 0;
     bit clock_running = 1'b0;
 
-    assign outputs = {measure_bw, measure_phase, r1_code, gm1_code, busy, done};
+    assign outputs = {measure_bw, measure_phase, r1_code, gm1_code, busy, done, at_limit, error};
+
+    // idle lines, codes at mid scale
+    localparam logic [OUTPUT_BITS-1:0] RESET_VALUE = {2'b00, 4'd8, 5'd16, 4'b0000};
 
     always #(CLOCK_NS / 2) if (clock_running) clk = !clk;
 
     // A bit counts once, however often it is unknown.
-    task automatic check_outputs;
+    task automatic check_outputs(input string when);
         for (int i = 0; i < OUTPUT_BITS; i++)
             if (outputs[i] === 1'bx || outputs[i] === 1'bz)
                 unknown[i] = 1'b1;
+        if (outputs !== RESET_VALUE) begin
+            failures++;
+            $display("FAIL %s: outputs %b, reset value %b", when, outputs, RESET_VALUE);
+        end
     endtask
 
     initial begin
@@ -42,6 +52,7 @@ module trim_ctrl_reset_tb;
         #(4 * CLOCK_NS);
         rst_n = 1'b0;
         #(4 * CLOCK_NS);
+        check_outputs("in reset");
 
         // idle inputs and a running clock, then release between clock edges
         start = 1'b0;
@@ -53,15 +64,16 @@ module trim_ctrl_reset_tb;
         rst_n = 1'b1;
 
         #1;
-        check_outputs();
+        check_outputs("at release");
         repeat (8) @(posedge clk);
         #1;
-        check_outputs();
+        check_outputs("8 clocks after release");
 
         count = 0;
         for (int i = 0; i < OUTPUT_BITS; i++)
             count += unknown[i];
         $display("unknown_outputs = %0d", count);
+        $display("failures = %0d", failures);
         $finish;
     end
 

@@ -27,7 +27,7 @@ module trim_run_tb;
 
     trim_ctrl controller (
         .clk, .rst_n, .start, .flag, .flag_valid, .measure_bw, .measure_phase,
-        .r1_code, .gm1_code, .busy, .done
+        .r1_code, .gm1_code, .busy, .done, .at_limit(), .error()
     );
 
     gable_biquad_model #(.step_ns(STEP_NS)) model (

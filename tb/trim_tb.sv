@@ -22,13 +22,13 @@ module trim_tb;
     logic       measure_bw, measure_phase;
     logic [3:0] r1_code;
     logic [4:0] gm1_code;
-    logic       busy, done;
+    logic       busy, done, at_limit, error;
     real        in, vcm, bp, lp;
     bit         pd;
 
     trim_ctrl controller (
         .clk, .rst_n, .start, .flag, .flag_valid, .measure_bw, .measure_phase,
-        .r1_code, .gm1_code, .busy, .done
+        .r1_code, .gm1_code, .busy, .done, .at_limit, .error
     );
 
     gable_biquad_model #(.step_ns(STEP_NS)) model (
@@ -288,16 +288,22 @@ module trim_tb;
     // handshake rules
 
     realtime valid_rose, measure_rose;
+    real     longest_answer = 0, longest_hold = 0;
 
     always @(posedge measure_bw or posedge measure_phase) measure_rose = $realtime;
 
     always @(flag_valid) begin
         if (flag_valid === 1) begin
             valid_rose = $realtime;
+            if ((valid_rose - measure_rose) / CLOCK_NS > longest_answer)
+                longest_answer = (valid_rose - measure_rose) / CLOCK_NS;
             if (verbose)
                 $display("  answer after %0.1f clocks", (valid_rose - measure_rose) / CLOCK_NS);
-        end else if (verbose && valid_rose > 0) begin
-            $display("  flag_valid high for %0.1f clocks", ($realtime - valid_rose) / CLOCK_NS);
+        end else if (valid_rose > 0) begin
+            if (($realtime - valid_rose) / CLOCK_NS > longest_hold)
+                longest_hold = ($realtime - valid_rose) / CLOCK_NS;
+            if (verbose)
+                $display("  flag_valid high for %0.1f clocks", ($realtime - valid_rose) / CLOCK_NS);
         end
     end
     logic measure_last = 0;
@@ -337,7 +343,7 @@ module trim_tb;
         repeat (5) @(negedge clk);
         #(CLOCK_NS * 0.3) rst_n = 1;
         repeat (3) @(negedge clk);
-        if (busy !== 0 || done !== 0 || measure_bw !== 0 || measure_phase !== 0)
+        if (busy !== 0 || done !== 0 || measure_bw !== 0 || measure_phase !== 0 || at_limit !== 0 || error !== 0)
             fail("outputs not idle after reset");
         start = 1;
         @(negedge clk);
@@ -346,7 +352,7 @@ module trim_tb;
         finished = 0;
         fork
             begin
-                wait (done === 1);
+                wait (done === 1 || error === 1);
                 finished = 1;
             end
             #(TIMEOUT_NS);
@@ -355,15 +361,22 @@ module trim_tb;
 
         if (!finished) begin
             fail($sformatf("no done within %0.0f ms, after %0d trials", TIMEOUT_NS / 1e6, trials));
+        end else if (error !== 0) begin
+            fail($sformatf("error after %0d trials, the handshake timed out", trials));
         end else begin
             @(negedge clk);
             if (busy !== 0) fail("busy still high with done");
+            if (error !== 0) fail("error high with done");
+            if (at_limit !== (expected_r1 == 0 || expected_r1 == 15 || expected_gm1 == 0 || expected_gm1 == 31))
+                fail($sformatf("at_limit %b at r1 %0d gm1 %0d", at_limit, expected_r1, expected_gm1));
             if (trials != 9) fail($sformatf("%0d trials, not 9", trials));
             if (r1_code !== expected_r1 || gm1_code !== expected_gm1)
                 fail($sformatf("ended at r1 %0d gm1 %0d, the model needs r1 %0d gm1 %0d",
                                r1_code, gm1_code, expected_r1, expected_gm1));
-            $display("trimmed to r1_code %0d gm1_code %0d in %0.3f ms, %0d tones", r1_code, gm1_code,
-                     $realtime / 1e6, tester.tones);
+            $display("trimmed to r1_code %0d gm1_code %0d, at_limit %b, in %0.3f ms, %0d tones", r1_code,
+                     gm1_code, at_limit, $realtime / 1e6, tester.tones);
+            $display("longest tester wait: answer after %0.0f clocks, flag_valid high for %0.0f clocks",
+                     longest_answer, longest_hold);
         end
         $display("failures = %0d", failures);
         $finish;

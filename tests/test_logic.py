@@ -28,6 +28,17 @@ RUN_FIGURES = dict(counts=["r1_code", "gm1_code"], values=["model_f0_hz", "model
 
 def test_bench_count():
     assert logic.figures(BENCH_OUTPUT, counts=["failures"]) == {"failures": 2}
+    assert logic.failed_checks(BENCH_OUTPUT, "tt") == 2
+
+
+@pytest.mark.parametrize("old, new", [
+    ("failures = 2", "failures = 3"),
+    ("failures = 2", "failures = 0"),
+    ("FAIL at 2780.220 us", "fail at 2780.220 us"),
+])
+def test_count_that_disagrees_with_its_fail_lines(old, new):
+    with pytest.raises(logic.LogicError):
+        logic.failed_checks(BENCH_OUTPUT.replace(old, new), "tt")
 
 
 def test_trim_run_figures():
@@ -81,6 +92,20 @@ def test_compile_error(tmp_path):
     broken.write_text("module trim_tb; initial begin $display(\"x\") end endmodule\n")
     with pytest.raises(logic.LogicError):
         logic.build("trim_tb", [str(broken)], str(tmp_path / "broken.vvp"))
+
+
+# The directed bench must see a controller that opens the next trial after
+# two low samples of flag_valid, so that a short low pulse decides a bit.
+def test_directed_bench_catches_a_short_low_time(tmp_path):
+    with open(os.path.join(ROOT, "rtl", "trim_ctrl.sv")) as handle:
+        source = handle.read()
+    rule = "localparam int LOW_CLOCKS = 16;"
+    assert source.count(rule) == 1
+    broken = tmp_path / "trim_ctrl.sv"
+    broken.write_text(source.replace(rule, "localparam int LOW_CLOCKS = 2;"))
+    image = str(tmp_path / "directed.vvp")
+    logic.build("trim_ctrl_directed_tb", [logic.DIRECTED[0], str(broken)], image)
+    assert logic.directed_case(image, str(tmp_path), 1) > 0
 
 
 # the model's parameter file
