@@ -23,6 +23,6 @@ export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export TRIM_CTRL_SDC = $(FLOW_DIR)/trim_ctrl.sdc
 
 # die
-export DIE_AREA = 0 0 70 70
-export CORE_AREA = 5.52 5.44 64.4 62.56
+export DIE_AREA = 0 0 85 85
+export CORE_AREA = 5.52 5.44 79.58 78.88
 export PLACE_DENSITY = 0.5

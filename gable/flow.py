@@ -2,6 +2,7 @@
 import json
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -11,6 +12,10 @@ DESIGN = "trim_ctrl"
 PLATFORM = "sky130hd"
 CONFIG = "flow/config.mk"
 WORK = "build/flow"
+
+# the final report's section on register-to-register setup paths
+REG_TO_REG = "finish report_checks -path_delay max reg to reg"
+SLACK = re.compile(r"^\s*(\S+)\s+slack \((MET|VIOLATED)\)$")
 
 
 class FlowError(Exception):
@@ -58,6 +63,50 @@ def drc_count(path):
     return int(text)
 
 
+def section(text, title, where):
+    """The lines of the one report section under title, up to the next rule of '='."""
+    lines = text.splitlines()
+    starts = [i for i, line in enumerate(lines)
+              if line.strip() == title and i > 0 and lines[i - 1].startswith("=====")]
+    if len(starts) != 1:
+        raise FlowError(f"expected one section '{title}' in {where}, found {len(starts)}")
+    body = []
+    for line in lines[starts[0] + 2:]:
+        if line.startswith("====="):
+            break
+        body.append(line)
+    return body
+
+
+def reg_setup_slack(path):
+    """Worst setup slack of the register-to-register paths in the flow's final report."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise FlowError(f"cannot read {path}: {error.strerror}") from None
+    body = section(text, REG_TO_REG, path)
+    slacks = []
+    for line in body:
+        if "slack (" not in line:
+            continue
+        found = SLACK.match(line)
+        if not found:
+            raise FlowError(f"unreadable slack line in {path}: {line.strip()!r}")
+        try:
+            value = float(found.group(1))
+        except ValueError:
+            raise FlowError(f"slack is not a number in {path}: {found.group(1)!r}") from None
+        value = _number(value, f"register slack in {path}")
+        # The report rounds to 10 ps, so a path that fails by less prints as -0.00.
+        if (found.group(2) == "MET") != (value >= 0):
+            raise FlowError(f"slack {found.group(1)} marked {found.group(2)} in {path}")
+        slacks.append(value)
+    if not slacks:
+        raise FlowError(f"no register-to-register path in {path}")
+    return min(slacks)
+
+
 def figures(work=WORK):
     logs = os.path.join(work, "logs", PLATFORM, DESIGN, "base")
     reports = os.path.join(work, "reports", PLATFORM, DESIGN, "base")
@@ -73,6 +122,7 @@ def figures(work=WORK):
     return {
         "violations": routing + antenna + drc,
         "setup_slack_ns": metric(final, "finish__timing__setup__ws"),
+        "reg_setup_slack_ns": reg_setup_slack(os.path.join(reports, "6_finish.rpt")),
         "hold_slack_ns": metric(final, "finish__timing__hold__ws"),
     }
 
@@ -113,6 +163,7 @@ def main():
         return 1
     print(f"violations = {values['violations']}")
     print(f"setup_slack_ns = {values['setup_slack_ns']:.4f}")
+    print(f"reg_setup_slack_ns = {values['reg_setup_slack_ns']:.2f}")
     print(f"hold_slack_ns = {values['hold_slack_ns']:.4f}")
     print(f"flow: {time.monotonic() - started:.0f} s", file=sys.stderr)
     return 0

@@ -8,6 +8,8 @@ from gable import flow
 
 CASE = os.path.join(os.path.dirname(__file__), "cases", "flow_run")
 BASE = os.path.join("logs", "sky130hd", "trim_ctrl", "base")
+REPORT = os.path.join("reports", "sky130hd", "trim_ctrl", "base", "6_finish.rpt")
+REG_SLACK = "          44.47   slack (MET)\n"
 
 
 def copy_case(tmp_path):
@@ -32,6 +34,49 @@ def test_figures_of_a_run():
     assert values["violations"] == 7
     assert values["setup_slack_ns"] == pytest.approx(-0.25)
     assert values["hold_slack_ns"] == pytest.approx(0.149627)
+    # the report's worst path overall is -0.25 and its shortest register path 0.16
+    assert values["reg_setup_slack_ns"] == pytest.approx(44.47)
+
+
+# register-to-register setup slack from the final report
+
+def edit_report(tmp_path, old, new):
+    work = copy_case(tmp_path)
+    path = work / REPORT
+    text = path.read_text()
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_violated_register_path(tmp_path):
+    path = edit_report(tmp_path, REG_SLACK, "          -1.25   slack (VIOLATED)\n")
+    assert flow.reg_setup_slack(str(path)) == pytest.approx(-1.25)
+
+
+@pytest.mark.parametrize("first, second", [("44.47", "12.50"), ("12.50", "44.47")])
+def test_worst_of_two_register_paths(tmp_path, first, second):
+    path = edit_report(tmp_path, REG_SLACK, f"          {first}   slack (MET)\n\n          {second}   slack (MET)\n")
+    assert flow.reg_setup_slack(str(path)) == pytest.approx(12.5)
+
+
+@pytest.mark.parametrize("old, new", [
+    (REG_SLACK, ""),
+    (REG_SLACK, "No paths found.\n"),
+    (REG_SLACK, "          4x.47   slack (MET)\n"),
+    (REG_SLACK, "          nan   slack (MET)\n"),
+    (REG_SLACK, "          44.47   slack (MET) 2\n"),
+    (REG_SLACK, "          44.47   slack (UNKNOWN)\n"),
+    (REG_SLACK, "          44.47   slack (VIOLATED)\n"),
+    (REG_SLACK, "          -44.47   slack (MET)\n"),
+    (REG_SLACK, "          -0.00   slack (VIOLATED)\n"),
+    ("finish report_checks -path_delay max reg to reg\n", "finish report_checks reg to reg\n"),
+    ("finish report_checks -path_delay min reg to reg\n", "finish report_checks -path_delay max reg to reg\n"),
+])
+def test_garbled_register_slack_fails(tmp_path, old, new):
+    path = edit_report(tmp_path, old, new)
+    with pytest.raises(flow.FlowError):
+        flow.reg_setup_slack(str(path))
 
 
 # missing or garbled reports
@@ -40,6 +85,7 @@ def test_figures_of_a_run():
     os.path.join(BASE, "5_2_route.json"),
     os.path.join(BASE, "6_report.json"),
     os.path.join("reports", "sky130hd", "trim_ctrl", "base", "6_drc_count.rpt"),
+    REPORT,
 ])
 def test_missing_report_fails(tmp_path, name):
     work = copy_case(tmp_path)
