@@ -170,8 +170,9 @@ Ports and Tone amplitude.
 2. r1_code is then fixed, and gm1_code is searched from the MSB down with
    ``measure_phase`` high. The tester measures the phase of bp over in at
    1.6 MHz and answers ``flag`` high when bp leads in, which clears the bit.
-3. The search ends when ``flag_valid`` of the ninth trial has fallen. ``busy``
-   then falls, ``done`` rises and both codes are final.
+3. The search ends when ``flag_valid`` of the ninth trial has been low for 16
+   clk periods. ``busy`` then falls, ``done`` rises and both codes are final.
+   ``at_limit`` rises with ``done`` when a code ended at 0 or full scale.
 
 Out of reset the controller holds the codes at mid scale (r1 8, gm1 16), where
 an untrimmed part runs near its centre (the "Bandpass f0 at mid trim codes"
@@ -215,6 +216,14 @@ final codes (for example in fuses) and drive them at every later power-up.
    * - done
      - output
      - High when the codes are final, until the next ``start``
+   * - at_limit
+     - output
+     - High with ``done`` when either code ended at 0 or full scale, so the
+       part may have no valid code
+   * - error
+     - output
+     - High after a handshake time-out, with the codes back at mid scale,
+       until the next ``start``
 
 Every trial is one four-phase handshake. The controller drives the trial code
 and raises its measure line. The tester settles its tone, measures, sets
@@ -235,7 +244,11 @@ the tester then lowers ``flag_valid``. The timing rules are:
    * - ``flag_valid`` high time
      - any length, each pulse decides one bit
    * - Next trial
-     - only after ``flag_valid`` is low
+     - opens after ``flag_valid`` has been low for 16 clk periods, and a
+       shorter low pulse is ignored
+   * - Handshake time-out
+     - a wait on the tester of 524288 clk periods (26.2 ms at 20 MHz) ends the
+       search with ``error`` high
    * - Tone at the in pin
      - at most 20 mV peak
 
