@@ -1,4 +1,4 @@
-"""The trim controller in Icarus: its self-checking bench on the model, its reset test, and trim runs."""
+"""The trim controller in Icarus: its benches on the model and on a scripted tester, its reset test, and trim runs."""
 import math
 import os
 import re
@@ -16,6 +16,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SHARED = ("tb/gable_tester.sv", "model/gable_biquad_model.sv", "rtl/trim_ctrl.sv")
 BENCH = "tb/trim_tb.sv"
 TRIM_RUN = "tb/trim_run_tb.sv"
+DIRECTED = ("tb/trim_ctrl_directed_tb.sv", "rtl/trim_ctrl.sv")
+SEEDS = (1, 2, 3, 4)
 
 # parameter sets and the codes that each is meant to need
 CASES = [
@@ -79,11 +81,13 @@ def build(top, sources, image, params=None):
 
 
 def simulate(image, args, log):
+    """Run image and keep its output in log."""
     try:
         done = subprocess.run(["vvp", "-n", image, *args], cwd=ROOT, capture_output=True, text=True,
                               stdin=subprocess.DEVNULL, timeout=TIMEOUT_S)
     except subprocess.TimeoutExpired:
         raise LogicError(f"vvp timed out after {TIMEOUT_S} s, see {log}") from None
+    os.makedirs(os.path.dirname(log), exist_ok=True)
     with open(log, "w") as handle:
         handle.write(done.stdout + done.stderr)
     if done.returncode != 0:
@@ -91,28 +95,52 @@ def simulate(image, args, log):
     return done.stdout
 
 
-def bench_case(folder, seed, case):
-    name, r1_code, gm1_code = case
-    params = os.path.join(ROOT, "tests", "cases", name)
-    folder = os.path.join(folder, name.replace(".txt", ""))
-    image = os.path.join(folder, "trim_tb.vvp")
-    build("trim_tb", [BENCH, *SHARED], image, params)
-    log = os.path.join(folder, "trim_tb.log")
-    text = simulate(image, [f"+seed={seed}",
-                            f"+expect_r1_code={r1_code}", f"+expect_gm1_code={gm1_code}"], log)
+def failed_checks(text, name):
+    """The failure count of a bench's output, which must match its FAIL lines, each echoed under name."""
     count = figures(text, counts=["failures"])["failures"]
-    for line in text.splitlines():
-        if line.startswith("FAIL"):
-            print(f"{name}: {line}", file=sys.stderr)
+    lines = [line for line in text.splitlines() if line.startswith("FAIL")]
+    for line in lines:
+        print(f"{name}: {line}", file=sys.stderr)
+    if len(lines) != count:
+        raise LogicError(f"{name} counts {count} failures but prints {len(lines)} FAIL lines")
     return count
 
 
-def bench(folder):
-    """Failed checks of the self-checking bench, summed over every parameter set."""
-    folder = os.path.join(folder, "trim_tb")
+def model_case(folder, seed, case):
+    """Failed checks of the self-checking bench on the model, for one parameter set."""
+    name, r1_code, gm1_code = case
+    params = os.path.join(ROOT, "tests", "cases", name)
+    case_folder = os.path.join(folder, "trim_tb", name.replace(".txt", ""))
+    image = os.path.join(case_folder, "trim_tb.vvp")
+    build("trim_tb", [BENCH, *SHARED], image, params=params)
+    text = simulate(image, [f"+seed={seed}", f"+expect_r1_code={r1_code}", f"+expect_gm1_code={gm1_code}"],
+                    os.path.join(case_folder, "trim_tb.log"))
+    return failed_checks(text, name)
+
+
+def directed_case(image, folder, seed):
+    """Failed checks of the directed bench for one seed."""
+    name = f"directed seed {seed}"
+    text = simulate(image, [f"+seed={seed}"], os.path.join(folder, "directed", f"seed_{seed}.log"))
+    return failed_checks(text, name)
+
+
+def benches(folder):
+    """Failed checks of every controller bench, and the reset test's unknown output bits."""
+    image = os.path.join(folder, "directed", "trim_ctrl_directed_tb.vvp")
+    build("trim_ctrl_directed_tb", DIRECTED, image)
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        runs = [pool.submit(bench_case, folder, seed, case) for seed, case in enumerate(CASES, start=1)]
-        return sum(run.result() for run in runs)
+        runs = [pool.submit(model_case, folder, seed, case) for seed, case in enumerate(CASES, start=1)]
+        runs += [pool.submit(directed_case, image, folder, seed) for seed in SEEDS]
+        failures = sum(run.result() for run in runs)
+
+    try:
+        text = reset.simulate(os.path.join(folder, "reset"), [os.path.join(ROOT, s) for s in reset.SOURCES])
+        unknown = reset.unknown_outputs(text)
+        failures += failed_checks(text, "reset test")
+    except reset.ResetTestError as error:
+        raise LogicError(f"reset test: {error}") from None
+    return failures, unknown
 
 
 def trim_run(params, folder, thd_table=None):
@@ -122,7 +150,7 @@ def trim_run(params, folder, thd_table=None):
     written there as a table of amplitude_mv and thd_pct.
     """
     image = os.path.join(folder, "trim_run_tb.vvp")
-    build("trim_run_tb", [TRIM_RUN, *SHARED], image, params)
+    build("trim_run_tb", [TRIM_RUN, *SHARED], image, params=params)
     args = []
     if thd_table:
         table = os.path.abspath(thd_table)
@@ -140,13 +168,12 @@ def main():
     folder = os.path.abspath(os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "logic"))
     started = time.monotonic()
     try:
-        failures = bench(folder)
-        unknown = reset.run(os.path.join(folder, "reset"), [os.path.join(ROOT, s) for s in reset.SOURCES])
-    except (LogicError, reset.ResetTestError, OSError) as error:
+        failures, unknown = benches(folder)
+    except (LogicError, OSError) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
-    print(f"logic: {len(CASES)} parameter sets and the reset test in {time.monotonic() - started:.0f} s",
-          file=sys.stderr)
+    print(f"logic: {len(CASES)} parameter sets, {len(SEEDS)} directed seeds and the reset test"
+          f" in {time.monotonic() - started:.0f} s", file=sys.stderr)
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown}")
     return 0
