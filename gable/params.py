@@ -154,11 +154,6 @@ let err = v(bpf) - v(yf)
 set wr_singlescale
 set wr_vecnames
 wrdata follower.txt err
-alter rxc = 1k
-alter vy dc = {corner.vcm - 0.5}
-op
-let izmax = abs(i(vzc))
-echo "iz_max_a = $&izmax"
 """
     return deck + ".control\n" + control + ".endc\n.end\n"
 
@@ -176,31 +171,303 @@ def capacitor_deck(corner, temp, units):
     return deck + ".endc\n.end\n"
 
 
+# sleep and wake
+
+NODE_POINTS = 17
+LOAD_CODE = 8
+TA_STEER_V = 0.3
+X_STEER_V = 0.6
 RELEASE_AT = 0.5e-6
 
+# times after the release of pd at which the limits are sampled
+WAKE_TIMES = tuple([5e-9 * k for k in range(21)]
+                   + [100e-9 + 20e-9 * k for k in range(1, 21)]
+                   + [500e-9 + 100e-9 * k for k in range(1, 26)])
 
-def release_deck(corner, temp):
-    """The bias alone released from power-down: time until nbias is within 1% of final."""
-    deck = header(corner, "gable-biquad model: gate lines on release", temp)
+
+def node_grid(vdd):
+    return [vdd * k / (NODE_POINTS - 1) for k in range(NODE_POINTS)]
+
+
+def node_sweep(source, corner):
+    return f"{source} 0 {corner.vdd:.6g} {corner.vdd / (NODE_POINTS - 1):.6g}"
+
+
+def bias_line(pd_node):
+    return (f"Iiref 0 iref 10u\nRiref iref 0 10meg\n{code_sources('g', 'gm', 5, CURVE_CODE)}"
+            f"Xbias vdd 0 iref {pd_node} gm0 gm1 gm2 gm3 gm4 pdb nbias ncas tail1 tail2 tail3 bias\n")
+
+
+def sleep_deck(corner, temp):
+    """Bias asleep with U1 and R1 as in the filter, bpi and lpi swept over a grid.
+
+    U2 and U3 are left out, because their floating inner nodes made the sweep
+    six times slower. Their inputs' currents come from the follower deck.
+    """
+    deck = header(corner, "gable-biquad model: bpi and lpi asleep", temp)
     deck += f"""
 Vvdd vdd 0 {{vdd}}
-Iiref 0 iref 10u
-Riref iref 0 10meg
-Vpd pd 0 pwl(0 {{vdd}} {RELEASE_AT} {{vdd}} {RELEASE_AT + 1e-9} 0)
-{code_sources("g", "gm", 5, CURVE_CODE)}
-Xbias vdd 0 iref pd gm0 gm1 gm2 gm3 gm4 pdb nbias ncas tail1 tail2 tail3 bias
-Cnbias nbias 0 450f
-Vt1 tail1 0 0.4
-Vt2 tail2 0 0.4
-Vt3 tail3 0 0.4
+Vvcm vcm 0 {{vcm}}
+Vpd pd 0 {{vdd}}
+{bias_line("pd")}
+XU1 vdd 0 pdb vcm bpi lpi hp hp bpi lpi vcm tail1 nbias ddccta
+{code_sources("r", "rb", 4, LOAD_CODE)}XR1 vdd 0 hp vcm rb0 rb1 rb2 rb3 r1_ladder
+Vbpi bpi 0 {{vcm}}
+Vlpi lpi 0 {{vcm}}
 .control
-tran 2n 4u 0 2n
-let final = v(nbias)[length(v(nbias)) - 1]
-meas tran t_gate_s when v(nbias) = final*0.99 rise=1
+op
+let hp = v(hp) - v(vcm)
+echo "sleep_hp_v = $&hp"
+dc {node_sweep("vbpi", corner)} {node_sweep("vlpi", corner)}
+set wr_singlescale
+set wr_vecnames
+wrdata sleep_cells.txt i(vbpi) i(vlpi) v(xu1.pcas)
 .endc
 .end
 """
     return deck
+
+
+def follower_sleep_deck(corner, temp):
+    """Bias asleep and a follower cell as U2: its output and input currents against voltage."""
+    deck = header(corner, "gable-biquad model: follower asleep", temp)
+    deck += f"""
+Vvdd vdd 0 {{vdd}}
+Vvcm vcm 0 {{vcm}}
+Vpd pd 0 {{vdd}}
+{bias_line("pd")}
+XU2 vdd 0 pdb fin fout fout fout fout fz fz vcm tail2 nbias ddccta
+Vfin fin 0 {{vcm}}
+Vfout fout 0 dc {{vcm}} ac 0
+.control
+op
+alter @vfout[acmag] = 1
+ac lin 1 {TARGET_HZ} {TARGET_HZ}
+let cout = imag(-i(vfout)) / {2 * math.pi * TARGET_HZ}
+echo "sleep_cout_f = $&cout"
+set wr_singlescale
+set wr_vecnames
+dc {node_sweep("vfout", corner)}
+wrdata sleep_out.txt i(vfout)
+dc {node_sweep("vfin", corner)}
+wrdata sleep_in.txt i(vfin)
+.endc
+.end
+"""
+    return deck
+
+
+def u1_driven(tail):
+    """U1 with X into R1 at LOAD_CODE, y2 and y3 driven, z and o held by probes."""
+    return (f"XU1 vdd 0 pdb vcm y2 y3 xr xr z o vcm {tail} nbias ddccta\n"
+            f"{code_sources('r', 'rb', 4, LOAD_CODE)}XR1 vdd 0 xr vcm rb0 rb1 rb2 rb3 r1_ladder\n"
+            "Vy2 y2 0 {vcm}\nVy3 y3 0 {vcm}\nVz z 0 {vcm}\nVo o 0 {vcm}\n")
+
+
+def overdrive(corner, sign):
+    """y2 and y3 at opposite rails, as bpi and lpi can be after a sleep: X is driven past a rail."""
+    high, low = (0, corner.vdd) if sign > 0 else (corner.vdd, 0)
+    return f"alter vy2 dc = {high}\nalter vy3 dc = {low}\n"
+
+
+def limit_deck(corner, temp):
+    """U1 awake: X with pair A fully steered; Z overdriven each way, its current against v(z);
+    TA fully steered each way, its current against v(o)."""
+    deck = header(corner, "gable-biquad model: Z and TA limits", temp)
+    deck += f"""
+Vvdd vdd 0 {{vdd}}
+Vvcm vcm 0 {{vcm}}
+Vpd pd 0 0
+{bias_line("pd")}
+Vtail tail1 tail_u1 0
+{u1_driven("tail_u1")}
+.control
+op
+let tail = abs(i(vtail))
+echo "limit_tail_a = $&tail"
+alter vy2 dc = {corner.vcm - X_STEER_V:.4f}
+op
+let span = v(xr) - v(vcm)
+echo "x_span_v = $&span"
+alter vy2 dc = {corner.vcm:.4f}
+set wr_singlescale
+set wr_vecnames
+{overdrive(corner, 1)}dc {node_sweep("vz", corner)}
+wrdata z_source.txt i(vz)
+{overdrive(corner, -1)}dc {node_sweep("vz", corner)}
+wrdata z_sink.txt i(vz)
+alter vy2 dc = {corner.vcm}
+alter vy3 dc = {corner.vcm}
+alter vz dc = {corner.vcm - TA_STEER_V:.4f}
+dc {node_sweep("vo", corner)}
+wrdata ta_source.txt i(vo)
+alter vz dc = {corner.vcm + TA_STEER_V:.4f}
+dc {node_sweep("vo", corner)}
+wrdata ta_sink.txt i(vo)
+.endc
+.end
+"""
+    return deck
+
+
+def release_deck(corner, temp):
+    """Bias and the three DDCCTA cells on nbias released from power-down, U1 overdriven each way."""
+    deck = header(corner, "gable-biquad model: limits on release", temp)
+    stop = RELEASE_AT + WAKE_TIMES[-1]
+    deck += f"""
+Vvdd vdd 0 {{vdd}}
+Vvcm vcm 0 {{vcm}}
+Vpd pd 0 pwl(0 {{vdd}} {RELEASE_AT} {{vdd}} {RELEASE_AT + 1e-9} 0)
+{bias_line("pd")}
+Vtail tail1 tail_u1 0
+{u1_driven("tail_u1")}
+XU2 vdd 0 pdb vcm bp bp bp bp z2 z2 vcm tail2 nbias ddccta
+XU3 vdd 0 pdb vcm lp lp lp lp z3 z3 vcm tail3 nbias ddccta
+Cbp bp 0 {PIN_LOAD}
+Clp lp 0 {PIN_LOAD}
+* The probe currents ring from step to step under trapezoidal integration.
+.option method=gear
+* U1's PMOS cascode gate starts at the top of its range, so that the run
+* passes every level that a sleep can leave it at.
+.ic v(xu1.pcas)={{vdd}}
+.control
+set wr_singlescale
+set wr_vecnames
+{overdrive(corner, 1)}tran 1n {stop:.4g} 0 5n
+wrdata release_source.txt i(vz) i(vtail) v(xu1.pcas)
+{overdrive(corner, -1)}tran 1n {stop:.4g} 0 5n
+wrdata release_sink.txt i(vz) i(vtail)
+.endc
+.end
+"""
+    return deck
+
+
+def grid_column(table, name, count, path):
+    """One column of a DC sweep over the node grid, checked for its length."""
+    if name not in table:
+        raise MeasureError(f"{path}: no column {name}")
+    values = table[name]
+    if len(values) != count:
+        raise MeasureError(f"{path}: {name} has {len(values)} points, not {count}")
+    return values
+
+
+def resample(time, values, points):
+    """values at each of points, linear between samples; every point must lie inside the record."""
+    if len(time) != len(values) or len(time) < 2:
+        raise MeasureError("resample: time and values differ in length or have fewer than two points")
+    if any(b < a for a, b in zip(time, time[1:])):
+        raise MeasureError("resample: time runs backwards")
+    out = []
+    index = 0
+    for point in points:
+        if not time[0] <= point <= time[-1]:
+            raise MeasureError(f"resample: {point:.4g} s lies outside the record")
+        while time[index + 1] < point:
+            index += 1
+        t1, t2 = time[index], time[index + 1]
+        share = (point - t1) / (t2 - t1) if t2 > t1 else 1.0
+        out.append(values[index] + share * (values[index + 1] - values[index]))
+    return out
+
+
+def wake_shares(time, values, release):
+    """Share of the final value at each of WAKE_TIMES after release, not below zero."""
+    final = values[-1]
+    if not math.isfinite(final) or abs(final) < 1e-9:
+        raise MeasureError(f"wake_shares: final value {final} is not a current")
+    sampled = resample(time, values, [release + t for t in WAKE_TIMES])
+    return [max(0.0, v / final) for v in sampled]
+
+
+def z_shares(source, sink, release):
+    """Shares of the Z branch's PMOS and NMOS currents after release.
+
+    source and sink are (time, current into z) with X driven up and down.
+    The NMOS sink is class A, so driven down the branch carries it alone,
+    and driven up the PMOS carries that plus the output. Early on the PMOS
+    can come up first and the sink run reads a source for a while, which
+    counts as no NMOS current.
+    """
+    up = resample(*source, [release + t for t in WAKE_TIMES])
+    down = resample(*sink, [release + t for t in WAKE_TIMES])
+    pmos_final = source[1][-1] - sink[1][-1]
+    if not sink[1][-1] < -1e-9 or not pmos_final > 1e-9:
+        raise MeasureError(f"z_shares: final currents {source[1][-1]} and {sink[1][-1]} are not a source and a sink")
+    pmos = [max(0.0, (u - d) / pmos_final) for u, d in zip(up, down)]
+    nmos = [max(0.0, d / sink[1][-1]) for d in down]
+    return pmos, nmos
+
+
+def wake_parameters(corner, temp, folder):
+    """Sleep currents, both limits of the Z branch and of the TA, and their rise after release."""
+    count = NODE_POINTS
+    values = {}
+    for index, v in enumerate(node_grid(corner.vdd)):
+        values[f"node_v[{index}]"] = v
+
+    where = os.path.join(folder, "sleep")
+    log = run(sleep_deck(corner, temp), where, "sleep")
+    values["sleep_hp_v"] = echoed(log)["sleep_hp_v"]
+    path = os.path.join(where, "sleep_cells.txt")
+    cells = read_table(path)
+    into_bpi = grid_column(cells, "i(vbpi)", count * count, path)
+    into_lpi = grid_column(cells, "i(vlpi)", count * count, path)
+    for k, v in enumerate(grid_column(cells, "v(xu1.pcas)", count * count, path)):
+        values[f"sleep_pcas_v[{k}]"] = v
+
+    where = os.path.join(folder, "follower")
+    log = run(follower_sleep_deck(corner, temp), where, "follower")
+    values["c_out_f"] = PIN_LOAD + echoed(log)["sleep_cout_f"]
+    path = os.path.join(where, "sleep_out.txt")
+    out = grid_column(read_table(path), "i(vfout)", count, path)
+    path = os.path.join(where, "sleep_in.txt")
+    gate = grid_column(read_table(path), "i(vfin)", count, path)
+
+    # U2 and U3 hang their inputs on bpi and lpi; the sweep runs bpi fastest
+    for row in range(count):
+        for column in range(count):
+            k = row * count + column
+            values[f"sleep_bpi_a[{k}]"] = into_bpi[k] + gate[column]
+            values[f"sleep_lpi_a[{k}]"] = into_lpi[k] + gate[row]
+    for index, current in enumerate(out):
+        values[f"sleep_out_a[{index}]"] = current
+
+    where = os.path.join(folder, "limits")
+    log = run(limit_deck(corner, temp), where, "limits")
+    figures = echoed(log)
+    tail = figures["limit_tail_a"]
+    if not tail > 0:
+        raise MeasureError(f"TA tail of {tail} A in the limit deck")
+    values["x_span_v"] = figures["x_span_v"]
+    tables = {}
+    for name in ("z_source", "z_sink", "ta_source", "ta_sink"):
+        path = os.path.join(where, f"{name}.txt")
+        column = "i(vz)" if name.startswith("z") else "i(vo)"
+        tables[name] = grid_column(read_table(path), column, count, path)
+    for index in range(count):
+        values[f"iz_source_a[{index}]"] = tables["z_source"][index]
+        values[f"iz_sink_a[{index}]"] = -tables["z_sink"][index]
+        values[f"ta_source_share[{index}]"] = tables["ta_source"][index] / tail
+        values[f"ta_sink_share[{index}]"] = -tables["ta_sink"][index] / tail
+
+    where = os.path.join(folder, "release")
+    run(release_deck(corner, temp), where, "release")
+    source = read_table(os.path.join(where, "release_source.txt"))
+    sink = read_table(os.path.join(where, "release_sink.txt"))
+    if not {"time", "i(vz)", "i(vtail)", "v(xu1.pcas)"} <= set(source) or not {"time", "i(vz)"} <= set(sink):
+        raise MeasureError(f"{where}: release table without time, i(vz), i(vtail) or v(xu1.pcas)")
+    pcas = resample(source["time"], source["v(xu1.pcas)"], [RELEASE_AT + t for t in WAKE_TIMES])
+    pmos, nmos = z_shares((source["time"], source["i(vz)"]), (sink["time"], sink["i(vz)"]), RELEASE_AT)
+    shares = {"wake_tail": wake_shares(source["time"], source["i(vtail)"], RELEASE_AT),
+              "wake_source": pmos, "wake_sink": nmos}
+    for index, t in enumerate(WAKE_TIMES):
+        values[f"wake_t[{index}]"] = t
+        values[f"wake_pcas_v[{index}]"] = pcas[index]
+        for name, series in shares.items():
+            values[f"{name}[{index}]"] = series[index]
+    return values
 
 
 def integrator_loads(netlist_text):
@@ -326,10 +593,8 @@ def extract(corner, temp, folder):
     value = {u: unit_f[f"unit_f[{n}]"] for n, u in enumerate(units)}
     params["c1_f"] = sum(value[u] for u in loads["bpi"]["units"]) + loads["bpi"]["wire"] + figures["cz_f"]
     params["c2_f"] = sum(value[u] for u in loads["lpi"]["units"]) + loads["lpi"]["wire"] + figures["co_f"]
-    params["iz_max_a"] = figures["iz_max_a"]
 
-    log = run(release_deck(corner, temp), os.path.join(folder, "release"), "release")
-    params["t_gate_s"] = echoed(log)["t_gate_s"] - RELEASE_AT
+    params.update(wake_parameters(corner, temp, folder))
     return params
 
 
@@ -371,11 +636,20 @@ def read(path):
 # misses one, or carries one that the model does not know, is refused here,
 # before it reaches a compile.
 SCALARS = ("vcm_v", "c1_f", "c2_f", "alpha", "gz_s", "go_s", "f_core_hz", "f_out_hz", "k2_per_v",
-           "iz_max_a", "t_gate_s", "x_gain_dc", "f_zlead_hz")
-TABLES = {"r1_ohm": 16, "gm1_s": 32, "tail_a": 32, "ta_curve_v": None, "ta_curve_i": None}
-POSITIVE = ("c1_f", "c2_f", "alpha", "x_gain_dc", "f_core_hz", "f_zlead_hz", "f_out_hz", "iz_max_a",
-            "r1_ohm", "gm1_s", "tail_a")
-NOT_NEGATIVE = ("gz_s", "go_s", "t_gate_s")
+           "x_gain_dc", "f_zlead_hz",
+           "sleep_hp_v", "c_out_f", "x_span_v")
+TABLES = {"r1_ohm": 16, "gm1_s": 32, "tail_a": 32, "ta_curve_v": None, "ta_curve_i": None,
+          "node_v": None, "sleep_bpi_a": None, "sleep_lpi_a": None, "sleep_pcas_v": None, "sleep_out_a": None,
+          "iz_source_a": None, "iz_sink_a": None, "ta_source_share": None, "ta_sink_share": None,
+          "wake_t": None, "wake_tail": None, "wake_source": None, "wake_sink": None, "wake_pcas_v": None}
+POSITIVE = ("c1_f", "c2_f", "alpha", "x_gain_dc", "f_core_hz", "f_zlead_hz", "f_out_hz",
+            "r1_ohm", "gm1_s", "tail_a", "c_out_f", "x_span_v")
+NOT_NEGATIVE = ("gz_s", "go_s", "wake_tail", "wake_source", "wake_sink")
+
+# tables on the node grid, and on the wake times
+ON_NODES = ("sleep_out_a", "iz_source_a", "iz_sink_a", "ta_source_share", "ta_sink_share")
+ON_NODE_PAIRS = ("sleep_bpi_a", "sleep_lpi_a", "sleep_pcas_v")
+ON_WAKE_TIMES = ("wake_tail", "wake_source", "wake_sink", "wake_pcas_v")
 
 
 def tables(values):
@@ -414,8 +688,10 @@ def check(scalars, lists):
             if not value > 0:
                 raise MeasureError(f"{name} must be positive, is {value}")
     for name in NOT_NEGATIVE:
-        if scalars[name] < 0:
-            raise MeasureError(f"{name} must not be negative, is {scalars[name]}")
+        for value in lists.get(name, [scalars.get(name)]):
+            if value < 0:
+                raise MeasureError(f"{name} must not be negative, is {value}")
+    check_grids(lists)
     volts, currents = lists["ta_curve_v"], lists["ta_curve_i"]
     if len(volts) < 4 or len(currents) != len(volts):
         raise MeasureError("the TA curve needs at least 4 points of voltage and current")
@@ -427,6 +703,26 @@ def check(scalars, lists):
         raise MeasureError("ta_curve_v must span zero")
 
 
+def check_grids(lists):
+    nodes, times = lists["node_v"], lists["wake_t"]
+    if len(nodes) < 2 or nodes[0] != 0:
+        raise MeasureError("node_v needs at least 2 points from 0")
+    step = nodes[1] - nodes[0]
+    if step <= 0 or any(abs(b - a - step) > 1e-6 * step for a, b in zip(nodes, nodes[1:])):
+        raise MeasureError("node_v must rise in equal steps")
+    for name in ON_NODES:
+        if len(lists[name]) != len(nodes):
+            raise MeasureError(f"{name} has {len(lists[name])} points, node_v {len(nodes)}")
+    for name in ON_NODE_PAIRS:
+        if len(lists[name]) != len(nodes) ** 2:
+            raise MeasureError(f"{name} has {len(lists[name])} points, not {len(nodes)} squared")
+    if len(times) < 2 or times[0] != 0 or any(b <= a for a, b in zip(times, times[1:])):
+        raise MeasureError("wake_t must rise from 0")
+    for name in ON_WAKE_TIMES:
+        if len(lists[name]) != len(times):
+            raise MeasureError(f"{name} has {len(lists[name])} points, wake_t {len(times)}")
+
+
 INCLUDE = "gable_biquad_params.svh"
 
 
@@ -434,7 +730,9 @@ def include_text(values, source):
     scalars, lists = tables(values)
     check(scalars, lists)
     lines = [f"// Model parameters from {source}, written by gable.params; do not edit",
-             f"localparam int curve_points = {len(lists['ta_curve_v'])};"]
+             f"localparam int curve_points = {len(lists['ta_curve_v'])};",
+             f"localparam int node_points = {len(lists['node_v'])};",
+             f"localparam int wake_points = {len(lists['wake_t'])};"]
     for name in SCALARS:
         lines.append(f"localparam real {name} = {scalars[name]:.9e};")
     for base in TABLES:

@@ -45,6 +45,14 @@ module gable_biquad_model #(
 
     bit  loaded = 0;
 
+    // wake: share of each steady limit since the release of pd
+    real share_tail = 1, share_source = 1, share_sink = 1;
+    real released_at = 0, source_lead = 0;
+    real iz_high, iz_low, ita_high, ita_low;
+    bit  waking = 0;
+    localparam int INTO_BPI = 0, INTO_LPI = 1, PCAS_LEVEL = 2;
+    localparam int TAIL = 0, SOURCE = 1, SINK = 2;
+
     // TA curve
 
     // The table is interpolated by a natural cubic spline, because the slope
@@ -129,15 +137,18 @@ module gable_biquad_model #(
     // equations
 
     task derivatives;
-        real iz, ita;
-        d_hp = w_core * (s_vcm + x_gain_dc * (s_in - s_bpi + s_lpi - s_vcm) - s_hp);
+        real iz, ita, drive;
+        drive = x_gain_dc * (s_in - s_bpi);
+        if (drive > x_span_v) drive = x_span_v;
+        else if (drive < -x_span_v) drive = -x_span_v;
+        d_hp = w_core * (s_vcm + drive + x_gain_dc * (s_lpi - s_vcm) - s_hp);
         iz = z_gain * (s_hp - s_vcm + d_hp / w_zlead);
-        if (iz > iz_max_a) iz = iz_max_a;
-        else if (iz < -iz_max_a) iz = -iz_max_a;
+        if (iz > iz_high) iz = iz_high;
+        if (iz < iz_low) iz = iz_low;
         d_bpi = (iz - gz_s * (s_bpi - s_vcm)) / c1_f;
-        ita = ta_current(ta_scale * (s_bpi - s_vcm));
-        if (ita > ta_tail) ita = ta_tail;
-        else if (ita < -ta_tail) ita = -ta_tail;
+        ita = share_tail * ta_current(ta_scale * (s_bpi - s_vcm));
+        if (ita > ita_high) ita = ita_high;
+        if (ita < ita_low) ita = ita_low;
         d_lpi = (ita - go_s * (s_lpi - s_vcm)) / c2_f;
         d_bp = w_out * (s_bpi + k2_per_v * (s_bpi - s_vcm) * (s_bpi - s_vcm) - s_bp);
         d_lp = w_out * (s_lpi + k2_per_v * (s_lpi - s_vcm) * (s_lpi - s_vcm) - s_lp);
@@ -200,13 +211,217 @@ module gable_biquad_model #(
         #(next - now);
     endtask
 
+    // sleep and wake
+
+    // The node tables run from 0 to vdd in equal steps.
+    function automatic real out_current(input real v);
+        real u;
+        int i;
+        u = (v - node_v[0]) / (node_v[1] - node_v[0]);
+        if (u < 0) u = 0;
+        if (u > node_points - 1) u = node_points - 1;
+        i = $rtoi(u);
+        if (i > node_points - 2) i = node_points - 2;
+        return sleep_out_a[i] + (u - i) * (sleep_out_a[i + 1] - sleep_out_a[i]);
+    endfunction
+
+    // Asleep, the current into bpi or lpi and the level of U1's pcas, over
+    // bpi and lpi. The grid runs bpi fastest, and the two nodes are coupled
+    // through U1's Z and TA, which share its floating vddi.
+    function automatic real on_pairs(input int which, input real v_bpi, input real v_lpi);
+        real u, w, f00, f01, f10, f11;
+        int i, j;
+        u = (v_bpi - node_v[0]) / (node_v[1] - node_v[0]);
+        w = (v_lpi - node_v[0]) / (node_v[1] - node_v[0]);
+        if (u < 0) u = 0;
+        if (u > node_points - 1) u = node_points - 1;
+        if (w < 0) w = 0;
+        if (w > node_points - 1) w = node_points - 1;
+        i = $rtoi(u);
+        j = $rtoi(w);
+        if (i > node_points - 2) i = node_points - 2;
+        if (j > node_points - 2) j = node_points - 2;
+        if (which == PCAS_LEVEL) begin
+            f00 = sleep_pcas_v[j * node_points + i];
+            f01 = sleep_pcas_v[j * node_points + i + 1];
+            f10 = sleep_pcas_v[(j + 1) * node_points + i];
+            f11 = sleep_pcas_v[(j + 1) * node_points + i + 1];
+        end else if (which == INTO_LPI) begin
+            f00 = sleep_lpi_a[j * node_points + i];
+            f01 = sleep_lpi_a[j * node_points + i + 1];
+            f10 = sleep_lpi_a[(j + 1) * node_points + i];
+            f11 = sleep_lpi_a[(j + 1) * node_points + i + 1];
+        end else begin
+            f00 = sleep_bpi_a[j * node_points + i];
+            f01 = sleep_bpi_a[j * node_points + i + 1];
+            f10 = sleep_bpi_a[(j + 1) * node_points + i];
+            f11 = sleep_bpi_a[(j + 1) * node_points + i + 1];
+        end
+        u = u - i;
+        w = w - j;
+        return (1 - w) * ((1 - u) * f00 + u * f01) + w * ((1 - u) * f10 + u * f11);
+    endfunction
+
+    // where a sleeping follower's output comes to rest
+    function automatic real follower_rest();
+        for (int i = 0; i < node_points - 1; i++)
+            if (sleep_out_a[i] > 0 && sleep_out_a[i + 1] <= 0)
+                return node_v[i] + (node_v[i + 1] - node_v[i]) * sleep_out_a[i] / (sleep_out_a[i] - sleep_out_a[i + 1]);
+        return sleep_out_a[0] > 0 ? node_v[node_points - 1] : node_v[0];
+    endfunction
+
+    // Asleep every step moves no node by more than SLEEP_DV and none by
+    // more than a fifth of its own time constant on the leakage slope.
+    localparam real SLEEP_DV = 1e-3;
+    localparam real SLEEP_REPORT_DV = 2e-3;
+    localparam real SLEEP_SPAN_MAX_NS = 1e6;
+
+    function automatic real node_limit(input real h, input real current, input real slope, input real c);
+        if ($abs(current) * h > SLEEP_DV * c) h = SLEEP_DV * c / $abs(current);
+        if ($abs(slope) * h > 0.2 * c) h = 0.2 * c / $abs(slope);
+        return h;
+    endfunction
+
+    task sleep_for(input real span_s);
+        real left, h, half, i_bpi, i_lpi, i_bp, i_lp;
+        left = span_s;
+        half = 0.5 * (node_v[1] - node_v[0]);
+        while (left > 0) begin
+            i_bpi = on_pairs(INTO_BPI, bpi, lpi);
+            i_lpi = on_pairs(INTO_LPI, bpi, lpi);
+            i_bp = out_current(bp_out);
+            i_lp = out_current(lp_out);
+            h = left;
+            h = node_limit(h, i_bpi, (on_pairs(INTO_BPI, bpi + half, lpi) - on_pairs(INTO_BPI, bpi - half, lpi)) / (2 * half), c1_f);
+            h = node_limit(h, i_lpi, (on_pairs(INTO_LPI, bpi, lpi + half) - on_pairs(INTO_LPI, bpi, lpi - half)) / (2 * half), c2_f);
+            h = node_limit(h, i_bp, (out_current(bp_out + half) - out_current(bp_out - half)) / (2 * half), c_out_f);
+            h = node_limit(h, i_lp, (out_current(lp_out + half) - out_current(lp_out - half)) / (2 * half), c_out_f);
+            bpi = bpi + h * i_bpi / c1_f;
+            lpi = lpi + h * i_lpi / c2_f;
+            bp_out = bp_out + h * i_bp / c_out_f;
+            lp_out = lp_out + h * i_lp / c_out_f;
+            left = left - h;
+        end
+        hp = vcm + sleep_hp_v;
+    endtask
+
+    // time in ns until the fastest node has moved SLEEP_REPORT_DV
+    function automatic real sleep_span();
+        real rate, span;
+        rate = $abs(on_pairs(INTO_BPI, bpi, lpi)) / c1_f;
+        if ($abs(on_pairs(INTO_LPI, bpi, lpi)) / c2_f > rate) rate = $abs(on_pairs(INTO_LPI, bpi, lpi)) / c2_f;
+        if ($abs(out_current(bp_out)) / c_out_f > rate) rate = $abs(out_current(bp_out)) / c_out_f;
+        if ($abs(out_current(lp_out)) / c_out_f > rate) rate = $abs(out_current(lp_out)) / c_out_f;
+        span = rate > 0 ? SLEEP_REPORT_DV / rate * 1e9 : SLEEP_SPAN_MAX_NS;
+        if (span < step_ns) span = step_ns;
+        if (span > SLEEP_SPAN_MAX_NS) span = SLEEP_SPAN_MAX_NS;
+        return span;
+    endfunction
+
+    task sleep_until_release;
+        real last;
+        last = $realtime;
+        while (pd) begin
+            fork
+                #(sleep_span());
+                wait (pd == 0);
+            join_any
+            disable fork;
+            sleep_for(($realtime - last) * 1e-9);
+            last = $realtime;
+            bp = bp_out;
+            lp = lp_out;
+        end
+    endtask
+
+    // States at the start of a sleep, for a testbench that begins asleep:
+    // bpi and lpi as given, the others where the transistors' operating
+    // point puts them.
+    task set_asleep(input real bpi_v, input real lpi_v);
+        bpi = bpi_v;
+        lpi = lpi_v;
+        hp = vcm + sleep_hp_v;
+        bp_out = follower_rest();
+        lp_out = bp_out;
+        bp = bp_out;
+        lp = lp_out;
+    endtask
+
+    // Time after release at which the release deck's pcas, which starts at
+    // the top, passes the level that this sleep left. The Z branch sources
+    // only once pcas has come down, so a lower start gets there earlier.
+    function automatic real pcas_lead(input real level);
+        for (int i = 0; i < wake_points - 1; i++)
+            if (wake_pcas_v[i + 1] <= level)
+                return wake_pcas_v[i] <= level ? wake_t[i]
+                     : wake_t[i] + (wake_t[i + 1] - wake_t[i]) * (wake_pcas_v[i] - level) / (wake_pcas_v[i] - wake_pcas_v[i + 1]);
+        return wake_t[wake_points - 1];
+    endfunction
+
+    function automatic real at_wake(input int which, input real t);
+        int i;
+        real a;
+        if (t >= wake_t[wake_points - 1]) return 1;
+        i = 0;
+        while (wake_t[i + 1] < t) i++;
+        a = (t - wake_t[i]) / (wake_t[i + 1] - wake_t[i]);
+        case (which)
+            TAIL: return wake_tail[i] + a * (wake_tail[i + 1] - wake_tail[i]);
+            SOURCE: return wake_source[i] + a * (wake_source[i + 1] - wake_source[i]);
+            default: return wake_sink[i] + a * (wake_sink[i + 1] - wake_sink[i]);
+        endcase
+    endfunction
+
+    // Limits of the Z branch and the TA at the present bpi and lpi, taken
+    // once a step because the table lookups cost more than the equations.
+    // Near a rail the limit seen by the opposite drive can pass the own one
+    // (the TA sources at o near 0 V whichever way it is steered), so the low
+    // limit wins.
+    task set_limits;
+        real u, w, source, sink;
+        int i, j;
+        u = (bpi - node_v[0]) / (node_v[1] - node_v[0]);
+        w = (lpi - node_v[0]) / (node_v[1] - node_v[0]);
+        if (u < 0) u = 0;
+        if (u > node_points - 1) u = node_points - 1;
+        if (w < 0) w = 0;
+        if (w > node_points - 1) w = node_points - 1;
+        i = $rtoi(u);
+        j = $rtoi(w);
+        if (i > node_points - 2) i = node_points - 2;
+        if (j > node_points - 2) j = node_points - 2;
+        u = u - i;
+        w = w - j;
+        source = iz_source_a[i] + u * (iz_source_a[i + 1] - iz_source_a[i]);
+        sink = iz_sink_a[i] + u * (iz_sink_a[i + 1] - iz_sink_a[i]);
+        iz_high = share_source * (source + sink) - share_sink * sink;
+        iz_low = -share_sink * sink;
+        ita_high = share_tail * ta_tail * (ta_source_share[j] + w * (ta_source_share[j + 1] - ta_source_share[j]));
+        ita_low = -share_tail * ta_tail * (ta_sink_share[j] + w * (ta_sink_share[j + 1] - ta_sink_share[j]));
+    endtask
+
+    // Share of the TA tail and of the Z branch's PMOS and NMOS currents at
+    // t seconds after release.
+    task set_shares(input real t);
+        if (t >= wake_t[wake_points - 1]) begin
+            share_tail = 1;
+            share_source = 1;
+            share_sink = 1;
+            waking = 0;
+            return;
+        end
+        share_tail = at_wake(TAIL, t);
+        share_sink = at_wake(SINK, t);
+        share_source = at_wake(SOURCE, t + source_lead);
+    endtask
+
     localparam real QUIET_V = 1e-12;
     localparam int QUIET_STEPS = 64;
 
     initial begin : run
-        real in_now, in_last, vcm_now, vcm_last, wake_at;
+        real in_now, in_last, vcm_now, vcm_last;
         int quiet;
-        bit asleep, fresh;
+        bit fresh;
 
         prepare_curve();
         w_core = 2 * PI * f_core_hz;
@@ -225,9 +440,7 @@ module gable_biquad_model #(
         loaded = 1;
 
         quiet = 0;
-        asleep = 0;
         fresh = 1;
-        wake_at = 0;
 
         forever begin
             // Once the inputs stand still and every node moves by well under a
@@ -242,21 +455,16 @@ module gable_biquad_model #(
                 #(step_ns);
             end
 
-            // asleep every node holds and the pins float
             if (pd) begin
-                asleep = 1;
-                wait (pd == 0);
+                sleep_until_release();
+                released_at = $realtime;
+                source_lead = pcas_lead(on_pairs(PCAS_LEVEL, bpi, lpi));
+                waking = 1;
+                quiet = 0;
+                fresh = 1;
                 wait_for_grid();
             end
-            if (asleep) begin
-                asleep = 0;
-                wake_at = $realtime + t_gate_s * 1e9;
-                quiet = 0;
-            end
-            if ($realtime < wake_at - 1e-6) begin
-                fresh = 1;
-                continue;
-            end
+            if (waking) set_shares(($realtime - released_at) * 1e-9);
 
             if (r1_code != active_r1 || gm1_code != active_gm1) begin
                 set_codes();
@@ -270,11 +478,13 @@ module gable_biquad_model #(
                 vcm_last = vcm_now;
                 fresh = 0;
             end
+            set_limits();
             rk4_step(0.5 * (in_last + in_now), 1.5 * in_now - 0.5 * in_last, vcm_now);
             bp = bp_out;
             lp = lp_out;
 
-            if (in_now == in_last && vcm_now == vcm_last && step_change < QUIET_V) quiet++;
+            // the limits still move while the cells wake
+            if (!waking && in_now == in_last && vcm_now == vcm_last && step_change < QUIET_V) quiet++;
             else quiet = 0;
             in_last = in_now;
             vcm_last = vcm_now;

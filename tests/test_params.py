@@ -102,3 +102,86 @@ def test_curve_must_fall_through_zero(tmp_path):
     values["ta_curve_i[0]"], values["ta_curve_i[24]"] = last, first
     with pytest.raises(MeasureError):
         params.include_text(values, "swapped")
+
+
+# sleep and wake tables
+
+def test_resample_known_answer_and_bounds():
+    time = [0.0, 1e-9, 3e-9]
+    values = [0.0, 2.0, 6.0]
+    assert params.resample(time, values, [0.5e-9, 2e-9, 3e-9]) == pytest.approx([1.0, 4.0, 6.0])
+    with pytest.raises(MeasureError):
+        params.resample(time, values, [4e-9])
+    with pytest.raises(MeasureError):
+        params.resample([0.0, 2e-9, 1e-9], values, [0.5e-9])
+    with pytest.raises(MeasureError):
+        params.resample(time, values[:2], [0.5e-9])
+
+
+def ramp(release, rise, final, early=0.0):
+    """A current that reads early until release, then rises linearly to final over rise seconds."""
+    time = [k * 1e-9 for k in range(int((release + 4e-6) / 1e-9))]
+    values = [early if t <= release else final * min(1.0, (t - release) / rise) for t in time]
+    return time, values
+
+
+def test_wake_shares_of_a_ramp():
+    release = params.RELEASE_AT
+    time, values = ramp(release, 200e-9, -2e-5, early=3e-6)
+    shares = dict(zip(params.WAKE_TIMES, params.wake_shares(time, values, release)))
+    assert shares[0.0] == 0
+    assert shares[100e-9] == pytest.approx(0.5, abs=0.01)
+    assert shares[400e-9] == pytest.approx(1.0)
+    with pytest.raises(MeasureError):
+        params.wake_shares(time, [0.0] * len(time), release)
+
+
+def test_z_shares_split_the_branch():
+    release = params.RELEASE_AT
+    time, pull_down = ramp(release, 50e-9, 8e-5)
+    _, pull_up = ramp(release, 400e-9, 4.8e-4)
+    source = (time, [up - down for up, down in zip(pull_up, pull_down)])
+    sink = (time, [-down for down in pull_down])
+    pmos, nmos = params.z_shares(source, sink, release)
+    shares = dict(zip(params.WAKE_TIMES, zip(pmos, nmos)))
+    assert shares[25e-9][1] == pytest.approx(0.5, abs=0.02)
+    assert shares[200e-9][0] == pytest.approx(0.5, abs=0.01)
+    assert shares[200e-9][1] == pytest.approx(1.0)
+    assert min(pmos) >= 0 and min(nmos) >= 0
+    with pytest.raises(MeasureError):
+        params.z_shares(sink, source, release)
+
+
+def test_grid_column_is_checked():
+    table = {"v-sweep": [0.0, 0.9, 1.8], "i(vz)": [1e-4, 5e-5, -1e-4]}
+    assert params.grid_column(table, "i(vz)", 3, "z.txt") == [1e-4, 5e-5, -1e-4]
+    with pytest.raises(MeasureError):
+        params.grid_column(table, "i(vo)", 3, "z.txt")
+    with pytest.raises(MeasureError):
+        params.grid_column(table, "i(vz)", 4, "z.txt")
+
+
+@pytest.mark.parametrize("name, value", [
+    ("node_v[3]", 0.7),
+    ("wake_t[2]", 4e-8),
+    ("wake_source[3]", -0.1),
+    ("c_out_f", 0.0),
+    ("x_span_v", -0.3),
+])
+def test_bad_sleep_and_wake_tables_are_refused(name, value):
+    values = params.read(TYPICAL)
+    assert name in values
+    values[name] = value
+    with pytest.raises(MeasureError):
+        params.include_text(values, "edited")
+
+
+def test_sleep_tables_must_cover_the_grid():
+    values = params.read(TYPICAL)
+    del values["sleep_bpi_a[80]"]
+    with pytest.raises(MeasureError):
+        params.include_text(values, "short")
+    values = params.read(TYPICAL)
+    del values["ta_sink_share[8]"]
+    with pytest.raises(MeasureError):
+        params.include_text(values, "short")
