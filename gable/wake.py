@@ -28,7 +28,7 @@ def wake_deck(corner, r1_code, gm1_code, bpi, lpi):
 tran 5n {RELEASE + RECORD} 0 20n
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt v(lp)
+wrdata wake.txt v(lp) v(xdut.bpi) v(xdut.lpi)
 """
     return filter_deck(corner, f"gable-biquad wake from bpi {bpi} V, lpi {lpi} V",
                        corner.temp, r1_code, gm1_code, sources, control)

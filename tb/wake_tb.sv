@@ -1,4 +1,4 @@
-// Model wake-up from a given sleep state, lp written as a table for gable.wake
+// Model wake-up from a given sleep state, lp, bpi and lpi written as a table for gable.wake
 `timescale 1ns/1ps
 
 module wake_tb;
@@ -47,10 +47,10 @@ module wake_tb;
         join_none
 
         // samples fall between the model's steps
-        $fdisplay(fd, "time lp");
+        $fdisplay(fd, "time lp bpi lpi");
         #(0.5);
         while ($realtime <= stop_ns) begin
-            $fdisplay(fd, "%.6e %.9e", $realtime * 1e-9, lp);
+            $fdisplay(fd, "%.6e %.9e %.9e %.9e", $realtime * 1e-9, lp, model.bpi, model.lpi);
             #(SAMPLE_NS);
         end
         $fclose(fd);
