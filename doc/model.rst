@@ -11,14 +11,14 @@ find the same codes as the transistors.
 Equations
 ---------
 
-The model holds five nodes, integrated by RK4 at a fixed step:
+Awake, the model holds five nodes, integrated by RK4 at a fixed step:
 
 .. code-block:: text
 
-   d hp/dt  = 2 pi f_core (vcm + x_gain_dc (in - bpi + lpi - vcm) - hp)
-   iz       = alpha (hp - vcm + (d hp/dt) / (2 pi f_zlead)) / R1(r1_code),  |iz| <= iz_max
+   d hp/dt  = 2 pi f_core (vcm + span(x_gain_dc (in - bpi)) + x_gain_dc (lpi - vcm) - hp)
+   iz       = alpha (hp - vcm + (d hp/dt) / (2 pi f_zlead)) / R1(r1_code)
    C1 d bpi/dt = iz - gz (bpi - vcm)
-   ita      = tail(gm1_code) g(s (bpi - vcm)),  |ita| <= tail(gm1_code)
+   ita      = tail(gm1_code) g(s (bpi - vcm))
    C2 d lpi/dt = ita - go (lpi - vcm)
    d bp/dt  = 2 pi f_out (bpi + k2 (bpi - vcm)^2 - bp)
    d lp/dt  = 2 pi f_out (lpi + k2 (lpi - vcm)^2 - lp)
@@ -30,6 +30,12 @@ one code, so at every code its input axis is scaled by s, chosen so that the
 slope at zero equals that code's gm1_s. This keeps the square-law shape of the
 pair as the tail moves, and the small-signal gm is exactly gm1_s. bp and lp
 are the followers, with their second-order term ahead of their pole.
+
+Three limits only act on large signals. span() clips its argument at
+``x_span_v`` either way, because once pair A of U1 is fully steered X can
+move no further from y3. iz is held between the Z branch's sinking and
+sourcing limits at the present bpi, and ita between the TA's at the present
+lpi (see Sleep and wake).
 
 The small-signal response is therefore
 
@@ -98,18 +104,56 @@ through zero) are refused there, so no compile starts.
    * - ``k2_per_v``
      - 1/V
      - second-order term of the followers
-   * - ``iz_max_a``
+   * - ``x_span_v``
+     - V
+     - largest step of U1's X from y3 with pair A fully steered
+   * - ``node_v[0..M-1]``
+     - V
+     - node grid of the tables below, 0 to vdd in equal steps
+   * - ``iz_source_a[0..M-1]``, ``iz_sink_a[0..M-1]``
      - A
-     - largest current of the Z branch
-   * - ``t_gate_s``
+     - current that U1's Z branch sources into bpi with X driven past the top
+       rail, and sinks with X driven past the bottom, at each bpi
+   * - ``ta_source_share[0..M-1]``, ``ta_sink_share[0..M-1]``
+     -
+     - current that U1's fully steered TA sources into lpi, and sinks, over
+       its tail current at code 16, at each lpi
+   * - ``sleep_bpi_a[0..M*M-1]``, ``sleep_lpi_a[0..M*M-1]``
+     - A
+     - current into bpi and into lpi asleep, at bpi step i and lpi step j
+       (index j M + i)
+   * - ``sleep_pcas_v[0..M*M-1]``
+     - V
+     - level of U1's pcas asleep, on the same grid
+   * - ``sleep_out_a[0..M-1]``
+     - A
+     - current into a sleeping follower's output, at each output voltage
+   * - ``c_out_f``
+     - F
+     - pin load and a sleeping follower's own output capacitance
+   * - ``sleep_hp_v``
+     - V
+     - hp minus vcm asleep
+   * - ``wake_t[0..K-1]``
      - s
-     - time from the release of pd until the bias is up
+     - times after the release of pd, rising from 0
+   * - ``wake_tail[0..K-1]``
+     -
+     - TA tail current over its final value, at each time
+   * - ``wake_source[0..K-1]``, ``wake_sink[0..K-1]``
+     -
+     - current of the Z branch's PMOS and of its class-A NMOS over their
+       final values, at each time
+   * - ``wake_pcas_v[0..K-1]``
+     - V
+     - U1's pcas at each time, from the top of its range
    * - ``vcm_v``
      - V
      - level of every node at time zero
 
 In the ``trim`` bench the file is written by gable/params.py from block decks
-at the bench's corner. The sets in tests/cases (``model_params_*.txt``) are
+at the bench's corner and 27 C, and in the ``wake`` bench also at the
+corner's temperature. The sets in tests/cases (``model_params_*.txt``) are
 made up for the logic bench, with ``model_params_tt.txt`` as a typical part.
 
 Stepping
@@ -127,10 +171,99 @@ Once the inputs stand still and every node moves by less than 1 pV a step,
 the model stops stepping until a pin moves, so that a tester may idle for
 milliseconds at no cost.
 
-With ``pd`` high every node holds its value and the model does not step, so
-bp and lp keep their last values. On release the nodes hold for ``t_gate_s``,
-and the filter then slews C2 at no more than the TA tail current and C1 at no
-more than ``iz_max_a`` before its loop settles.
+Sleep and wake
+--------------
+
+With ``pd`` high the bias and the supply header of every cell are off, and
+each node of the transistors drifts on what leaks into it. The model follows
+them with its own states:
+
+* bpi and lpi move on ``sleep_bpi_a`` and ``sleep_lpi_a`` into C1 and C2.
+  The two are coupled, because U1's Z output and its TA output share the
+  cell's floating vddi. With bpi high and lpi low a current runs from bpi
+  through the Z PMOS stack into vddi and out through the TA's PMOS into lpi.
+  With the two at the rails the sleep deck reads 118 uA at ff_hot and 35 uA
+  at tt (extracted cells, the runs named under Agreement with the
+  transistors). From bpi at vdd and lpi at 0 V the transistors' two nodes end
+  0.8 V apart after 2 us asleep at ff_hot, 1.3 V at tt and 1.6 V at ss_cold.
+* bp and lp move on ``sleep_out_a`` into ``c_out_f``, towards where the
+  sleeping follower's output current is zero. They do not float. On the
+  transistors they rest near 1.2 V at tt and near 0.05 V at ff_hot (table at
+  the end).
+* hp stays at vcm plus ``sleep_hp_v``, where R1 holds it.
+
+Asleep the model takes steps that move no node by more than 1 mV or by more
+than a fifth of its time constant, and it updates bp and lp each time the
+fastest node has moved 2 mV, so a long sleep costs few events. A testbench
+that starts asleep calls the task ``set_asleep(bpi, lpi)``, which sets bpi
+and lpi and puts hp, bp and lp where the transistors' operating point puts
+them, as ngspice does with ``.ic`` on bpi and lpi.
+
+On release three parts of U1 come up at their own pace: the TA tail from the
+DAC, the class-A NMOS of the X and Z branches on nbias, and the PMOS of those
+branches, which conduct only once their cascode gate pcas has come down from
+where the sleep left it. The release deck starts pcas at the top of its range
+and records each current as a share of its final value. The model reads the
+PMOS share ahead by the time that the deck's pcas took to fall to the level
+that ``sleep_pcas_v`` gives for the bpi and lpi at release, so a sleep that
+leaves pcas low gets its PMOS earlier. With s_tail, s_source and s_sink the
+shares at the time since release, the TA and the Z branch become:
+
+.. code-block:: text
+
+   ita = s_tail tail(gm1_code) g(s (bpi - vcm))
+   -s_tail tail(gm1_code) ta_sink_share(lpi)  <=  ita  <=  s_tail tail(gm1_code) ta_source_share(lpi)
+   -s_sink iz_sink_a(bpi)  <=  iz  <=  s_source (iz_source_a(bpi) + iz_sink_a(bpi)) - s_sink iz_sink_a(bpi)
+
+Until the PMOS are up the Z branch therefore sinks its whole class-A current
+whatever the loop asks, and hp falls to its sink limit, which is what the
+transistors do at tt and ss_cold. Near a rail a cell can push its output the
+same way whichever way it is driven (the TA sources several times its tail
+into lpi near 0 V), so the low limit is applied last. C2 slews on the TA tail
+as it comes up, C1 on the Z branch's limits on both sides, and the loop then
+settles from wherever the states are.
+
+The follower outputs are not limited. On the transistors bp and lp dip or
+jump in the first few hundred nanoseconds after release while the followers'
+own PMOS come up (to about 1.93 V at ff_hot, by the review of commit
+fc68afb). The model's bp and lp follow bpi and lpi from the release on. lp
+settles long after that, so the wake time does not see it.
+
+The figures come from four block decks, each run at the temperature it is
+given on the cells that signoff hands the bench. R1 sits at code 8 wherever
+it loads U1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Cells
+     - Parameters
+   * - sleep
+     - bias asleep, U1, R1
+     - DC sweep of bpi and lpi over a 17 by 17 grid from 0 to vdd:
+       ``sleep_bpi_a``, ``sleep_lpi_a``, ``sleep_pcas_v``, and ``sleep_hp_v``
+       at vcm
+   * - follower
+     - bias asleep, one follower wired as U2
+     - output current against output voltage and the output capacitance
+       asleep (``sleep_out_a``, ``c_out_f``), input current against input
+       voltage, which is added to ``sleep_bpi_a`` and ``sleep_lpi_a`` for U2
+       and U3
+   * - limits
+     - bias awake at code 16, U1 with its X into R1
+     - ``x_span_v`` with y2 0.6 V below vcm; Z current against v(z) with y2
+       and y3 at opposite rails, both ways; TA current against v(o) with z
+       0.3 V either side of vcm
+   * - release
+     - bias, U1, U2 and U3 on nbias, R1, 2.05 pF on each follower output
+     - pd released after 0.5 us with U1 driven up, then down, as in the
+       limits deck: ``wake_tail``, ``wake_source``, ``wake_sink``,
+       ``wake_pcas_v`` at 66 times up to 3 us
+
+U2 and U3 are left out of the sleep deck because their floating inner nodes
+made the sweep several times slower. The release deck integrates with Gear,
+because under the trapezoidal rule the probe currents ring from step to step.
 
 Testbenches
 -----------
@@ -195,6 +328,22 @@ compare with an ac analysis) and ``model_thd_pct`` (harmonics 2 to 9 of bp at
 200 mV peak at that f0 as a table of ``amplitude_mv`` and ``thd_pct`` for the
 datasheet, which adds about 2 s.
 
+The wake testbench (tb/wake_tb.sv) holds pd high from time zero, calls
+``set_asleep`` with the bpi and lpi that it is given, releases pd at
+``+release_ns`` and writes time, lp, bpi and lpi every 5 ns to ``+table``
+until ``+stop_ns``. It also takes ``+vcm``, ``+r1_code`` and ``+gm1_code``.
+The ``wake`` bench (gable/wake.py) runs it from the same four states as the
+transistor decks (bpi and lpi each at 0 V or vdd), released at 2 us and
+recorded for 16 us after that, with the codes that the controller found on
+the 27 C parameters and with parameters taken at the corner's temperature.
+Each lp record goes through gable.measure.settle_time with the transistors'
+2 mV band. The bench prints ``model_wake_<bpi>_<lpi>_us``, the slowest of
+the four as ``model_wake_us``, and ``model_wake_error_pct`` = 100
+(model_wake_us - wake_us) / wake_us, which the row model_wake holds within
+20% either way at every corner. The four model runs take about 1 s, the block
+decks at the corner's temperature about 70 s, and the whole bench 110 s at tt
+and 140 to 175 s at the other corners, two corners at a time.
+
 Agreement with the transistors
 ------------------------------
 
@@ -206,3 +355,94 @@ not that of the filter's cells, so the model is a typical part of the sample's
 corner rather than the sample itself. Its THD at 100 mV is 0.17 to 0.24%
 against 0.28 to 0.54% on the transistors, since the input pairs' and mirrors'
 distortion is not modelled.
+
+The wake figures below come from ``signoff sim`` of the ``wake`` bench at each
+corner on commit b5f5d5a, with the extracted DDCCTA and R1 ladder and the
+bias from its schematic. Times are from the release of pd until lp stays
+within 2 mV of its final value, the slowest of the four starts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - r1_code
+     - gm1_code
+     - wake_us, transistors
+     - model_wake_us
+     - model_wake_error_pct
+   * - tt
+     - 6
+     - 14
+     - 1.7745
+     - 1.7792
+     - 0.265
+   * - ss_cold
+     - 2
+     - 22
+     - 1.6817
+     - 1.6378
+     - -2.613
+   * - ff_hot
+     - 12
+     - 8
+     - 1.7982
+     - 1.7842
+     - -0.778
+   * - ff_hot_low
+     - 12
+     - 9
+     - 1.7628
+     - 1.7368
+     - -1.476
+   * - fs_hot_low
+     - 2
+     - 20
+     - 1.7102
+     - 1.7185
+     - 0.483
+
+Start by start the model is within 0.32 us of the transistors. The largest
+gap is from bpi low and lpi high at fs_hot_low (1.47 us on the transistors,
+1.15 us on the model), so a single start can be off by 20% while the slowest
+agrees within 3%.
+
+At release, after 2 us asleep, the same runs read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - lp asleep, transistors
+     - lp asleep, model
+     - bpi and lpi from vdd and 0 V, transistors
+     - bpi and lpi from vdd and 0 V, model
+   * - tt
+     - 1.197 to 1.221 V
+     - 1.219 V
+     - 1.574 V, 0.252 V
+     - 1.565 V, 0.240 V
+   * - ss_cold
+     - 1.009 to 1.031 V
+     - 1.031 V
+     - 1.606 V, 0.015 V
+     - 1.604 V, 0.016 V
+   * - ff_hot
+     - 0.046 to 0.051 V
+     - 0.091 V
+     - 1.441 V, 0.612 V
+     - 1.362 V, 0.626 V
+   * - ff_hot_low
+     - 0.072 to 0.075 V
+     - 0.086 V
+     - 1.110 V, 0.593 V
+     - 1.047 V, 0.596 V
+   * - fs_hot_low
+     - 1.144 to 1.154 V
+     - 1.154 V
+     - 1.127 V, 0.541 V
+     - 1.072 V, 0.547 V
+
+The model's asleep lp is the same at every start, because the follower's
+output current hardly depends on its input asleep. At ff_hot it lies 40 mV
+high, where the zero of the output current falls between the first two points
+of the 124 mV grid.

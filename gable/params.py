@@ -202,7 +202,7 @@ def sleep_deck(corner, temp):
     """Bias asleep with U1 and R1 as in the filter, bpi and lpi swept over a grid.
 
     U2 and U3 are left out, because their floating inner nodes made the sweep
-    six times slower. Their inputs' currents come from the follower deck.
+    several times slower. Their inputs' currents come from the follower deck.
     """
     deck = header(corner, "gable-biquad model: bpi and lpi asleep", temp)
     deck += f"""
