@@ -149,11 +149,6 @@ ac lin 1 {f} {f}
 let lag = -cph(v(bpf) / v(yf))
 echo "out_lag_rad = $&lag"
 alter @vf[acmag] = 0
-dc vf {corner.vcm - 0.1:.4f} {corner.vcm + 0.1:.4f} 0.01
-let err = v(bpf) - v(yf)
-set wr_singlescale
-set wr_vecnames
-wrdata follower.txt err
 alter rxc = 1k
 alter vy dc = {corner.vcm - 0.5}
 op
@@ -161,6 +156,279 @@ let izmax = abs(i(vzc))
 echo "iz_max_a = $&izmax"
 """
     return deck + ".control\n" + control + ".endc\n.end\n"
+
+
+# Distortion fits
+
+# The fit decks drive each block at 1.6 MHz with the swings of a 100 mV input
+# tone at f0, over two periods of which the last is analysed.
+FIT_PEAK = 0.1
+FIT_STEPS = 200
+FIT_PERIODS = 2
+
+
+def fit_tran():
+    period = 1 / TARGET_HZ
+    return f"tran {period / FIT_STEPS} {FIT_PERIODS * period} 0 {period / FIT_STEPS}"
+
+
+def bias_lines(corner):
+    return f"""
+Vvdd vdd 0 {{vdd}}
+Vvcm vcm 0 {{vcm}}
+Iiref 0 iref 10u
+Riref iref 0 10meg
+Vpd pd 0 0
+{code_sources("g", "gm", 5, CURVE_CODE)}
+Xbias vdd 0 iref pd gm0 gm1 gm2 gm3 gm4 pdb nbias ncas tail1 tail2 tail3 bias
+Cnbias nbias 0 150f
+"""
+
+
+def conveyor_tone_deck(corner, temp, offset):
+    """U1 with its filter swings at f0, X into the R1 ladder at each code in turn.
+
+    In the filter bpi and lpi settle at the TA's input offset from vcm, where
+    its current is zero, while in stays at vcm. The DC step across pair A
+    changes the X error, so the deck holds them there too.
+    """
+    deck = header(corner, "gable-biquad model: conveyor tone at every R1 code", temp)
+    deck += bias_lines(corner)
+    deck += f"""
+* At f0, in and bpi are in phase, so pair A and Z carry one tone, and lpi on
+* y3 and the TA output leads it by a quarter period.
+Vin int 0 sin({corner.vcm} {FIT_PEAK} {TARGET_HZ})
+Vbp bpt 0 sin({corner.vcm + offset:.6f} {FIT_PEAK} {TARGET_HZ})
+Vlp lpt 0 sin({corner.vcm + offset:.6f} {FIT_PEAK} {TARGET_HZ} 0 0 90)
+Xcv vdd 0 pdb int bpt lpt xc xc zc oc vcm tail1 nbias ddccta
+Vxl xc xl 0
+Xr1 vdd 0 xl vcm r0 r1 r2 r3 r1_ladder
+{code_sources("r", "r", 4, 0)}
+Vzc zc bpt 0
+Voc oc lpt 0
+"""
+    control = "set wr_singlescale\nset wr_vecnames\n"
+    vectors = "v(int) v(bpt) v(lpt) v(xc) i(vxl) i(vzc)"
+    for code in range(16):
+        for bit in range(4):
+            control += f"alter vr{bit} dc = {corner.vdd if (code >> bit) & 1 else 0}\n"
+        control += (f"{fit_tran()}\nlinearize {vectors}\n"
+                    f"wrdata conveyor_tone{code:02d}.txt {vectors}\ndestroy all\n")
+    return deck + ".control\n" + control + ".endc\n.end\n"
+
+
+def follower_tone_deck(corner, temp, offset):
+    """An output follower at f0 into the pin load, from bpi's level."""
+    deck = header(corner, "gable-biquad model: follower tone", temp)
+    deck += bias_lines(corner)
+    deck += f"""
+Vf yf 0 sin({corner.vcm + offset:.6f} {FIT_PEAK} {TARGET_HZ})
+Xfo vdd 0 pdb yf bpf bpf bpf bpf zf zf vcm tail3 nbias ddccta
+Cf bpf 0 {PIN_LOAD}
+"""
+    control = (f"set wr_singlescale\nset wr_vecnames\n{fit_tran()}\n"
+               "linearize v(yf) v(bpf)\nwrdata follower_tone.txt v(yf) v(bpf)\n")
+    return deck + ".control\n" + control + ".endc\n.end\n"
+
+
+def ta_tone_deck(corner, temp, offset):
+    """U1's TA at f0 with bpi on z, o first held, then swinging a quarter period ahead as lpi does."""
+    level = corner.vcm + offset
+    deck = header(corner, "gable-biquad model: TA tone", temp)
+    deck += bias_lines(corner)
+    deck += f"""
+Vz z 0 sin({level:.6f} {FIT_PEAK} {TARGET_HZ})
+Xta vdd 0 pdb vcm vcm vcm xt xt z o vcm tail1 nbias ddccta
+Rxt xt vcm 10k
+Vo o lpt 0
+Vlp lpt 0 sin({level:.6f} 0 {TARGET_HZ} 0 0 90)
+"""
+    vectors = "v(lpt) i(vo)"
+    control = "set wr_singlescale\nset wr_vecnames\n"
+    control += f"{fit_tran()}\nlinearize {vectors}\nwrdata ta_quiet.txt {vectors}\ndestroy all\n"
+    control += f"alter @vlp[sin] = [ {level:.6f} {FIT_PEAK} {TARGET_HZ} 0 0 90 ]\n"
+    control += f"{fit_tran()}\nlinearize {vectors}\nwrdata ta_swing.txt {vectors}\n"
+    return deck + ".control\n" + control + ".endc\n.end\n"
+
+
+def ladder_swing_deck(corner, temp):
+    """R1 at every code with the tone's peak across it, both ways."""
+    deck = header(corner, "gable-biquad model: R1 at the tone's peak", temp)
+    deck += "Vvdd vdd 0 {vdd}\nVb b 0 {vcm}\n"
+    for code in range(16):
+        gates = " ".join("vdd" if (code >> bit) & 1 else "0" for bit in range(4))
+        deck += f"Va{code} a{code} b {FIT_PEAK}\nXl{code} vdd 0 a{code} b {gates} r1_ladder\n"
+    control = ""
+    for sign, name in ((1, "plus"), (-1, "minus")):
+        for code in range(16):
+            control += f"alter va{code} dc = {sign * FIT_PEAK}\n"
+        control += "op\n"
+        for code in range(16):
+            control += f"let i{code} = -i(va{code})\necho \"{name}[{code}] = $&i{code}\"\n"
+    return deck + ".control\n" + control + ".endc\n.end\n"
+
+
+def harmonic(time, values, frequency, order):
+    """Complex amplitude of one harmonic over the last whole period of a uniform record."""
+    if len(time) != len(values) or len(time) < 2:
+        raise MeasureError("harmonic: time and values differ in length or are too short")
+    step = time[1] - time[0]
+    if not step > 0:
+        raise MeasureError("harmonic: time does not rise")
+    count = round(1 / (frequency * step))
+    if count < 32 or abs(count * step * frequency - 1) > 1e-6:
+        raise MeasureError(f"harmonic: a step of {step:.4g} s holds no whole period of {frequency:.4g} Hz")
+    if len(time) < count + 1:
+        raise MeasureError("harmonic: the record is shorter than one period")
+    window = range(len(time) - count, len(time))
+    total = 0j
+    for index in window:
+        if abs(time[index] - time[index - 1] - step) > 1e-3 * step:
+            raise MeasureError("harmonic: the record is not uniform")
+        if not math.isfinite(values[index]):
+            raise MeasureError("harmonic: non-finite value")
+        total += values[index] * complex(math.cos(order * 2 * math.pi * frequency * time[index]),
+                                         -math.sin(order * 2 * math.pi * frequency * time[index]))
+    return 2 * total / count
+
+
+def columns(table, names, path):
+    missing = [name for name in names if name not in table]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
+    return [table[name] for name in names]
+
+
+def swing_of(values):
+    """A tone about its own mean."""
+    mean = sum(values) / len(values)
+    return [v - mean for v in values]
+
+
+def square_term(time, error, swing, frequency, pole_hz):
+    """Static and derivative coefficients of error = k u^2 + d (u^2)' behind a first-order pole.
+
+    error and swing are records of one tone. The error's second harmonic,
+    taken back through the pole, is split into the part in phase with u^2
+    and the part in phase with its derivative.
+    """
+    basis = harmonic(time, [u * u for u in swing], frequency, 2)
+    if abs(basis) == 0:
+        raise MeasureError("square_term: the swing has no second harmonic")
+    ratio = harmonic(time, error, frequency, 2) * complex(1, 2 * frequency / pole_hz) / basis
+    return ratio.real, ratio.imag / (4 * math.pi * frequency)
+
+
+def conveyor_terms(table, f_core_hz, path="conveyor tone"):
+    """X and Z second-order terms from one conveyor tone record.
+
+    The X error is v(x) - (v(y1) - v(y2) + v(y3)), with its swing taken on y3
+    (lpi). The Z copy
+    error is what remains of the Z current after the linear copy of the X
+    current, with its lead doubled at the second harmonic, and is split
+    between a copy gain that moves with v(z) - v(x) and a current in
+    (v(z) - v(x))^2.
+    """
+    names = ["time", "v(int)", "v(bpt)", "v(lpt)", "v(xc)", "i(vxl)", "i(vzc)"]
+    time, vin, bpi, lpi, x, ix, iz = columns(table, names, path)
+    f = TARGET_HZ
+    error = [v - (a - b + c) for v, a, b, c in zip(x, vin, bpi, lpi)]
+    x_k2, x_d2 = square_term(time, error, swing_of(lpi), f, f_core_hz)
+
+    copy = harmonic(time, iz, f, 1) / harmonic(time, ix, f, 1)
+    if not 0.5 < copy.real < 2:
+        raise MeasureError(f"{path}: Z copies {copy.real:.3f} of the X current")
+    across = [z - v for z, v in zip(bpi, x)]
+    residue = harmonic(time, iz, f, 2) - complex(copy.real, 2 * copy.imag) * harmonic(time, ix, f, 2)
+    gain_basis = harmonic(time, [copy.real * i * a for i, a in zip(ix, across)], f, 2)
+    square_basis = harmonic(time, [a * a for a in across], f, 2)
+    z_k1, z_k2 = split(residue, gain_basis, square_basis, path)
+    return {"x_k2_per_v": x_k2, "x_d2_s_per_v": x_d2, "z_k1_per_v": z_k1, "z_k2_a_per_v2": z_k2}
+
+
+def follower_terms(table, f_out_hz, path="follower tone"):
+    time, y, out = columns(table, ["time", "v(yf)", "v(bpf)"], path)
+    error = [b - a for a, b in zip(y, out)]
+    k2, d2 = square_term(time, error, swing_of(y), TARGET_HZ, f_out_hz)
+    return {"k2_per_v": k2, "d2_s_per_v": d2}
+
+
+def ta_terms(quiet, swinging, tail_a, path="TA tone"):
+    """What the swing of the TA's output adds to its second harmonic.
+
+    It is split between a gain that moves with v(o) and a current in v(o)^2,
+    the latter over the tail current, as the TA curve is.
+    """
+    time, held, current = columns(quiet, ["time", "v(lpt)", "i(vo)"], path)
+    swing_time, swing, moved = columns(swinging, ["time", "v(lpt)", "i(vo)"], path)
+    if len(time) != len(swing_time) or any(abs(a - b) > 1e-15 for a, b in zip(time, swing_time)):
+        raise MeasureError(f"{path}: the two records are not on one time axis")
+    if max(held) - min(held) > 1e-6 or max(swing) - min(swing) < FIT_PEAK:
+        raise MeasureError(f"{path}: the output was not held in one record and swung in the other")
+    f = TARGET_HZ
+    residue = harmonic(time, moved, f, 2) - harmonic(time, current, f, 2)
+    output = swing_of(swing)
+    gain_basis = harmonic(time, [i * v for i, v in zip(current, output)], f, 2)
+    square_basis = harmonic(time, [tail_a * v * v for v in output], f, 2)
+    return dict(zip(("ta_k1_per_v", "ta_k2_per_v2"), split(residue, gain_basis, square_basis, path)))
+
+
+def zero_crossing(volts, currents):
+    """Input at which a falling TA curve crosses zero, by linear interpolation."""
+    if len(volts) != len(currents) or len(volts) < 2:
+        raise MeasureError("zero_crossing: the curve is too short")
+    for v0, v1, i0, i1 in zip(volts, volts[1:], currents, currents[1:]):
+        if i0 > 0 >= i1:
+            return v0 + (v1 - v0) * i0 / (i0 - i1)
+    raise MeasureError("zero_crossing: the TA curve does not fall through zero")
+
+
+def split(target, first, second, path):
+    """Real a and b with target = a first + b second, for complex harmonics."""
+    det = first.real * second.imag - first.imag * second.real
+    if abs(det) < 1e-6 * abs(first) * abs(second):
+        raise MeasureError(f"{path}: the two terms cannot be told apart")
+    return ((target.real * second.imag - target.imag * second.real) / det,
+            (first.real * target.imag - first.imag * target.real) / det)
+
+
+def ladder_terms(figures, volts=FIT_PEAK):
+    """Quadratic term of R1 at each code, i = (v / R1) (1 + k v), from the currents at +v and -v."""
+    terms = {}
+    for code in range(16):
+        try:
+            plus, minus = figures[f"plus[{code}]"], figures[f"minus[{code}]"]
+        except KeyError:
+            raise MeasureError(f"no R1 current at code {code}") from None
+        if not (plus > 0 > minus):
+            raise MeasureError(f"R1 currents at code {code} have the wrong sign: {plus}, {minus}")
+        terms[f"r1_k2_per_v[{code}]"] = (plus + minus) / (plus - minus) / volts
+    return terms
+
+
+def distortion(corner, temp, folder, linear):
+    """Second-order terms of R1, U1's X, Z and TA and the output followers.
+
+    linear holds what the fits need from the other decks: the X loop and
+    follower poles, the TA tail at the curve's code and the TA curve itself.
+    """
+    values = ladder_terms(echoed(run(ladder_swing_deck(corner, temp), os.path.join(folder, "swing"), "swing")))
+    volts = [linear[f"ta_curve_v[{index}]"] for index in range(TA_POINTS)]
+    currents = [linear[f"ta_curve_i[{index}]"] for index in range(TA_POINTS)]
+    offset = zero_crossing(volts, currents)
+    tones = os.path.join(folder, "tones")
+    run(conveyor_tone_deck(corner, temp, offset), tones, "conveyor_tone")
+    for code in range(16):
+        path = os.path.join(tones, f"conveyor_tone{code:02d}.txt")
+        for name, value in conveyor_terms(read_table(path), linear["f_core_hz"], path).items():
+            values[f"{name}[{code}]"] = value
+    run(follower_tone_deck(corner, temp, offset), tones, "follower_tone")
+    path = os.path.join(tones, "follower_tone.txt")
+    values.update(follower_terms(read_table(path), linear["f_out_hz"], path))
+    run(ta_tone_deck(corner, temp, offset), tones, "ta_tone")
+    quiet, swinging = (read_table(os.path.join(tones, name)) for name in ("ta_quiet.txt", "ta_swing.txt"))
+    values.update(ta_terms(quiet, swinging, linear[f"tail_a[{CURVE_CODE}]"], tones))
+    return values
 
 
 def capacitor_deck(corner, temp, units):
@@ -255,26 +523,6 @@ def echoed(log):
     return values
 
 
-def fit_quadratic(x, y):
-    """Least-squares y = a + b x + c x^2, returns c."""
-    n = len(x)
-    if n < 3:
-        raise MeasureError("fit_quadratic: fewer than three points")
-    sums = [sum(v ** k for v in x) for k in range(5)]
-    rhs = [sum(yv * xv ** k for xv, yv in zip(x, y)) for k in range(3)]
-    matrix = [[sums[i + j] for j in range(3)] for i in range(3)]
-    # Cramer's rule on the normal equations
-    def det(m):
-        return (m[0][0] * (m[1][1] * m[2][2] - m[1][2] * m[2][1])
-                - m[0][1] * (m[1][0] * m[2][2] - m[1][2] * m[2][0])
-                + m[0][2] * (m[1][0] * m[2][1] - m[1][1] * m[2][0]))
-    base = det(matrix)
-    if base == 0:
-        raise MeasureError("fit_quadratic: singular fit")
-    last = [row[:2] + [r] for row, r in zip(matrix, rhs)]
-    return det(last) / base
-
-
 def extract(corner, temp, folder):
     """Runs the block decks and returns the model's parameters as a dict."""
     params = {"vcm_v": corner.vcm}
@@ -309,9 +557,7 @@ def extract(corner, temp, folder):
         params[f"ta_curve_v[{index}]"] = v
         params[f"ta_curve_i[{index}]"] = i
 
-    follower = read_table(os.path.join(cells, "follower.txt"))
-    sweep = [x - corner.vcm for x in follower[next(iter(follower))]]
-    params["k2_per_v"] = fit_quadratic(sweep, follower["err"])
+    params.update(distortion(corner, temp, os.path.join(folder, "distortion"), params))
 
     with open(corner.netlist) as handle:
         text = handle.read()
@@ -371,8 +617,9 @@ def read(path):
 # misses one, or carries one that the model does not know, is refused here,
 # before it reaches a compile.
 SCALARS = ("vcm_v", "c1_f", "c2_f", "alpha", "gz_s", "go_s", "f_core_hz", "f_out_hz", "k2_per_v",
-           "iz_max_a", "t_gate_s", "x_gain_dc", "f_zlead_hz")
-TABLES = {"r1_ohm": 16, "gm1_s": 32, "tail_a": 32, "ta_curve_v": None, "ta_curve_i": None}
+           "d2_s_per_v", "ta_k1_per_v", "ta_k2_per_v2", "iz_max_a", "t_gate_s", "x_gain_dc", "f_zlead_hz")
+TABLES = {"r1_ohm": 16, "gm1_s": 32, "tail_a": 32, "ta_curve_v": None, "ta_curve_i": None,
+          "r1_k2_per_v": 16, "x_k2_per_v": 16, "x_d2_s_per_v": 16, "z_k1_per_v": 16, "z_k2_a_per_v2": 16}
 POSITIVE = ("c1_f", "c2_f", "alpha", "x_gain_dc", "f_core_hz", "f_zlead_hz", "f_out_hz", "iz_max_a",
             "r1_ohm", "gm1_s", "tail_a")
 NOT_NEGATIVE = ("gz_s", "go_s", "t_gate_s")

@@ -29,6 +29,7 @@ module gable_biquad_model #(
 
     // values of the present codes
     real z_gain, ta_scale, ta_tail;
+    real r1_k2, x_k2, x_d2, z_k1, z_k2;
     int  active_r1, active_gm1;
     real w_core, w_out, w_zlead;
 
@@ -122,25 +123,45 @@ module gable_biquad_model #(
         active_r1 = r1_code;
         active_gm1 = gm1_code;
         z_gain = alpha / r1_ohm[active_r1];
+        r1_k2 = r1_k2_per_v[active_r1];
+        x_k2 = x_k2_per_v[active_r1];
+        x_d2 = x_d2_s_per_v[active_r1];
+        z_k1 = z_k1_per_v[active_r1];
+        z_k2 = z_k2_a_per_v2[active_r1];
         ta_tail = tail_a[active_gm1];
         ta_scale = -gm1_s[active_gm1] / (ta_tail * curve_slope);
     endtask
 
     // equations
 
+    // The second-order terms of X, Z and the followers were fitted at 1.6 MHz,
+    // each as a static part and a part on the rate of change of the square.
+    // Those rates come from d_bpi and d_lpi, so the TA is taken first.
     task derivatives;
-        real iz, ita;
-        d_hp = w_core * (s_vcm + x_gain_dc * (s_in - s_bpi + s_lpi - s_vcm) - s_hp);
-        iz = z_gain * (s_hp - s_vcm + d_hp / w_zlead);
-        if (iz > iz_max_a) iz = iz_max_a;
-        else if (iz < -iz_max_a) iz = -iz_max_a;
-        d_bpi = (iz - gz_s * (s_bpi - s_vcm)) / c1_f;
-        ita = ta_current(ta_scale * (s_bpi - s_vcm));
+        real iz, ita, swing, across;
+        swing = s_lpi - s_vcm;
+        ita = ta_current(ta_scale * (s_bpi - s_vcm)) * (1 + ta_k1_per_v * swing) + ta_tail * ta_k2_per_v2 * swing * swing;
         if (ita > ta_tail) ita = ta_tail;
         else if (ita < -ta_tail) ita = -ta_tail;
         d_lpi = (ita - go_s * (s_lpi - s_vcm)) / c2_f;
-        d_bp = w_out * (s_bpi + k2_per_v * (s_bpi - s_vcm) * (s_bpi - s_vcm) - s_bp);
-        d_lp = w_out * (s_lpi + k2_per_v * (s_lpi - s_vcm) * (s_lpi - s_vcm) - s_lp);
+
+        // X follower, its error on the common mode that lpi puts on pair B
+        d_hp = w_core * (s_vcm + x_gain_dc * (s_in - s_bpi + s_lpi - s_vcm)
+                         + swing * (x_k2 * swing + 2 * x_d2 * d_lpi) - s_hp);
+
+        // R1 and the Z copy
+        swing = s_hp - s_vcm;
+        across = s_bpi - s_hp;
+        iz = z_gain * (swing * (1 + r1_k2 * swing) + d_hp / w_zlead) * (1 + z_k1 * across) + z_k2 * across * across;
+        if (iz > iz_max_a) iz = iz_max_a;
+        else if (iz < -iz_max_a) iz = -iz_max_a;
+        d_bpi = (iz - gz_s * (s_bpi - s_vcm)) / c1_f;
+
+        // output followers
+        swing = s_bpi - s_vcm;
+        d_bp = w_out * (s_bpi + swing * (k2_per_v * swing + 2 * d2_s_per_v * d_bpi) - s_bp);
+        swing = s_lpi - s_vcm;
+        d_lp = w_out * (s_lpi + swing * (k2_per_v * swing + 2 * d2_s_per_v * d_lpi) - s_lp);
     endtask
 
     // One step of RK4 over substeps. A testbench that drives in half a step

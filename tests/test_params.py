@@ -1,3 +1,5 @@
+import cmath
+import math
 import os
 import re
 
@@ -43,12 +45,149 @@ def test_integrator_loads_fail_without_capacitors():
         params.integrator_loads(TOP.replace("w=10 l=12", "w=10"))
 
 
-def test_quadratic_fit_known_answer_and_sign():
-    x = [-0.1 + 0.01 * k for k in range(21)]
-    assert params.fit_quadratic(x, [0.002 + 0.01 * v - 0.5 * v * v for v in x]) == pytest.approx(-0.5)
-    assert params.fit_quadratic(x, [0.3 * v * v for v in x]) == pytest.approx(0.3)
+# distortion fits
+
+F = params.TARGET_HZ
+W = 2 * math.pi * F
+
+
+def record(functions, periods=2, steps=200):
+    """Columns sampled uniformly over whole periods of the fit tone, with time."""
+    count = periods * steps + 1
+    time = [k / (F * steps) for k in range(count)]
+    table = {"time": time}
+    for name, function in functions.items():
+        table[name] = [function(2 * math.pi * F * t) for t in time]
+    return table
+
+
+def test_harmonic_known_answer():
+    table = record({"v": lambda th: 0.3 + 0.1 * math.cos(th - 0.5) + 0.002 * math.cos(2 * th + 1.0)})
+    first = params.harmonic(table["time"], table["v"], F, 1)
+    second = params.harmonic(table["time"], table["v"], F, 2)
+    assert abs(first) == pytest.approx(0.1, rel=1e-9)
+    assert cmath.phase(first) == pytest.approx(-0.5, abs=1e-9)
+    assert abs(second) == pytest.approx(0.002, rel=1e-9)
+    assert cmath.phase(second) == pytest.approx(1.0, abs=1e-9)
+
+
+def test_harmonic_refuses_bad_records():
+    table = record({"v": math.sin})
+    time, values = table["time"], table["v"]
     with pytest.raises(MeasureError):
-        params.fit_quadratic([0.0, 0.1], [0.0, 0.1])
+        params.harmonic(time[:150], values[:150], F, 2)
+    with pytest.raises(MeasureError):
+        params.harmonic(time, values[:-1], F, 2)
+    bent = time[:300] + [t + 1e-10 for t in time[300:]]
+    with pytest.raises(MeasureError):
+        params.harmonic(bent, values, F, 2)
+    with pytest.raises(MeasureError):
+        params.harmonic(time, values[:-1] + [math.nan], F, 2)
+    with pytest.raises(MeasureError):
+        params.harmonic([t * 1.37 for t in time], values, F, 2)
+
+
+def conveyor_record(x_k2, x_d2, z_k1, z_k2, f_core=1e18, peak=0.1, copy=complex(1.02, 0.08)):
+    """A conveyor tone whose X and Z follow the model's second-order terms exactly."""
+    r1 = 1e4
+    offset = -0.008
+
+    def lpi(th):
+        return 1.0 + offset + peak * math.cos(th)
+
+    def bpi(th):
+        return 1.0 + offset + peak * math.sin(th)
+
+    def x_error(th):
+        # u = peak cos: u^2 has a second harmonic of peak^2 / 2 at zero phase
+        phasor = (x_k2 + 2j * W * x_d2) * peak ** 2 / 2 / complex(1, 2 * F / f_core)
+        return (phasor * cmath.exp(2j * th)).real
+
+    def x(th):
+        return 1.0 + peak * math.cos(th) + x_error(th)
+
+    def ix(th):
+        return peak * math.cos(th) / r1
+
+    def iz(th):
+        across = bpi(th) - x(th)
+        linear = (copy * peak / r1 * cmath.exp(1j * th)).real
+        return linear + z_k1 * copy.real * ix(th) * across + z_k2 * across ** 2
+
+    return record({"v(int)": lambda th: 1.0 + peak * math.sin(th), "v(bpt)": bpi, "v(lpt)": lpi,
+                   "v(xc)": x, "i(vxl)": ix, "i(vzc)": iz})
+
+
+def test_conveyor_terms_known_answer():
+    terms = params.conveyor_terms(conveyor_record(0.012, 1.1e-9, -0.04, 4e-7), 1e18)
+    assert terms["x_k2_per_v"] == pytest.approx(0.012, rel=0.01)
+    assert terms["x_d2_s_per_v"] == pytest.approx(1.1e-9, rel=0.01)
+    assert terms["z_k1_per_v"] == pytest.approx(-0.04, rel=0.03)
+    assert terms["z_k2_a_per_v2"] == pytest.approx(4e-7, rel=0.03)
+
+
+def test_conveyor_terms_keep_signs_and_undo_the_pole():
+    terms = params.conveyor_terms(conveyor_record(-0.02, -0.5e-9, 0.03, -6e-7, f_core=12e6), 12e6)
+    assert terms["x_k2_per_v"] == pytest.approx(-0.02, rel=0.01)
+    assert terms["x_d2_s_per_v"] == pytest.approx(-0.5e-9, rel=0.01)
+    assert terms["z_k1_per_v"] == pytest.approx(0.03, rel=0.03)
+    assert terms["z_k2_a_per_v2"] == pytest.approx(-6e-7, rel=0.03)
+    ignored = params.conveyor_terms(conveyor_record(-0.02, -0.5e-9, 0.03, -6e-7, f_core=12e6), 1e18)
+    assert ignored["x_d2_s_per_v"] != pytest.approx(-0.5e-9, rel=0.1)
+
+
+def test_conveyor_terms_refuse_garbled_records():
+    table = conveyor_record(0.01, 1e-9, -0.04, 4e-7)
+    del table["i(vzc)"]
+    with pytest.raises(MeasureError):
+        params.conveyor_terms(table, 1e18)
+    table = conveyor_record(0.01, 1e-9, -0.04, 4e-7)
+    table["i(vzc)"] = [-i for i in table["i(vzc)"]]
+    with pytest.raises(MeasureError):
+        params.conveyor_terms(table, 1e18)
+
+
+def test_follower_terms_known_answer_and_sign():
+    def table(k2, d2, f_out):
+        phasor = (k2 + 2j * W * d2) * 0.01 / 2 / complex(1, 2 * F / f_out)
+        return record({"v(yf)": lambda th: 1.0 + 0.1 * math.cos(th),
+                       "v(bpf)": lambda th: 1.0 + 0.1 * math.cos(th) + (phasor * cmath.exp(2j * th)).real})
+    terms = params.follower_terms(table(-0.006, 5e-10, 18e6), 18e6)
+    assert terms["k2_per_v"] == pytest.approx(-0.006, rel=0.01)
+    assert terms["d2_s_per_v"] == pytest.approx(5e-10, rel=0.01)
+    terms = params.follower_terms(table(0.006, -5e-10, 18e6), 18e6)
+    assert terms["k2_per_v"] == pytest.approx(0.006, rel=0.01)
+    assert terms["d2_s_per_v"] == pytest.approx(-5e-10, rel=0.01)
+    with pytest.raises(MeasureError):
+        params.follower_terms({"time": [0.0, 1.0], "v(yf)": [1.0, 1.0]}, 18e6)
+
+
+def test_zero_crossing_of_the_ta_curve():
+    volts = [-0.2, -0.1, 0.0, 0.1, 0.2]
+    assert params.zero_crossing(volts, [1.0, 0.5, 0.1, -0.3, -1.0]) == pytest.approx(0.025)
+    assert params.zero_crossing(volts, [1.0, 0.6, 0.2, -0.2, -1.0]) == pytest.approx(0.05)
+    assert params.zero_crossing(volts, [1.0, 0.5, -0.1, -0.3, -1.0]) == pytest.approx(-0.1 + 0.1 * 0.5 / 0.6)
+    with pytest.raises(MeasureError):
+        params.zero_crossing(volts, [-1.0, -0.5, 0.1, 0.3, 1.0])
+    with pytest.raises(MeasureError):
+        params.zero_crossing(volts, [1.0, 0.5])
+
+
+def test_ladder_terms_known_answer_and_sign():
+    figures = {}
+    for code in range(16):
+        k = 0.001 * code - 0.005
+        figures[f"plus[{code}]"] = 0.1 / 1e4 * (1 + k * 0.1)
+        figures[f"minus[{code}]"] = -0.1 / 1e4 * (1 - k * 0.1)
+    terms = params.ladder_terms(figures, 0.1)
+    assert terms["r1_k2_per_v[0]"] == pytest.approx(-0.005)
+    assert terms["r1_k2_per_v[15]"] == pytest.approx(0.010)
+    del figures["minus[7]"]
+    with pytest.raises(MeasureError):
+        params.ladder_terms(figures, 0.1)
+    figures["minus[7]"] = 1e-5
+    with pytest.raises(MeasureError):
+        params.ladder_terms(figures, 0.1)
 
 
 def test_echoed_figures():
@@ -102,3 +241,38 @@ def test_curve_must_fall_through_zero(tmp_path):
     values["ta_curve_i[0]"], values["ta_curve_i[24]"] = last, first
     with pytest.raises(MeasureError):
         params.include_text(values, "swapped")
+
+
+def ta_records(k1, k2, tail=20e-6):
+    def current(th):
+        return 10e-6 * math.sin(th) + 50e-9 * math.cos(2 * th)
+
+    def output(th):
+        return 0.1 * math.cos(th)
+
+    quiet = record({"v(lpt)": lambda th: 1.0, "i(vo)": current})
+    swinging = record({"v(lpt)": lambda th: 1.0 + output(th),
+                       "i(vo)": lambda th: current(th) * (1 + k1 * output(th)) + k2 * tail * output(th) ** 2
+                       - 3e-6 * output(th)})
+    return quiet, swinging
+
+
+def test_ta_terms_known_answer_and_sign():
+    terms = params.ta_terms(*ta_records(-0.12, -0.19), 20e-6)
+    assert terms["ta_k1_per_v"] == pytest.approx(-0.12, rel=1e-3)
+    assert terms["ta_k2_per_v2"] == pytest.approx(-0.19, rel=1e-3)
+    terms = params.ta_terms(*ta_records(0.05, 0.3), 20e-6)
+    assert terms["ta_k1_per_v"] == pytest.approx(0.05, rel=1e-3)
+    assert terms["ta_k2_per_v2"] == pytest.approx(0.3, rel=1e-3)
+
+
+def test_ta_terms_refuse_swapped_or_garbled_records():
+    quiet, swinging = ta_records(-0.12, -0.19)
+    with pytest.raises(MeasureError):
+        params.ta_terms(swinging, quiet, 20e-6)
+    shifted = dict(swinging, time=[t + 1e-9 for t in swinging["time"]])
+    with pytest.raises(MeasureError):
+        params.ta_terms(quiet, shifted, 20e-6)
+    del quiet["i(vo)"]
+    with pytest.raises(MeasureError):
+        params.ta_terms(quiet, swinging, 20e-6)
