@@ -1,4 +1,4 @@
-"""The trim, wake and stability benches at the crossings that the locked corners leave out."""
+"""The trim, tone, wake and stability benches at the crossings that the locked corners leave out."""
 import datetime
 import os
 import re
@@ -16,7 +16,8 @@ SAMPLES = 10
 CORES = int(os.environ.get("CROSSINGS_CORES", "2"))
 
 FIGURES = {
-    "trim": ["r1_code", "gm1_code", "f0_mhz", "q", "drift_pct", "thd_pct"],
+    "trim": ["r1_code", "gm1_code", "f0_mhz", "q", "drift_pct"],
+    "tone": ["r1_code", "gm1_code", "f0_mhz", "thd_pct", "model_thd_error_pct"],
     "wake": ["r1_code", "gm1_code", "wake_us"],
     "stability": ["pm_core_deg", "pm_out_deg", "gm_core_db", "gm_out_db", "out_lag_deg"],
 }
@@ -56,8 +57,8 @@ class Outcome:
 
 
 def all_cases():
-    cases = [Case(bench, corner) for corner in CROSSINGS for bench in ("trim", "wake", "stability")]
-    return cases + [Case("trim", corner, SAMPLES) for corner in SAMPLED]
+    cases = [Case(bench, corner) for corner in CROSSINGS for bench in ("trim", "tone", "wake", "stability")]
+    return cases + [Case(bench, corner, SAMPLES) for corner in SAMPLED for bench in ("trim", "tone")]
 
 
 def split_figures(text, pattern=VALUE):

@@ -18,7 +18,6 @@ from .spice import complex_column, read_table, run
 
 TRIM_TEMP = 27
 WIDE_SWEEP = "dec 40 100k 30meg"
-TONE_PEAK = 0.1
 
 
 class Filter:
@@ -50,23 +49,6 @@ class Filter:
         f0 = measure.phase_zero(freq, h)
         low, high = measure.bandwidth_3db(freq, h)
         return f0, f0 / (high - low)
-
-    def tone(self, r1_code, gm1_code, temp, frequency, peak):
-        """bp at a sine through 1 kOhm after settling, by ngspice's fourier."""
-        self.count += 1
-        name = f"tone{self.count:02d}"
-        folder = os.path.join(self.corner.folder, name)
-        period = 1 / frequency
-        cycles = 24
-        sources = f"Vvdd vdd 0 {{vdd}}\nVin in_src 0 sin({{vcm}} {peak} {frequency})\nVpd pd_src 0 0\n"
-        control = f"""
-tran {period / 400} {cycles * period} 0 {period / 400}
-fourier {frequency} v(in) v(bp)
-"""
-        deck = filter_deck(self.corner, f"gable-biquad tone {peak} V at {frequency} Hz",
-                           temp, r1_code, gm1_code, sources, control)
-        log = run(deck, folder, name)
-        return measure.parse_fourier(log)
 
 
 def search(filt):
@@ -121,19 +103,9 @@ def main(argv):
     print(f"f0_hot_mhz = {f0_hot / 1e6:.5f}")
     print(f"drift_pct = {measure.drift_pct(f0, [f0_cold, f0_hot]):.3f}")
 
-    temps = {TRIM_TEMP: f0, -40.0: f0_cold, 125.0: f0_hot}
-    f_tone = temps.get(corner.temp)
-    if f_tone is None:
-        f_tone, _ = filt.centre(r1_code, gm1_code, corner.temp)
-    spectra = filt.tone(r1_code, gm1_code, corner.temp, f_tone, TONE_PEAK)
-    bp, pin = spectra["v(bp)"], spectra["v(in)"]
-    print(f"thd_pct = {bp['thd']:.4f}")
-    lead = bp["harmonics"][1][3] - pin["harmonics"][1][3]
-    print(f"tone_shift_pct = {measure.centre_shift_pct(lead, q):.3f}")
     if model is not None:
         print(f"model_f0_mhz = {model['model_f0_hz'] / 1e6:.5f}")
         print(f"model_error_pct = {abs(model['model_f0_hz'] / f0 - 1) * 100:.3f}")
-        print(f"model_thd_pct = {model['model_thd_pct']:.4f}")
     return 0
 
 

@@ -166,10 +166,11 @@ only judge of the design. A run is signed off only when the last line that
 `signoff run` prints is `SIGNOFF PASS`; `SIGNOFF OPEN` means that every failing
 item is on the list in signoff/pending.
 
-Run the trimmed filter at tt and print its figures (trim codes, f0, Q, drift,
-THD):
+Run the trimmed filter at tt and print its figures (trim codes, f0, Q,
+drift), then its THD at f0 on the transistors and on the model:
 
     make trim CORNER=tt
+    make tone CORNER=tt
 
 Run the tests:
 
@@ -179,20 +180,23 @@ The trim bench extracts the real-number model's parameters from block decks at
 its corner, runs the trim controller against the model in Icarus, and
 simulates the transistor filter at the codes it finds. `make trim_transistors
 CORNER=C` runs the first cut's successive approximation on the transistors
-instead, for comparison. `make logic` runs the controller's self-checking
+instead, for comparison. The tone bench finds the same codes, runs a 100 mV
+tone at the transistors' f0 at the corner's temperature, and compares the
+model's THD with it. `make linearity` runs 50 to 400 mV tones on both at tt
+and fs_hot_low and writes doc/linearity.rst, outside CI. `make logic` runs the controller's self-checking
 bench on the model and its reset test, `make flow` takes it through the
 OpenROAD flow, `make directed` runs a short directed testbench, and
 `make datasheet RUN=...` regenerates the datasheet's plots and tables from a
 sign-off run. The model is described in doc/model.rst and the controller in
 doc/trim_controller.rst.
 
-`make BENCH CORNER=C` runs any one bench (trim, ac, wake, supply, startup,
+`make BENCH CORNER=C` runs any one bench (trim, tone, ac, wake, supply, startup,
 stability, ddccta_block, bias_block, ladder_block, noise) at any of the five corners,
 and `make signoff` runs the whole sign-off. CI (.ci/run) builds the layouts,
 runs the tests and then `signoff run` on each configuration in signoff/.
 
-`make crossings` runs the trim, wake and stability benches at the four
-crossings that the locked corners leave out, and the trim bench's ten
+`make crossings` runs the trim, tone, wake and stability benches at the four
+crossings that the locked corners leave out, and the trim and tone benches' ten
 fixed-seed mismatch samples at ff_hot_low and fs_hot_low. Its configuration,
 benches/crossings.toml, includes the locked limits and adds these corners, each
 with vcm at 1.0 V:
