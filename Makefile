@@ -4,7 +4,7 @@ CONFIG := signoff/gable_biquad.toml
 CORNER ?= tt
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-BENCHES := trim ac wake supply startup stability ddccta_block bias_block ladder_block noise logic flow
+BENCHES := trim tone ac wake supply startup stability ddccta_block bias_block ladder_block noise logic flow
 
 .PHONY: all venv test signoff crossings trim_transistors $(BENCHES)
 
@@ -30,7 +30,7 @@ trim_transistors: venv
 signoff: venv
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $(CONFIG)
 
-# trim, wake and stability at the crossings outside the lock, kept out of CI
+# trim, tone, wake and stability at the crossings outside the lock, kept out of CI
 CROSSINGS_CORES ?= 2
 
 crossings: venv
@@ -52,24 +52,42 @@ pictures: $(LAYOUT_CELLS:%=doc/layout_%.png)
 doc/layout_%.png: build/layout/%.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
 
+# bp and lp THD at 50 to 400 mV on the transistors and the model, at tt and
+# fs_hot_low, recorded in doc/linearity.rst; kept out of CI
+LINEARITY_CORES ?= 2
+
+.PHONY: linearity
+
+linearity: venv
+	LINEARITY_CORES=$(LINEARITY_CORES) PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PYTHON) -m gable.linearity
+
 # datasheet plots and tables from a finished sign-off run, e.g.
 # make datasheet RUN=../clone/build/signoff/gable_biquad
-# THD over amplitude comes from the model, on the parameters that the run's
-# trim bench extracted at tt.
+# THD over amplitude comes from the model, on the parameters and codes of the
+# run's tone bench at tt, with the transistor points of doc/linearity.rst.
+# make thd_plot THD_RUN=build/sim_tone_tt/spec/tone/tt remakes that plot alone.
 RUN ?= build/signoff/gable_biquad
 NOISE_RUN ?= $(RUN)
-THD_PARAMS ?= $(RUN)/spec/trim/tt/model/model_params.txt
+THD_RUN ?= $(RUN)/spec/tone/tt
+LINEARITY_DATA := doc/plots/linearity.txt
 run_name = $(shell sed -n 's/^\.\. |$(1)| replace:: //p' doc/datasheet.rst)
+thd_options = --thd build/datasheet/thd.txt --thd-name "$(call run_name,model run)" \
+	--linearity $(LINEARITY_DATA) --linearity-name "$(call run_name,linearity run)"
 
-.PHONY: datasheet
+.PHONY: datasheet thd_plot thd_curve
 
-datasheet: venv
+thd_curve: venv
 	mkdir -p build/datasheet
-	$(PYTHON) -c 'import sys; from gable import logic; logic.trim_run(sys.argv[1], sys.argv[2], thd_table=sys.argv[3])' \
-		$(THD_PARAMS) build/datasheet build/datasheet/thd.txt
+	$(PYTHON) -c 'import sys; from gable import runs, tone; f = runs.printed_figures(sys.argv[1] + "/command.log"); \
+		tone.write_model_curve(sys.argv[1] + "/model/model_params.txt", sys.argv[2], int(f["r1_code"]), int(f["gm1_code"]), sys.argv[3])' \
+		$(THD_RUN) build/datasheet build/datasheet/thd.txt
+
+datasheet: thd_curve
 	$(PYTHON) -m gable.datasheet $(RUN) --name "$(call run_name,run)" \
-		--noise-run $(NOISE_RUN) --noise-name "$(call run_name,noise run)" \
-		--thd build/datasheet/thd.txt --thd-name "$(call run_name,model run)"
+		--noise-run $(NOISE_RUN) --noise-name "$(call run_name,noise run)" $(thd_options)
+
+thd_plot: thd_curve
+	$(PYTHON) -m gable.datasheet $(RUN) --name "$(call run_name,run)" --thd-only $(thd_options)
 
 # trim controller against a scripted tester, e.g. make directed SEED=3
 SEED ?= 1

@@ -10,7 +10,7 @@ SCRIPT = "gable/datasheet.py"
 SIZE = (4.8, 3.4)
 DPI = 100
 FOOTNOTE = 5.5
-ANALOG_BENCHES = {"trim", "ac", "wake", "supply", "startup", "stability", "noise"}
+ANALOG_BENCHES = {"trim", "tone", "ac", "wake", "supply", "startup", "stability", "noise"}
 OTHER_SOURCES = {"logic": "RTL", "flow": "trim controller layout"}
 WAKE_SPAN_US = 6
 
@@ -134,15 +134,21 @@ def plot_noise(run, corners, path, run_name):
     finish(figure, path, run_name, folders_netlists(folders))
 
 
-def plot_thd(amplitudes_mv, thd_pct, path, run_name, source):
-    """THD at bp over the input amplitude, from a table of the real-number model."""
+def plot_thd(curve, points, path, run_name, source):
+    """THD at bp and lp over the input amplitude: the model's curves, the transistors' points."""
     figure, (axis,) = new_figure()
-    axis.loglog(amplitudes_mv, thd_pct, marker="o", markersize=3, linewidth=1)
+    for output, color in (("bp", "C0"), ("lp", "C1")):
+        axis.loglog(curve["amplitude_mv"], curve[f"thd_{output}_pct"], color=color, linewidth=1,
+                    label=f"{output}, model")
+        if points is not None:
+            axis.loglog(points["amplitude_mv"], points[f"thd_{output}_pct"], color=color, linestyle="none",
+                        marker="o", markersize=3.5, label=f"{output}, transistors")
     axis.axhline(2, color="0.5", linestyle="--", linewidth=0.8)
     axis.axvline(100, color="0.5", linestyle=":", linewidth=0.8)
     axis.set_xlabel("Input amplitude (mV peak)")
-    axis.set_ylabel("THD at bp (%)")
-    axis.set_title("Bandpass THD at f0 over input amplitude")
+    axis.set_ylabel("THD (%)")
+    axis.set_title("THD at f0 over input amplitude")
+    axis.legend(loc="upper left")
     finish(figure, path, run_name, source)
 
 
@@ -171,7 +177,7 @@ def row_source(run, row):
     bench = row["bench"]
     if bench not in ANALOG_BENCHES:
         return OTHER_SOURCES.get(bench, bench)
-    model = row["figure"].startswith("trim.model_")
+    model = row["figure"].startswith(("trim.model_", "tone.model_"))
     if row["minimum"] is None:
         return "model against the transistors" if model else ""
     bench_root = os.path.join(run, "spec", bench)
@@ -211,7 +217,7 @@ def codes_table(run, corners):
         name = corner["name"]
         folder = runs.bench_folder(run, "trim", name)
         summary = runs.trim_summary(folder)
-        log = os.path.join(folder, "command.log")
+        log = os.path.join(runs.bench_folder(run, "tone", name), "command.log")
         (shift,) = runs.require(runs.printed_figures(log), ["tone_shift_pct"], log)
         f0 = summary["f0_mhz"]
         row = [name, corner_words(corner), f"{summary['r1_code']}, {summary['gm1_code']}",
@@ -249,6 +255,18 @@ def write(path, text, run_name):
 
 # command line
 
+def thd_plot(args):
+    curve = runs.read_thd_table(args.thd)
+    source = "Curves: real-number model, model/gable_biquad_model.sv"
+    points = None
+    if args.linearity:
+        points = runs.read_linearity(args.linearity, args.thd_corner)
+        source += (f". Points: transistors at {args.thd_corner}, DDCCTA and R1 ladder extracted, "
+                   f"from the {args.linearity_name}")
+    os.makedirs(args.out, exist_ok=True)
+    plot_thd(curve, points, os.path.join(args.out, "thd.png"), args.thd_name, source)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m gable.datasheet",
                                      description="Datasheet plots and tables from a signoff run.")
@@ -256,8 +274,12 @@ def main(argv=None):
     parser.add_argument("--name", required=True, help="the run, as the footnotes name it")
     parser.add_argument("--noise-run", help="folder of the noise bench's run, if not the same")
     parser.add_argument("--noise-name", help="the noise run, as the footnotes name it")
-    parser.add_argument("--thd", help="table of amplitude_mv and thd_pct from the model")
+    parser.add_argument("--thd", help="table of amplitude_mv, thd_bp_pct and thd_lp_pct from the model")
     parser.add_argument("--thd-name", help="the model run that wrote the THD table")
+    parser.add_argument("--linearity", help="data file of the linearity record, for the transistor points")
+    parser.add_argument("--linearity-name", help="the run of the linearity record")
+    parser.add_argument("--thd-corner", default="tt")
+    parser.add_argument("--thd-only", action="store_true", help="make the THD plot alone")
     parser.add_argument("--wake-corner", default="tt")
     parser.add_argument("--out", default="doc/plots")
     parser.add_argument("--config", default=runs.CONFIG)
@@ -269,10 +291,17 @@ def main(argv=None):
         parser.error("--noise-run needs --noise-name")
     if args.thd and not (args.thd_name or "").strip():
         parser.error("--thd needs --thd-name")
+    if args.linearity and not (args.linearity_name or "").strip():
+        parser.error("--linearity needs --linearity-name")
+    if args.thd_only and not args.thd:
+        parser.error("--thd-only needs --thd")
     noise_run = args.noise_run or args.run
     noise_name = args.noise_name if args.noise_run else args.name
 
     try:
+        if args.thd_only:
+            thd_plot(args)
+            return 0
         corners = runs.corners(args.config)
         names = runs.config_rows(args.config)
         rows = runs.summarize(runs.spec_table(args.run), runs.spec_values(args.run), names)
@@ -286,9 +315,7 @@ def main(argv=None):
         write(os.path.join(out, "codes.rst"), codes_table(args.run, corners), args.name)
         write(os.path.join(out, "noise.rst"), noise_table(runs.spec_values(noise_run), corners), noise_name)
         if args.thd:
-            amplitudes, thd = runs.read_thd_table(args.thd)
-            plot_thd(amplitudes, thd, os.path.join(out, "thd.png"), args.thd_name,
-                     "Real-number model, model/gable_biquad_model.sv")
+            thd_plot(args)
         else:
             print("thd.png not made: no THD table from the model (--thd)", file=sys.stderr)
     except (runs.RunError, measure.MeasureError, ImportError, OSError, KeyError, ValueError) as failure:

@@ -19,7 +19,8 @@ STATUS = re.compile(r"(met|missed|measured|not measured)(?: on the [\w ]+?)?(?: 
 
 TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
-THD_COLUMNS = ["amplitude_mv", "thd_pct"]
+THD_COLUMNS = ["amplitude_mv", "thd_bp_pct", "thd_lp_pct"]
+LINEARITY_COLUMNS = ["corner", "amplitude_mv", "thd_bp_pct", "thd_lp_pct", "model_thd_bp_pct", "model_thd_lp_pct"]
 DRAWN_CELLS = {"ddccta", "r1_ladder"}
 
 
@@ -299,25 +300,50 @@ def summarize(table, values, names):
 
 
 def read_thd_table(path):
-    """Input amplitude (mV peak) and THD (%) from a two-column table with a header line."""
+    """The model's bp and lp THD (%) over input amplitude (mV peak), as three rising lists."""
     lines = [line.split() for line in read_text(path).splitlines() if line.strip()]
     if not lines or lines[0] != THD_COLUMNS:
         raise RunError(f"{path}: header is not '{' '.join(THD_COLUMNS)}'")
-    amplitudes, thd = [], []
+    table = {name: [] for name in THD_COLUMNS}
     for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != 2:
+        if len(fields) != len(THD_COLUMNS):
             raise RunError(f"{path}:{number}: {len(fields)} fields")
         try:
-            amplitude, distortion = float(fields[0]), float(fields[1])
+            amplitude, *distortion = [float(field) for field in fields]
         except ValueError:
             raise RunError(f"{path}:{number}: unreadable number") from None
-        if amplitude <= 0 or distortion < 0:
+        if amplitude <= 0 or min(distortion) < 0:
             raise RunError(f"{path}:{number}: amplitude or THD out of range")
-        if amplitudes and amplitude <= amplitudes[-1]:
+        if table["amplitude_mv"] and amplitude <= table["amplitude_mv"][-1]:
             raise RunError(f"{path}:{number}: amplitudes do not rise")
-        amplitudes.append(amplitude)
-        thd.append(distortion)
-    if len(amplitudes) < 2:
+        for name, value in zip(THD_COLUMNS, [amplitude] + distortion):
+            table[name].append(value)
+    if len(table["amplitude_mv"]) < 2:
         raise RunError(f"{path}: fewer than two points")
-    return amplitudes, thd
+    return table
 
+
+def read_linearity(path, corner):
+    """Transistor and model THD of one corner from the linearity record's data file."""
+    lines = [line.split() for line in read_text(path).splitlines() if line.strip()]
+    if not lines or lines[0] != LINEARITY_COLUMNS:
+        raise RunError(f"{path}: header is not '{' '.join(LINEARITY_COLUMNS)}'")
+    table = {name: [] for name in LINEARITY_COLUMNS[1:]}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(LINEARITY_COLUMNS):
+            raise RunError(f"{path}:{number}: {len(fields)} fields")
+        if fields[0] != corner:
+            continue
+        try:
+            values = [float(field) for field in fields[1:]]
+        except ValueError:
+            raise RunError(f"{path}:{number}: unreadable number") from None
+        if values[0] <= 0 or min(values[1:]) < 0:
+            raise RunError(f"{path}:{number}: amplitude or THD out of range")
+        if table["amplitude_mv"] and values[0] <= table["amplitude_mv"][-1]:
+            raise RunError(f"{path}:{number}: amplitudes do not rise")
+        for name, value in zip(LINEARITY_COLUMNS[1:], values):
+            table[name].append(value)
+    if not table["amplitude_mv"]:
+        raise RunError(f"{path}: no rows at {corner}")
+    return table

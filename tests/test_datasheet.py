@@ -1,5 +1,7 @@
 import os
 
+import pytest
+
 from gable import datasheet, runs
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -29,10 +31,21 @@ def test_numbers_keep_four_digits():
 
 
 def test_thd_plot_is_small(tmp_path):
-    amplitudes, thd = runs.read_thd_table(os.path.join(CASES, "thd_model.txt"))
-    path = tmp_path / "thd.png"
-    datasheet.plot_thd(amplitudes, thd, str(path), "test model run", "Real-number model")
-    assert 0 < path.stat().st_size < 100_000
+    curve = runs.read_thd_table(os.path.join(CASES, "thd_model.txt"))
+    points = {"amplitude_mv": [50.0, 100.0], "thd_bp_pct": [0.1, 0.3], "thd_lp_pct": [0.2, 0.5]}
+    for name, shown in (("thd.png", points), ("model_only.png", None)):
+        path = tmp_path / name
+        datasheet.plot_thd(curve, shown, str(path), "test model run", "Real-number model")
+        assert 0 < path.stat().st_size < 100_000
+
+
+def test_thd_only_needs_its_table(tmp_path, capsys):
+    with pytest.raises(SystemExit):
+        datasheet.main([RUN, "--name", "test run", "--thd-only", "--out", str(tmp_path)])
+    code = datasheet.main([RUN, "--name", "test run", "--thd", str(tmp_path / "none.txt"),
+                           "--thd-name", "no run", "--thd-only", "--out", str(tmp_path)])
+    assert code == 1
+    assert "missing" in capsys.readouterr().err
 
 
 def test_missing_run_folder_fails(tmp_path, monkeypatch, capsys):

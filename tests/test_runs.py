@@ -204,17 +204,63 @@ def test_missing_values_fail(run_copy):
 # THD table of the model
 
 def test_thd_table_known_answer():
-    amplitudes, thd = runs.read_thd_table(os.path.join(CASES, "thd_model.txt"))
-    assert amplitudes == [10.0, 50.0, 100.0]
-    assert thd == [0.004, 0.09, 0.36]
+    table = runs.read_thd_table(os.path.join(CASES, "thd_model.txt"))
+    assert table["amplitude_mv"] == [10.0, 50.0, 100.0]
+    assert table["thd_bp_pct"] == [0.004, 0.09, 0.36]
+    assert table["thd_lp_pct"] == [0.01, 0.2, 0.5]
 
 
 def test_garbled_thd_table_fails(tmp_path):
     with pytest.raises(runs.RunError, match="unreadable"):
         runs.read_thd_table(os.path.join(CASES, "thd_garbled.txt"))
     falling = tmp_path / "falling.txt"
-    falling.write_text("amplitude_mv thd_pct\n100 0.3\n50 0.1\n")
+    falling.write_text("amplitude_mv thd_bp_pct thd_lp_pct\n100 0.3 0.4\n50 0.1 0.2\n")
     with pytest.raises(runs.RunError, match="do not rise"):
         runs.read_thd_table(str(falling))
+    old = tmp_path / "old.txt"
+    old.write_text("amplitude_mv thd_pct\n50 0.1\n100 0.3\n")
+    with pytest.raises(runs.RunError, match="header"):
+        runs.read_thd_table(str(old))
     with pytest.raises(runs.RunError, match="missing"):
         runs.read_thd_table(str(tmp_path / "none.txt"))
+
+
+# data of the linearity record
+
+LINEARITY = """corner amplitude_mv thd_bp_pct thd_lp_pct model_thd_bp_pct model_thd_lp_pct
+tt 50 0.1400 0.2700 0.1200 0.2500
+tt 100 0.2819 0.5410 0.2512 0.5100
+fs_hot_low 50 0.2700 0.2600 0.2800 0.3000
+fs_hot_low 100 0.5371 0.5230 0.5611 0.5700
+"""
+
+
+def test_linearity_rows_of_one_corner(tmp_path):
+    path = tmp_path / "linearity.txt"
+    path.write_text(LINEARITY)
+    tt = runs.read_linearity(str(path), "tt")
+    assert tt["amplitude_mv"] == [50.0, 100.0]
+    assert tt["thd_bp_pct"] == [0.14, 0.2819]
+    assert tt["model_thd_lp_pct"] == [0.25, 0.51]
+    hot = runs.read_linearity(str(path), "fs_hot_low")
+    assert hot["thd_lp_pct"] == [0.26, 0.523]
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("tt 100 0.2819", "tt 100 x", "unreadable"),
+    ("tt 100 0.2819 0.5410", "tt 100 0.2819", "fields"),
+    ("tt 100", "tt 40", "do not rise"),
+    ("model_thd_lp_pct\n", "\n", "header"),
+])
+def test_garbled_linearity_fails(tmp_path, old, new, says):
+    path = tmp_path / "linearity.txt"
+    path.write_text(LINEARITY.replace(old, new, 1))
+    with pytest.raises(runs.RunError, match=says):
+        runs.read_linearity(str(path), "tt")
+
+
+def test_linearity_without_the_corner_fails(tmp_path):
+    path = tmp_path / "linearity.txt"
+    path.write_text(LINEARITY)
+    with pytest.raises(runs.RunError, match="no rows"):
+        runs.read_linearity(str(path), "ss_cold")
