@@ -6,7 +6,8 @@ gable-biquad datasheet
 
 .. |run| replace:: CI sign-off run of commit 51c1c59
 .. |noise run| replace:: CI sign-off run of commit 51c1c59
-.. |model run| replace:: real-number model on the tt parameters of the CI sign-off run of commit 51c1c59
+.. |model run| replace:: real-number model on the tt parameters and codes of a signoff sim run of the tone bench at tt, commit da94f82
+.. |linearity run| replace:: make linearity run of commit da94f82 (doc/linearity.rst)
 
 gable-biquad is a second-order bandpass filter for the receive path of an
 ultrasonic flow meter, made as a hard macro for SKY130. It is centred at 1.6 MHz with a Q of
@@ -294,14 +295,19 @@ Distortion
 ----------
 
 THD at bp with a 100 mV peak tone at f0 is in the electrical table, at every
-corner and over the mismatch samples. THD over the input amplitude comes from
-the real-number model, because the sweep is too long for the transistor
-benches. The model carries the TA's large-signal curve and the followers'
-second-order term from block decks at the corner, and its THD at 100 mV is
-printed by the trim bench beside the transistors' figure. In the |run| the
-model reads 0.17 to 0.24% at 100 mV over the five corners against 0.28 to
-0.54% on the transistors, so the curve below understates the distortion by up
-to a factor of three and shows its shape rather than its level.
+corner and over the mismatch samples. The plot below gives bp and lp THD over
+the input amplitude at f0 and 27 C. The lines come from the |model run|, and
+the points from the transistors at the same codes, with the DDCCTA and R1
+ladder extracted, in the |linearity run|. lp carries about 0.5% THD at 100 mV
+and 1.6 to 2.3% at 200 mV.
+
+The model carries a second-order term for each block (doc/model.rst). In
+``signoff sim`` runs of the tone bench at commit da94f82 it reads between 14%
+below and 2% above the transistors at 100 mV at the five corners. At 200 mV
+it stays within 3% at tt, and it follows lp up to 400 mV. At 400 mV the
+transistors' bp THD grows faster than the square law, because U1's pairs and
+their tails leave their square-law region, and the model reads about half of
+it (1.5% against 2.9% at tt, 2.0% against 6.1% at fs_hot_low).
 
 .. image:: plots/thd.png
 

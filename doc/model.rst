@@ -15,13 +15,15 @@ The model holds five nodes, integrated by RK4 at a fixed step:
 
 .. code-block:: text
 
-   d hp/dt  = 2 pi f_core (vcm + x_gain_dc (in - bpi + lpi - vcm) - hp)
-   iz       = alpha (hp - vcm + (d hp/dt) / (2 pi f_zlead)) / R1(r1_code),  |iz| <= iz_max
-   C1 d bpi/dt = iz - gz (bpi - vcm)
-   ita      = tail(gm1_code) g(s (bpi - vcm)),  |ita| <= tail(gm1_code)
-   C2 d lpi/dt = ita - go (lpi - vcm)
-   d bp/dt  = 2 pi f_out (bpi + k2 (bpi - vcm)^2 - bp)
-   d lp/dt  = 2 pi f_out (lpi + k2 (lpi - vcm)^2 - lp)
+   ul       = lpi - vcm,  uh = hp - vcm,  ub = bpi - vcm,  d = bpi - hp
+   ita      = tail(gm1_code) [g(s ub) (1 + ta_k1 ul) + ta_k2 ul^2],  |ita| <= tail(gm1_code)
+   C2 d lpi/dt = ita - go ul
+   d hp/dt  = 2 pi f_core (vcm + x_gain_dc (in - bpi + lpi - vcm) + x_k2 ul^2 + x_d2 d(ul^2)/dt - hp)
+   ix       = (uh (1 + r1_k2 uh) + (d hp/dt) / (2 pi f_zlead)) / R1(r1_code)
+   iz       = alpha ix (1 + z_k1 d) + z_k2 d^2,  |iz| <= iz_max
+   C1 d bpi/dt = iz - gz ub
+   d bp/dt  = 2 pi f_out (bpi + k2 ub^2 + d2 d(ub^2)/dt - bp)
+   d lp/dt  = 2 pi f_out (lpi + k2 ul^2 + d2 d(ul^2)/dt - lp)
 
 hp is U1's X node behind its loop pole, and the Z copy of its current
 charges C1. The TA charges C2 with g, its DC transfer curve normalised to the
@@ -29,7 +31,9 @@ tail current, interpolated by a natural cubic spline. The curve was swept at
 one code, so at every code its input axis is scaled by s, chosen so that the
 slope at zero equals that code's gm1_s. This keeps the square-law shape of the
 pair as the tail moves, and the small-signal gm is exactly gm1_s. bp and lp
-are the followers, with their second-order term ahead of their pole.
+are the followers. x_k2, x_d2, r1_k2, z_k1 and z_k2 are taken at the active
+R1 code. The terms in ul, uh, ub and d beyond the first order are the
+model's distortion, described below, and vanish in the small-signal response.
 
 The small-signal response is therefore
 
@@ -39,6 +43,70 @@ The small-signal response is therefore
    Z = alpha (1 + s/wz) / R1,  P = x_gain_dc / (1 + s/wc),  Po = 1 / (1 + s/wo)
 
 which the self-checking bench uses as its reference.
+
+Distortion
+----------
+
+At f0, in and bpi are in phase and lpi leads them by a quarter period. Both
+input pairs of U1 therefore carry the whole tone as common mode, the X and Z
+outputs swing by the tone's size, and the TA's output (lpi) swings as far as
+its input. Each of these makes a second harmonic, and at 100 mV their sum is
+what sets the bandpass THD, with the TA's compression adding the third. The
+model carries one second-order term for each block:
+
+* the X follower's error, as a square of lpi's swing (the common mode of pair
+  B, which hp follows) with a static part x_k2 and a part x_d2 on the square's
+  rate of change,
+* R1's own square term r1_k2, which comes from the ladder's bypass switches,
+  whose resistance moves with the signal, and so vanishes at code 15, where
+  every switch is off,
+* the Z copy's dependence on v(z) - v(x): its gain moves by z_k1 a volt and
+  it adds z_k2 (v(z) - v(x))^2,
+* the TA's dependence on its output swing: its gain moves by ta_k1 a volt of
+  lpi and it adds ta_k2 times the tail current per volt squared,
+* the followers' error, as a square of their input swing with a static part
+  k2 and a rate part d2.
+
+Inside a feedback loop the square that an output stage makes is corrected
+less at 3.2 MHz than at DC, so most of the X follower's and the followers'
+second harmonic is in quadrature with the square of the swing. That is why
+these two have a rate part. The Z copy, R1 and the TA are close to
+quasi-static at 1.6 MHz and have none.
+
+gable/params.py fits every term from block decks on the cells that sign-off
+hands the bench, at the bench's temperature:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Drive
+     - Terms
+   * - ``conveyor_tone``
+     - U1 with y1 = in, y2 = z = bpi and y3 = o = lpi at 100 mV peak and
+       1.6 MHz, lpi a quarter period ahead, X into the R1 ladder at each of
+       the 16 codes in turn
+     - x_k2, x_d2, z_k1, z_k2 at each R1 code
+   * - ``ladder_swing``
+     - the ladder at every code with +100 mV and -100 mV across it
+     - r1_k2 at each code
+   * - ``ta_tone``
+     - U1's TA with bpi on z, o first held and then swinging as lpi does
+     - ta_k1, ta_k2
+   * - ``follower_tone``
+     - a follower into the pin load, 100 mV peak at 1.6 MHz
+     - k2, d2
+
+In the filter bpi and lpi settle at the TA's input offset from vcm, where
+its current is zero, while in sits at vcm. That DC step across pair A
+raises the X error at the cold corner, so the tone decks hold bpi and lpi at
+the offset read from the TA curve. Each tone runs two periods, of which the
+last is analysed. The second harmonic of each error is taken back through
+the block's own pole (f_core or f_out) and split into the parts in phase
+with the square and with its rate. The Z and TA errors, what remains after
+their linear part, are split between their two terms in the same way. The
+decks take about 20 s at a corner, and the bench runs them once more at the
+corner's temperature when that is not 27 C.
 
 Parameter file
 --------------
@@ -97,7 +165,31 @@ through zero) are refused there, so no compile starts.
      - pole of the output followers into their pin load
    * - ``k2_per_v``
      - 1/V
-     - second-order term of the followers
+     - static square term of the followers
+   * - ``d2_s_per_v``
+     - s/V
+     - square term of the followers on its rate of change
+   * - ``r1_k2_per_v[0..15]``
+     - 1/V
+     - R1's square term at each code, i = (v/R1)(1 + r1_k2 v)
+   * - ``x_k2_per_v[0..15]``
+     - 1/V
+     - static square term of U1's X error in lpi - vcm, at each R1 code
+   * - ``x_d2_s_per_v[0..15]``
+     - s/V
+     - square term of U1's X error on its rate of change, at each R1 code
+   * - ``z_k1_per_v[0..15]``
+     - 1/V
+     - change of the Z copy's gain with v(bpi) - v(hp), at each R1 code
+   * - ``z_k2_a_per_v2[0..15]``
+     - A/V^2
+     - Z current in (v(bpi) - v(hp))^2, at each R1 code
+   * - ``ta_k1_per_v``
+     - 1/V
+     - change of the TA's gain with lpi - vcm
+   * - ``ta_k2_per_v2``
+     - 1/V^2
+     - TA current in (lpi - vcm)^2, over the tail current
    * - ``iz_max_a``
      - A
      - largest current of the Z branch
@@ -191,9 +283,15 @@ time, and the reset test, in about 25 s, and prints ``failures`` and
 in about 9 s and returns ``r1_code`` and ``gm1_code`` from the controller,
 ``model_f0_hz`` (the bp phase zero against in, taken with a 1 mV tone to
 compare with an ac analysis) and ``model_thd_pct`` (harmonics 2 to 9 of bp at
-100 mV peak at that f0). Given ``thd_table``, it also writes the THD at 5 to
-200 mV peak at that f0 as a table of ``amplitude_mv`` and ``thd_pct`` for the
-datasheet, which adds about 2 s.
+100 mV peak at that f0).
+
+The tone testbench (tb/tone_tb.sv) runs the model at fixed codes, given as
+``+r1_code``, ``+gm1_code``, ``+peaks=N`` and ``+peak1_mv`` to ``+peakN_mv``
+(up to 12). It finds the bp phase zero with a 1 mV tone, as above, and then
+prints THD (harmonics 2 to 9) of bp and lp at each amplitude at that f0, on
+a tone whose period is a whole number of model steps. ``model_tones`` in
+gable/tone.py runs it in about 1 s. The ``tone`` bench uses it for its
+``model_thd_pct``, and ``make datasheet`` for the THD plot.
 
 Agreement with the transistors
 ------------------------------
@@ -203,6 +301,58 @@ differs from the transistors' by 0.09 to 0.61% at the five corners (row
 model_f0). Over the ten tt mismatch samples it differs by up to 3.0%, because
 the block decks that give the model its parameters draw their own mismatch,
 not that of the filter's cells, so the model is a typical part of the sample's
-corner rather than the sample itself. Its THD at 100 mV is 0.17 to 0.24%
-against 0.28 to 0.54% on the transistors, since the input pairs' and mirrors'
-distortion is not modelled.
+corner rather than the sample itself.
+
+The ``tone`` bench compares the model's bp THD with the transistors' at
+100 mV peak, each at its own f0 at the corner's temperature, at the codes
+found at 27 C, with the model's parameters extracted at the corner's
+temperature (row model_thd, within 30%). These figures come from
+``signoff sim signoff/gable_biquad.toml tone --corner C --samples 0`` at
+commit da94f82, with the DDCCTA and R1 ladder extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - r1_code, gm1_code
+     - Transistors (%)
+     - Model (%)
+     - Model error (%)
+   * - tt
+     - 6, 14
+     - 0.282
+     - 0.250
+     - -11.4
+   * - ss_cold
+     - 2, 22
+     - 0.436
+     - 0.377
+     - -13.4
+   * - ff_hot
+     - 12, 8
+     - 0.296
+     - 0.255
+     - -13.7
+   * - ff_hot_low
+     - 12, 9
+     - 0.356
+     - 0.322
+     - -9.5
+   * - fs_hot_low
+     - 2, 20
+     - 0.537
+     - 0.547
+     - 1.8
+
+Without the second-order terms the model read 0.18% at tt and 0.13 to 0.17%
+at fs_hot_low, where the transistors read 0.54%. It still reads 9 to 14%
+low at four corners. The X follower's term is the first to look at: it is
+fitted with pure tones, while in the filter bpi and lpi already carry
+harmonics when they reach U1, and in and bpi differ by a few millivolts.
+
+doc/linearity.rst compares both at 50 to 400 mV at tt and fs_hot_low. From
+50 to 200 mV the model's bp THD lies within 18% of the transistors' at tt
+and within 25% at fs_hot_low, and its lp THD within 12% at both. At 400 mV
+it reads about half of bp's THD (1.5% against 2.9% at tt, 2.0% against 6.1%
+at fs_hot_low), because U1's pairs and tails then leave the square-law region
+in which its second-order terms were fitted, while lp still agrees within 4%.
