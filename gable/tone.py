@@ -1,12 +1,4 @@
-"""Bandpass THD at f0, on the transistors and on the model, at the 27 C trim codes.
-
-Run by signoff as a command bench. The codes come from the controller on the
-model at 27 C, as in the trim bench. The transistors' f0 is found at the
-corner's temperature and a 100 mV peak tone is run there. The model is run
-on parameters extracted at the corner's temperature, at its own f0.
-With TONE_PEAKS_MV (for example 50,100,200,400) in the environment the bench
-runs every amplitude on both and prints bp and lp THD for each.
-"""
+"""Bandpass THD at f0 on the transistors and on the model, at the codes of the 27 C trim."""
 import math
 import os
 import sys
@@ -137,6 +129,7 @@ def model_parameters(corner, codes_folder):
 
 def main(environ=os.environ):
     corner = Corner()
+    # make linearity asks for several amplitudes, e.g. TONE_PEAKS_MV=50,100,200,400
     peaks = peaks_from(environ.get("TONE_PEAKS_MV", str(TONE_PEAK_MV)))
 
     found = model_codes(corner)
