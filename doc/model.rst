@@ -15,13 +15,15 @@ Awake, the model holds five nodes, integrated by RK4 at a fixed step:
 
 .. code-block:: text
 
-   d hp/dt  = 2 pi f_core (vcm + span(x_gain_dc (in - bpi)) + x_gain_dc (lpi - vcm) - hp)
-   iz       = alpha (hp - vcm + (d hp/dt) / (2 pi f_zlead)) / R1(r1_code)
-   C1 d bpi/dt = iz - gz (bpi - vcm)
-   ita      = tail(gm1_code) g(s (bpi - vcm))
-   C2 d lpi/dt = ita - go (lpi - vcm)
-   d bp/dt  = 2 pi f_out (bpi + k2 (bpi - vcm)^2 - bp)
-   d lp/dt  = 2 pi f_out (lpi + k2 (lpi - vcm)^2 - lp)
+   ul       = lpi - vcm,  uh = hp - vcm,  ub = bpi - vcm,  d = bpi - hp
+   ita      = tail(gm1_code) [g(s ub) (1 + ta_k1 ul) + ta_k2 ul^2]
+   C2 d lpi/dt = ita - go ul
+   d hp/dt  = 2 pi f_core (vcm + span(x_gain_dc (in - bpi)) + x_gain_dc ul + x_k2 ul^2 + x_d2 d(ul^2)/dt - hp)
+   ix       = (uh (1 + r1_k2 uh) + (d hp/dt) / (2 pi f_zlead)) / R1(r1_code)
+   iz       = alpha ix (1 + z_k1 d) + z_k2 d^2
+   C1 d bpi/dt = iz - gz ub
+   d bp/dt  = 2 pi f_out (bpi + k2 ub^2 + d2 d(ub^2)/dt - bp)
+   d lp/dt  = 2 pi f_out (lpi + k2 ul^2 + d2 d(ul^2)/dt - lp)
 
 hp is U1's X node behind its loop pole, and the Z copy of its current
 charges C1. The TA charges C2 with g, its DC transfer curve normalised to the
@@ -29,7 +31,9 @@ tail current, interpolated by a natural cubic spline. The curve was swept at
 one code, so at every code its input axis is scaled by s, chosen so that the
 slope at zero equals that code's gm1_s. This keeps the square-law shape of the
 pair as the tail moves, and the small-signal gm is exactly gm1_s. bp and lp
-are the followers, with their second-order term ahead of their pole.
+are the followers. x_k2, x_d2, r1_k2, z_k1 and z_k2 are taken at the active
+R1 code. The terms in ul, uh, ub and d beyond the first order are the
+model's distortion, described below, and vanish in the small-signal response.
 
 Three limits only act on large signals. span() clips its argument at
 ``x_span_v`` either way, because once pair A of U1 is fully steered X can
@@ -45,6 +49,70 @@ The small-signal response is therefore
    Z = alpha (1 + s/wz) / R1,  P = x_gain_dc / (1 + s/wc),  Po = 1 / (1 + s/wo)
 
 which the self-checking bench uses as its reference.
+
+Distortion
+----------
+
+At f0, in and bpi are in phase and lpi leads them by a quarter period. Both
+input pairs of U1 therefore carry the whole tone as common mode, the X and Z
+outputs swing by the tone's size, and the TA's output (lpi) swings as far as
+its input. Each of these makes a second harmonic, and at 100 mV their sum is
+what sets the bandpass THD, with the TA's compression adding the third. The
+model carries one second-order term for each block:
+
+* the X follower's error, as a square of lpi's swing (the common mode of pair
+  B, which hp follows) with a static part x_k2 and a part x_d2 on the square's
+  rate of change,
+* R1's own square term r1_k2, which comes from the ladder's bypass switches,
+  whose resistance moves with the signal, and so vanishes at code 15, where
+  every switch is off,
+* the Z copy's dependence on v(z) - v(x): its gain moves by z_k1 a volt and
+  it adds z_k2 (v(z) - v(x))^2,
+* the TA's dependence on its output swing: its gain moves by ta_k1 a volt of
+  lpi and it adds ta_k2 times the tail current per volt squared,
+* the followers' error, as a square of their input swing with a static part
+  k2 and a rate part d2.
+
+Inside a feedback loop the square that an output stage makes is corrected
+less at 3.2 MHz than at DC, so most of the X follower's and the followers'
+second harmonic is in quadrature with the square of the swing. That is why
+these two have a rate part. The Z copy, R1 and the TA are close to
+quasi-static at 1.6 MHz and have none.
+
+gable/params.py fits every term from block decks on the cells that sign-off
+hands the bench, at the bench's temperature:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Drive
+     - Terms
+   * - ``conveyor_tone``
+     - U1 with y1 = in, y2 = z = bpi and y3 = o = lpi at 100 mV peak and
+       1.6 MHz, lpi a quarter period ahead, X into the R1 ladder at each of
+       the 16 codes in turn
+     - x_k2, x_d2, z_k1, z_k2 at each R1 code
+   * - ``ladder_swing``
+     - the ladder at every code with +100 mV and -100 mV across it
+     - r1_k2 at each code
+   * - ``ta_tone``
+     - U1's TA with bpi on z, o first held and then swinging as lpi does
+     - ta_k1, ta_k2
+   * - ``follower_tone``
+     - a follower into the pin load, 100 mV peak at 1.6 MHz
+     - k2, d2
+
+In the filter bpi and lpi settle at the TA's input offset from vcm, where
+its current is zero, while in sits at vcm. That DC step across pair A
+raises the X error at the cold corner, so the tone decks hold bpi and lpi at
+the offset read from the TA curve. Each tone runs two periods, of which the
+last is analysed. The second harmonic of each error is taken back through
+the block's own pole (f_core or f_out) and split into the parts in phase
+with the square and with its rate. The Z and TA errors, what remains after
+their linear part, are split between their two terms in the same way. The
+decks take about 20 s at a corner, and the bench runs them once more at the
+corner's temperature when that is not 27 C.
 
 Parameter file
 --------------
@@ -103,7 +171,31 @@ through zero) are refused there, so no compile starts.
      - pole of the output followers into their pin load
    * - ``k2_per_v``
      - 1/V
-     - second-order term of the followers
+     - static square term of the followers
+   * - ``d2_s_per_v``
+     - s/V
+     - square term of the followers on its rate of change
+   * - ``r1_k2_per_v[0..15]``
+     - 1/V
+     - R1's square term at each code, i = (v/R1)(1 + r1_k2 v)
+   * - ``x_k2_per_v[0..15]``
+     - 1/V
+     - static square term of U1's X error in lpi - vcm, at each R1 code
+   * - ``x_d2_s_per_v[0..15]``
+     - s/V
+     - square term of U1's X error on its rate of change, at each R1 code
+   * - ``z_k1_per_v[0..15]``
+     - 1/V
+     - change of the Z copy's gain with v(bpi) - v(hp), at each R1 code
+   * - ``z_k2_a_per_v2[0..15]``
+     - A/V^2
+     - Z current in (v(bpi) - v(hp))^2, at each R1 code
+   * - ``ta_k1_per_v``
+     - 1/V
+     - change of the TA's gain with lpi - vcm
+   * - ``ta_k2_per_v2``
+     - 1/V^2
+     - TA current in (lpi - vcm)^2, over the tail current
    * - ``x_span_v``
      - V
      - largest step of U1's X from y3 with pair A fully steered
@@ -324,9 +416,15 @@ time, and the reset test, in about 25 s, and prints ``failures`` and
 in about 9 s and returns ``r1_code`` and ``gm1_code`` from the controller,
 ``model_f0_hz`` (the bp phase zero against in, taken with a 1 mV tone to
 compare with an ac analysis) and ``model_thd_pct`` (harmonics 2 to 9 of bp at
-100 mV peak at that f0). Given ``thd_table``, it also writes the THD at 5 to
-200 mV peak at that f0 as a table of ``amplitude_mv`` and ``thd_pct`` for the
-datasheet, which adds about 2 s.
+100 mV peak at that f0).
+
+The tone testbench (tb/tone_tb.sv) runs the model at fixed codes, given as
+``+r1_code``, ``+gm1_code``, ``+peaks=N`` and ``+peak1_mv`` to ``+peakN_mv``
+(up to 12). It finds the bp phase zero with a 1 mV tone, as above, and then
+prints THD (harmonics 2 to 9) of bp and lp at each amplitude at that f0, on
+a tone whose period is a whole number of model steps. ``model_tones`` in
+gable/tone.py runs it in about 1 s. The ``tone`` bench uses it for its
+``model_thd_pct``, and ``make datasheet`` for the THD plot.
 
 The wake testbench (tb/wake_tb.sv) holds pd high from time zero, calls
 ``set_asleep`` with the bpi and lpi that it is given, releases pd at
@@ -352,97 +450,58 @@ differs from the transistors' by 0.09 to 0.61% at the five corners (row
 model_f0). Over the ten tt mismatch samples it differs by up to 3.0%, because
 the block decks that give the model its parameters draw their own mismatch,
 not that of the filter's cells, so the model is a typical part of the sample's
-corner rather than the sample itself. Its THD at 100 mV is 0.17 to 0.24%
-against 0.28 to 0.54% on the transistors, since the input pairs' and mirrors'
-distortion is not modelled.
+corner rather than the sample itself.
 
-The wake figures below come from ``signoff sim`` of the ``wake`` bench at each
-corner on commit b5f5d5a, with the extracted DDCCTA and R1 ladder and the
-bias from its schematic. Times are from the release of pd until lp stays
-within 2 mV of its final value, the slowest of the four starts.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - r1_code
-     - gm1_code
-     - wake_us, transistors
-     - model_wake_us
-     - model_wake_error_pct
-   * - tt
-     - 6
-     - 14
-     - 1.7745
-     - 1.7792
-     - 0.265
-   * - ss_cold
-     - 2
-     - 22
-     - 1.6817
-     - 1.6378
-     - -2.613
-   * - ff_hot
-     - 12
-     - 8
-     - 1.7982
-     - 1.7842
-     - -0.778
-   * - ff_hot_low
-     - 12
-     - 9
-     - 1.7628
-     - 1.7368
-     - -1.476
-   * - fs_hot_low
-     - 2
-     - 20
-     - 1.7102
-     - 1.7185
-     - 0.483
-
-Start by start the model is within 0.32 us of the transistors. The largest
-gap is from bpi low and lpi high at fs_hot_low (1.47 us on the transistors,
-1.15 us on the model), so a single start can be off by 20% while the slowest
-agrees within 3%.
-
-At release, after 2 us asleep, the same runs read:
+The ``tone`` bench compares the model's bp THD with the transistors' at
+100 mV peak, each at its own f0 at the corner's temperature, at the codes
+found at 27 C, with the model's parameters extracted at the corner's
+temperature (row model_thd, within 30%). These figures come from
+``signoff sim signoff/gable_biquad.toml tone --corner C --samples 0`` at
+commit da94f82, with the DDCCTA and R1 ladder extracted:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - lp asleep, transistors
-     - lp asleep, model
-     - bpi and lpi from vdd and 0 V, transistors
-     - bpi and lpi from vdd and 0 V, model
+     - r1_code, gm1_code
+     - Transistors (%)
+     - Model (%)
+     - Model error (%)
    * - tt
-     - 1.197 to 1.221 V
-     - 1.219 V
-     - 1.574 V, 0.252 V
-     - 1.565 V, 0.240 V
+     - 6, 14
+     - 0.282
+     - 0.250
+     - -11.4
    * - ss_cold
-     - 1.009 to 1.031 V
-     - 1.031 V
-     - 1.606 V, 0.015 V
-     - 1.604 V, 0.016 V
+     - 2, 22
+     - 0.436
+     - 0.377
+     - -13.4
    * - ff_hot
-     - 0.046 to 0.051 V
-     - 0.091 V
-     - 1.441 V, 0.612 V
-     - 1.362 V, 0.626 V
+     - 12, 8
+     - 0.296
+     - 0.255
+     - -13.7
    * - ff_hot_low
-     - 0.072 to 0.075 V
-     - 0.086 V
-     - 1.110 V, 0.593 V
-     - 1.047 V, 0.596 V
+     - 12, 9
+     - 0.356
+     - 0.322
+     - -9.5
    * - fs_hot_low
-     - 1.144 to 1.154 V
-     - 1.154 V
-     - 1.127 V, 0.541 V
-     - 1.072 V, 0.547 V
+     - 2, 20
+     - 0.537
+     - 0.547
+     - 1.8
 
-The model's asleep lp is the same at every start, because the follower's
-output current hardly depends on its input asleep. At ff_hot it lies 40 mV
-high, where the zero of the output current falls between the first two points
-of the 124 mV grid.
+Without the second-order terms the model read 0.18% at tt and 0.13 to 0.17%
+at fs_hot_low, where the transistors read 0.54%. It still reads 9 to 14%
+low at four corners. The X follower's term is the first to look at: it is
+fitted with pure tones, while in the filter bpi and lpi already carry
+harmonics when they reach U1, and in and bpi differ by a few millivolts.
+
+doc/linearity.rst compares both at 50 to 400 mV at tt and fs_hot_low. From
+50 to 200 mV the model's bp THD lies within 18% of the transistors' at tt
+and within 25% at fs_hot_low, and its lp THD within 12% at both. At 400 mV
+it reads about half of bp's THD (1.5% against 2.9% at tt, 2.0% against 6.1%
+at fs_hot_low), because U1's pairs and tails then leave the square-law region
+in which its second-order terms were fitted, while lp still agrees within 4%.
