@@ -48,7 +48,10 @@ The small-signal response is therefore
    bp/in = Po Z P / (s C1 + gz + Z P (1 + gm1/(s C2 + go)))
    Z = alpha (1 + s/wz) / R1,  P = x_gain_dc / (1 + s/wc),  Po = 1 / (1 + s/wo)
 
-which the self-checking bench uses as its reference.
+which the self-checking bench uses as its reference. alpha, wz, x_gain_dc and
+wc are taken at the R1 code in use, because they come from a deck in which the
+ladder itself loads X at each of its 16 codes. R1 sets how hard the X output
+works, and from code 0 to 15 the X loop's pole moves by about a third.
 
 Distortion
 ----------
@@ -151,18 +154,18 @@ through zero) are refused there, so no compile starts.
    * - ``c1_f``, ``c2_f``
      - F
      - C1 and C2 with every load on bpi and lpi
-   * - ``alpha``
+   * - ``alpha[0..15]``
      -
-     - Z over X current gain of U1
-   * - ``f_zlead_hz``
+     - Z over X current gain of U1, at each R1 code
+   * - ``f_zlead_hz[0..15]``
      - Hz
-     - zero of the Z copy
-   * - ``x_gain_dc``
+     - zero of the Z copy, at each R1 code
+   * - ``x_gain_dc[0..15]``
      -
-     - DC gain of U1's X node from in - bpi + lpi
-   * - ``f_core_hz``
+     - DC gain of U1's X node from in - bpi + lpi, at each R1 code
+   * - ``f_core_hz[0..15]``
      - Hz
-     - pole of U1's X loop
+     - pole of U1's X loop, at each R1 code
    * - ``gz_s``, ``go_s``
      - S
      - output conductance of Z and of the TA

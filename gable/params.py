@@ -16,7 +16,6 @@ from .spice import read_table, run
 TA_SWEEP_V = 0.3
 TA_POINTS = 25
 CURVE_CODE = 16
-CONVEYOR_LOAD = 10e3
 PIN_LOAD = 2.05e-12
 
 
@@ -110,11 +109,12 @@ Vpd pd 0 0
 Xbias vdd 0 iref pd gm0 gm1 gm2 gm3 gm4 pdb nbias ncas tail1 tail2 tail3 bias
 Cnbias nbias 0 150f
 
-* conveyor: y1 driven, X into 10 kOhm, Z held at vcm
+* conveyor: y1 driven, X into the R1 ladder, Z held at vcm
 Vy y1 0 dc {{vcm}} ac 0
 Xcv vdd 0 pdb y1 vcm vcm xc xc zc oc vcm tail2 nbias ddccta
-Rxc xc xl {CONVEYOR_LOAD}
+Xr1 vdd 0 xc xl r0 r1 r2 r3 r1_ladder
 Vxl xl vcm 0
+{code_sources("r", "r", 4, 0)}
 Vzc zc vcm dc 0 ac 0
 Voc oc vcm 0
 
@@ -125,18 +125,22 @@ Cf bpf 0 {PIN_LOAD}
 """
     f = TARGET_HZ
     w = 2 * math.pi * f
-    control = f"""op
-alter @vy[acmag] = 1
-ac lin 1 {f} {f}
+    # X and Z at every R1 code, each R1 loading X as it does in U1
+    control = "op\nalter @vy[acmag] = 1\n"
+    for code in range(16):
+        for bit in range(4):
+            control += f"alter vr{bit} dc = {corner.vdd if (code >> bit) & 1 else 0}\n"
+        control += f"""ac lin 1 {f} {f}
 let alpha = mag(i(vzc) / i(vxl))
 let zphase = cph(i(vzc) / i(vxl))
 let xgain = mag(v(xc) / v(y1))
 let xphase = cph(v(xc) / v(y1))
-echo "z_alpha = $&alpha"
-echo "z_phase_rad = $&zphase"
-echo "x_gain = $&xgain"
-echo "x_phase_rad = $&xphase"
-alter @vy[acmag] = 0
+echo "z_alpha[{code}] = $&alpha"
+echo "z_phase_rad[{code}] = $&zphase"
+echo "x_gain[{code}] = $&xgain"
+echo "x_phase_rad[{code}] = $&xphase"
+"""
+    control += f"""alter @vy[acmag] = 0
 alter @vzc[acmag] = 1
 ac lin 1 {f} {f}
 let gz = real(-i(vzc))
@@ -415,7 +419,7 @@ def distortion(corner, temp, folder, linear):
     run(conveyor_tone_deck(corner, temp, offset), tones, "conveyor_tone")
     for code in range(16):
         path = os.path.join(tones, f"conveyor_tone{code:02d}.txt")
-        for name, value in conveyor_terms(read_table(path), linear["f_core_hz"], path).items():
+        for name, value in conveyor_terms(read_table(path), linear[f"f_core_hz[{code}]"], path).items():
             values[f"{name}[{code}]"] = value
     run(follower_tone_deck(corner, temp, offset), tones, "follower_tone")
     path = os.path.join(tones, "follower_tone.txt")
@@ -790,6 +794,20 @@ def echoed(log):
     return values
 
 
+def loop_fit(figures, code):
+    """U1's X loop and Z copy at one R1 code, from their gain and phase at 1.6 MHz."""
+    try:
+        gain, phase = figures[f"x_gain[{code}]"], -figures[f"x_phase_rad[{code}]"]
+        alpha, lead = figures[f"z_alpha[{code}]"], figures[f"z_phase_rad[{code}]"]
+    except KeyError as missing:
+        raise MeasureError(f"no {missing} from the conveyor deck") from None
+    for name, angle in (("X loop phase", phase), ("Z lead", lead)):
+        if not 0 < angle < math.pi / 2:
+            raise MeasureError(f"{name} of {angle} rad at R1 code {code} is out of range")
+    return {f"x_gain_dc[{code}]": gain / math.cos(phase), f"f_core_hz[{code}]": TARGET_HZ / math.tan(phase),
+            f"alpha[{code}]": alpha * math.cos(lead), f"f_zlead_hz[{code}]": TARGET_HZ / math.tan(lead)}
+
+
 def extract(corner, temp, folder):
     """Runs the block decks and returns the model's parameters as a dict."""
     params = {"vcm_v": corner.vcm}
@@ -805,15 +823,12 @@ def extract(corner, temp, folder):
         params[name] = figures[name]
 
     # X loop as a DC gain and one pole, Z copy as a gain and one lead, both
-    # fitted to their magnitude and phase at 1.6 MHz
-    phase, lag, lead = -figures["x_phase_rad"], figures["out_lag_rad"], figures["z_phase_rad"]
-    for name, angle in (("X loop phase", phase), ("follower lag", lag), ("Z lead", lead)):
-        if not 0 < angle < math.pi / 2:
-            raise MeasureError(f"{name} of {angle} rad is out of range")
-    params["x_gain_dc"] = figures["x_gain"] / math.cos(phase)
-    params["f_core_hz"] = TARGET_HZ / math.tan(phase)
-    params["alpha"] = figures["z_alpha"] * math.cos(lead)
-    params["f_zlead_hz"] = TARGET_HZ / math.tan(lead)
+    # fitted to their magnitude and phase at 1.6 MHz, at every R1 code
+    for code in range(16):
+        params.update(loop_fit(figures, code))
+    lag = figures["out_lag_rad"]
+    if not 0 < lag < math.pi / 2:
+        raise MeasureError(f"follower lag of {lag} rad is out of range")
     params["f_out_hz"] = TARGET_HZ / math.tan(lag)
 
     curve = read_table(os.path.join(cells, "ta_curve.txt"))
@@ -881,10 +896,11 @@ def read(path):
 # Every figure that the model reads, and the length of each table. A set that
 # misses one, or carries one that the model does not know, is refused here,
 # before it reaches a compile.
-SCALARS = ("vcm_v", "c1_f", "c2_f", "alpha", "gz_s", "go_s", "f_core_hz", "f_out_hz", "k2_per_v",
-           "d2_s_per_v", "ta_k1_per_v", "ta_k2_per_v2", "x_gain_dc", "f_zlead_hz",
+SCALARS = ("vcm_v", "c1_f", "c2_f", "gz_s", "go_s", "f_out_hz", "k2_per_v",
+           "d2_s_per_v", "ta_k1_per_v", "ta_k2_per_v2",
            "sleep_hp_v", "c_out_f", "x_span_v")
 TABLES = {"r1_ohm": 16, "gm1_s": 32, "tail_a": 32, "ta_curve_v": None, "ta_curve_i": None,
+          "alpha": 16, "f_zlead_hz": 16, "x_gain_dc": 16, "f_core_hz": 16,
           "r1_k2_per_v": 16, "x_k2_per_v": 16, "x_d2_s_per_v": 16, "z_k1_per_v": 16, "z_k2_a_per_v2": 16,
           "node_v": None, "sleep_bpi_a": None, "sleep_lpi_a": None, "sleep_pcas_v": None, "sleep_out_a": None,
           "iz_source_a": None, "iz_sink_a": None, "ta_source_share": None, "ta_sink_share": None,

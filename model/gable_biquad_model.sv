@@ -31,7 +31,7 @@ module gable_biquad_model #(
     real z_gain, ta_scale, ta_tail;
     real r1_k2, x_k2, x_d2, z_k1, z_k2;
     int  active_r1, active_gm1;
-    real w_core, w_out, w_zlead;
+    real w_core, w_out, w_zlead, x_gain;
 
     // A step is split so that it spans at most one time constant of the
     // fastest pole. The response at 1.6 MHz holds to 0.001 degree up to 1.3
@@ -130,7 +130,10 @@ module gable_biquad_model #(
     task set_codes;
         active_r1 = r1_code;
         active_gm1 = gm1_code;
-        z_gain = alpha / r1_ohm[active_r1];
+        z_gain = alpha[active_r1] / r1_ohm[active_r1];
+        x_gain = x_gain_dc[active_r1];
+        w_core = 2 * PI * f_core_hz[active_r1];
+        w_zlead = 2 * PI * f_zlead_hz[active_r1];
         r1_k2 = r1_k2_per_v[active_r1];
         x_k2 = x_k2_per_v[active_r1];
         x_d2 = x_d2_s_per_v[active_r1];
@@ -156,10 +159,10 @@ module gable_biquad_model #(
 
         // X follower, its error on the common mode that lpi puts on pair B,
         // and pair A clipped once it is fully steered
-        drive = x_gain_dc * (s_in - s_bpi);
+        drive = x_gain * (s_in - s_bpi);
         if (drive > x_span_v) drive = x_span_v;
         else if (drive < -x_span_v) drive = -x_span_v;
-        d_hp = w_core * (s_vcm + drive + x_gain_dc * (s_lpi - s_vcm)
+        d_hp = w_core * (s_vcm + drive + x_gain * (s_lpi - s_vcm)
                          + swing * (x_k2 * swing + 2 * x_d2 * d_lpi) - s_hp);
 
         // R1 and the Z copy
@@ -442,15 +445,16 @@ module gable_biquad_model #(
     localparam int QUIET_STEPS = 64;
 
     initial begin : run
-        real in_now, in_last, vcm_now, vcm_last;
+        real in_now, in_last, vcm_now, vcm_last, w_fastest;
         int quiet;
         bit fresh;
 
         prepare_curve();
-        w_core = 2 * PI * f_core_hz;
         w_out = 2 * PI * f_out_hz;
-        w_zlead = 2 * PI * f_zlead_hz;
-        substeps = $rtoi($ceil(step_ns * 1e-9 * (w_core > w_out ? w_core : w_out) / MAX_POLE_STEP));
+        w_fastest = w_out;
+        for (int code = 0; code < 16; code++)
+            if (2 * PI * f_core_hz[code] > w_fastest) w_fastest = 2 * PI * f_core_hz[code];
+        substeps = $rtoi($ceil(step_ns * 1e-9 * w_fastest / MAX_POLE_STEP));
         if (substeps < 1) substeps = 1;
         set_codes();
         hp = vcm_v;

@@ -92,11 +92,11 @@ module trim_tb;
         scale = model.gm1_s[gm1] / (model.tail_a[gm1] * $abs(model.curve_slope));
 
         // Z copy alpha (1 + s/wz)/R1, X loop gain/(1 + s/wc), follower 1/(1 + s/wo)
-        z_re = model.alpha / model.r1_ohm[r1];
-        z_im = z_re * f / model.f_zlead_hz;
-        den = 1 + (f / model.f_core_hz) ** 2;
-        p_re = model.x_gain_dc / den;
-        p_im = -model.x_gain_dc * (f / model.f_core_hz) / den;
+        z_re = model.alpha[r1] / model.r1_ohm[r1];
+        z_im = z_re * f / model.f_zlead_hz[r1];
+        den = 1 + (f / model.f_core_hz[r1]) ** 2;
+        p_re = model.x_gain_dc[r1] / den;
+        p_im = -model.x_gain_dc[r1] * (f / model.f_core_hz[r1]) / den;
         den = 1 + (f / model.f_out_hz) ** 2;
         o_re = 1 / den;
         o_im = -(f / model.f_out_hz) / den;

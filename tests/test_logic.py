@@ -118,10 +118,10 @@ def test_missing_parameter_file_stops_the_run(tmp_path):
 
 
 @pytest.mark.parametrize("old, new", [
-    ("alpha 1.02\n", ""),
-    ("alpha 1.02\n", "alpha 1.02x\n"),
-    ("alpha 1.02\n", "alpha\n"),
-    ("alpha 1.02\n", "alpah 1.02\n"),
+    ("alpha[3] 1.02\n", ""),
+    ("alpha[3] 1.02\n", "alpha[3] 1.02x\n"),
+    ("alpha[3] 1.02\n", "alpha[3]\n"),
+    ("alpha[3] 1.02\n", "alpah[3] 1.02\n"),
     ("ta_curve_i[5] ", "ta_curve_q[5] "),
 ])
 def test_bad_parameter_file_stops_the_run(tmp_path, old, new):

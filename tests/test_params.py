@@ -214,13 +214,13 @@ def test_include_of_the_typical_set(tmp_path):
 
 
 @pytest.mark.parametrize("old, new", [
-    ("alpha 1.02\n", ""),
-    ("alpha 1.02\n", "alpha 1.02x\n"),
-    ("alpha 1.02\n", "alpha -1.02\n"),
-    ("alpha 1.02\n", "alpha 1.02 3\n"),
-    ("alpha 1.02\n", "alpha nan\n"),
-    ("alpha 1.02\n", "alpha 1.02\nalpha 1.02\n"),
-    ("alpha 1.02\n", "alpah 1.02\n"),
+    ("alpha[3] 1.02\n", ""),
+    ("alpha[3] 1.02\n", "alpha[3] 1.02x\n"),
+    ("alpha[3] 1.02\n", "alpha[3] -1.02\n"),
+    ("alpha[3] 1.02\n", "alpha[3] 1.02 3\n"),
+    ("alpha[3] 1.02\n", "alpha[3] nan\n"),
+    ("alpha[3] 1.02\n", "alpha[3] 1.02\nalpha[3] 1.02\n"),
+    ("alpha[3] 1.02\n", "alpah[3] 1.02\n"),
     ("r1_ohm[7] ", "r1_ohm[17] "),
     ("r1_ohm[7] ", "r1_ohm[x] "),
     ("ta_curve_i[5] ", "ta_curve_q[5] "),
@@ -359,3 +359,18 @@ def test_ta_terms_refuse_swapped_or_garbled_records():
     del quiet["i(vo)"]
     with pytest.raises(MeasureError):
         params.ta_terms(quiet, swinging, 20e-6)
+
+
+def test_loop_fit_known_answer_and_sign():
+    figures = {"x_gain[4]": 0.7, "x_phase_rad[4]": -math.pi / 4, "z_alpha[4]": 1.1, "z_phase_rad[4]": math.pi / 6}
+    fit = params.loop_fit(figures, 4)
+    assert fit["x_gain_dc[4]"] == pytest.approx(0.7 * math.sqrt(2))
+    assert fit["f_core_hz[4]"] == pytest.approx(1.6e6)
+    assert fit["alpha[4]"] == pytest.approx(1.1 * math.sqrt(3) / 2)
+    assert fit["f_zlead_hz[4]"] == pytest.approx(1.6e6 * math.sqrt(3))
+    with pytest.raises(MeasureError):
+        params.loop_fit(dict(figures, **{"x_phase_rad[4]": math.pi / 4}), 4)
+    with pytest.raises(MeasureError):
+        params.loop_fit(dict(figures, **{"z_phase_rad[4]": -math.pi / 6}), 4)
+    with pytest.raises(MeasureError):
+        params.loop_fit(figures, 5)
