@@ -51,7 +51,10 @@ The small-signal response is therefore
 which the self-checking bench uses as its reference. alpha, wz, x_gain_dc and
 wc are taken at the R1 code in use, because they come from a deck in which the
 ladder itself loads X at each of its 16 codes. R1 sets how hard the X output
-works, and from code 0 to 15 the X loop's pole moves by about a third.
+works: at tt, from code 0 to 15, x_gain_dc rises from 0.972 to 0.988 and the
+Z copy's zero falls from 24.5 to 10.5 MHz (trim bench parameters of a
+``signoff sim`` run of the trim, tone and wake benches at the five corners on
+commit 5a5f88e).
 
 Distortion
 ----------
@@ -325,8 +328,11 @@ fc68afb). The model's bp and lp follow bpi and lpi from the release on. lp
 settles long after that, so the wake time does not see it.
 
 The figures come from four block decks, each run at the temperature it is
-given on the cells that signoff hands the bench. R1 sits at code 8 wherever
-it loads U1.
+given on the cells that signoff hands the bench. In the wake bench the sleep,
+limits and release decks load X with R1 at the part's own code and run the
+DAC at its own code. In the extraction for the trim, whose codes are not yet
+known, they run at mid scale (r1 8, gm1 16), which the trim itself never
+uses.
 
 .. list-table::
    :header-rows: 1
@@ -346,7 +352,7 @@ it loads U1.
        voltage, which is added to ``sleep_bpi_a`` and ``sleep_lpi_a`` for U2
        and U3
    * - limits
-     - bias awake at code 16, U1 with its X into R1
+     - bias awake, U1 with its X into R1
      - ``x_span_v`` with y2 0.6 V below vcm; Z current against v(z) with y2
        and y3 at opposite rails, both ways; TA current against v(o) with z
        0.3 V either side of vcm

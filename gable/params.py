@@ -465,12 +465,12 @@ def node_sweep(source, corner):
     return f"{source} 0 {corner.vdd:.6g} {corner.vdd / (NODE_POINTS - 1):.6g}"
 
 
-def bias_line(pd_node):
-    return (f"Iiref 0 iref 10u\nRiref iref 0 10meg\n{code_sources('g', 'gm', 5, CURVE_CODE)}"
+def bias_line(pd_node, gm1_code=CURVE_CODE):
+    return (f"Iiref 0 iref 10u\nRiref iref 0 10meg\n{code_sources('g', 'gm', 5, gm1_code)}"
             f"Xbias vdd 0 iref {pd_node} gm0 gm1 gm2 gm3 gm4 pdb nbias ncas tail1 tail2 tail3 bias\n")
 
 
-def sleep_deck(corner, temp):
+def sleep_deck(corner, temp, r1_code=LOAD_CODE):
     """Bias asleep with U1 and R1 as in the filter, bpi and lpi swept over a grid.
 
     U2 and U3 are left out, because their floating inner nodes made the sweep
@@ -483,7 +483,7 @@ Vvcm vcm 0 {{vcm}}
 Vpd pd 0 {{vdd}}
 {bias_line("pd")}
 XU1 vdd 0 pdb vcm bpi lpi hp hp bpi lpi vcm tail1 nbias ddccta
-{code_sources("r", "rb", 4, LOAD_CODE)}XR1 vdd 0 hp vcm rb0 rb1 rb2 rb3 r1_ladder
+{code_sources("r", "rb", 4, r1_code)}XR1 vdd 0 hp vcm rb0 rb1 rb2 rb3 r1_ladder
 Vbpi bpi 0 {{vcm}}
 Vlpi lpi 0 {{vcm}}
 .control
@@ -529,10 +529,10 @@ wrdata sleep_in.txt i(vfin)
     return deck
 
 
-def u1_driven(tail):
-    """U1 with X into R1 at LOAD_CODE, y2 and y3 driven, z and o held by probes."""
+def u1_driven(tail, r1_code):
+    """U1 with X into R1 at r1_code, y2 and y3 driven, z and o held by probes."""
     return (f"XU1 vdd 0 pdb vcm y2 y3 xr xr z o vcm {tail} nbias ddccta\n"
-            f"{code_sources('r', 'rb', 4, LOAD_CODE)}XR1 vdd 0 xr vcm rb0 rb1 rb2 rb3 r1_ladder\n"
+            f"{code_sources('r', 'rb', 4, r1_code)}XR1 vdd 0 xr vcm rb0 rb1 rb2 rb3 r1_ladder\n"
             "Vy2 y2 0 {vcm}\nVy3 y3 0 {vcm}\nVz z 0 {vcm}\nVo o 0 {vcm}\n")
 
 
@@ -542,7 +542,7 @@ def overdrive(corner, sign):
     return f"alter vy2 dc = {high}\nalter vy3 dc = {low}\n"
 
 
-def limit_deck(corner, temp):
+def limit_deck(corner, temp, r1_code=LOAD_CODE, gm1_code=CURVE_CODE):
     """U1 awake: X with pair A fully steered; Z overdriven each way, its current against v(z);
     TA fully steered each way, its current against v(o)."""
     deck = header(corner, "gable-biquad model: Z and TA limits", temp)
@@ -550,9 +550,9 @@ def limit_deck(corner, temp):
 Vvdd vdd 0 {{vdd}}
 Vvcm vcm 0 {{vcm}}
 Vpd pd 0 0
-{bias_line("pd")}
+{bias_line("pd", gm1_code)}
 Vtail tail1 tail_u1 0
-{u1_driven("tail_u1")}
+{u1_driven("tail_u1", r1_code)}
 .control
 op
 let tail = abs(i(vtail))
@@ -582,7 +582,7 @@ wrdata ta_sink.txt i(vo)
     return deck
 
 
-def release_deck(corner, temp):
+def release_deck(corner, temp, r1_code=LOAD_CODE, gm1_code=CURVE_CODE):
     """Bias and the three DDCCTA cells on nbias released from power-down, U1 overdriven each way."""
     deck = header(corner, "gable-biquad model: limits on release", temp)
     stop = RELEASE_AT + WAKE_TIMES[-1]
@@ -590,9 +590,9 @@ def release_deck(corner, temp):
 Vvdd vdd 0 {{vdd}}
 Vvcm vcm 0 {{vcm}}
 Vpd pd 0 pwl(0 {{vdd}} {RELEASE_AT} {{vdd}} {RELEASE_AT + 1e-9} 0)
-{bias_line("pd")}
+{bias_line("pd", gm1_code)}
 Vtail tail1 tail_u1 0
-{u1_driven("tail_u1")}
+{u1_driven("tail_u1", r1_code)}
 XU2 vdd 0 pdb vcm bp bp bp bp z2 z2 vcm tail2 nbias ddccta
 XU3 vdd 0 pdb vcm lp lp lp lp z3 z3 vcm tail3 nbias ddccta
 Cbp bp 0 {PIN_LOAD}
@@ -672,15 +672,20 @@ def z_shares(source, sink, release):
     return pmos, nmos
 
 
-def wake_parameters(corner, temp, folder):
-    """Sleep currents, both limits of the Z branch and of the TA, and their rise after release."""
+def wake_parameters(corner, temp, folder, codes=None):
+    """Sleep currents, both limits of the Z branch and of the TA, and their rise after release.
+
+    With the codes of a trimmed part the decks load X with R1 at its code and
+    run the DAC at its code, otherwise at mid scale.
+    """
+    r1_code, gm1_code = codes if codes is not None else (LOAD_CODE, CURVE_CODE)
     count = NODE_POINTS
     values = {}
     for index, v in enumerate(node_grid(corner.vdd)):
         values[f"node_v[{index}]"] = v
 
     where = os.path.join(folder, "sleep")
-    log = run(sleep_deck(corner, temp), where, "sleep")
+    log = run(sleep_deck(corner, temp, r1_code), where, "sleep")
     values["sleep_hp_v"] = echoed(log)["sleep_hp_v"]
     path = os.path.join(where, "sleep_cells.txt")
     cells = read_table(path)
@@ -707,7 +712,7 @@ def wake_parameters(corner, temp, folder):
         values[f"sleep_out_a[{index}]"] = current
 
     where = os.path.join(folder, "limits")
-    log = run(limit_deck(corner, temp), where, "limits")
+    log = run(limit_deck(corner, temp, r1_code, gm1_code), where, "limits")
     figures = echoed(log)
     tail = figures["limit_tail_a"]
     if not tail > 0:
@@ -725,7 +730,7 @@ def wake_parameters(corner, temp, folder):
         values[f"ta_sink_share[{index}]"] = -tables["ta_sink"][index] / tail
 
     where = os.path.join(folder, "release")
-    run(release_deck(corner, temp), where, "release")
+    run(release_deck(corner, temp, r1_code, gm1_code), where, "release")
     source = read_table(os.path.join(where, "release_source.txt"))
     sink = read_table(os.path.join(where, "release_sink.txt"))
     if not {"time", "i(vz)", "i(vtail)", "v(xu1.pcas)"} <= set(source) or not {"time", "i(vz)"} <= set(sink):
@@ -808,7 +813,7 @@ def loop_fit(figures, code):
             f"alpha[{code}]": alpha * math.cos(lead), f"f_zlead_hz[{code}]": TARGET_HZ / math.tan(lead)}
 
 
-def extract(corner, temp, folder):
+def extract(corner, temp, folder, codes=None):
     """Runs the block decks and returns the model's parameters as a dict."""
     params = {"vcm_v": corner.vcm}
 
@@ -855,7 +860,7 @@ def extract(corner, temp, folder):
     params["c1_f"] = sum(value[u] for u in loads["bpi"]["units"]) + loads["bpi"]["wire"] + figures["cz_f"]
     params["c2_f"] = sum(value[u] for u in loads["lpi"]["units"]) + loads["lpi"]["wire"] + figures["co_f"]
 
-    params.update(wake_parameters(corner, temp, folder))
+    params.update(wake_parameters(corner, temp, folder, codes))
     return params
 
 

@@ -49,13 +49,16 @@ def error_pct(model, transistors):
     return 100 * (model - transistors) / transistors
 
 
-def model_parameters(corner, folder):
-    """The model's parameters at the corner's temperature, as a file."""
+def model_parameters(corner, folder, codes):
+    """The model's parameters at the corner's temperature, with its sleep and wake at the part's codes."""
     trimmed = os.path.join(corner.folder, "model", "model_params.txt")
-    if corner.temp == TRIM_TEMP and os.path.exists(trimmed):
-        return trimmed
     path = os.path.join(folder, "model_params.txt")
-    params.write(params.extract(corner, corner.temp, folder), path)
+    if corner.temp == TRIM_TEMP and os.path.exists(trimmed):
+        values = params.read(trimmed)
+        values.update(params.wake_parameters(corner, corner.temp, folder, codes))
+    else:
+        values = params.extract(corner, corner.temp, folder, codes)
+    params.write(values, path)
     return path
 
 
@@ -63,7 +66,7 @@ def model_wake(corner, r1_code, gm1_code, starts):
     """Settling time of the model's lp from each (name, bpi, lpi) start."""
     folder = os.path.abspath(os.path.join(corner.folder, "model_wake"))
     image = os.path.join(folder, "wake_tb.vvp")
-    logic.build("wake_tb", list(MODEL_BENCH), image, model_parameters(corner, folder))
+    logic.build("wake_tb", list(MODEL_BENCH), image, model_parameters(corner, folder, (r1_code, gm1_code)))
     settles = {}
     for name, bpi, lpi in starts:
         table = os.path.join(folder, f"{name}.txt")
