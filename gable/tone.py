@@ -11,6 +11,7 @@ from .trim import TRIM_TEMP, model_codes
 TONE_PEAK_MV = 100
 SWEEP = "dec 100 500k 5meg"
 TONE_BENCH = "tb/tone_tb.sv"
+TESTER = "tb/gable_tester.sv"
 MODEL = "model/gable_biquad_model.sv"
 MAX_PEAKS = 12
 CURVE_PEAKS_MV = [5, 10, 20, 50, 100, 150, 200, 300, 400]
@@ -80,7 +81,7 @@ def peaks_from(text):
 def model_tones(parameters, folder, r1_code, gm1_code, peaks_mv):
     """The model's f0 and its bp and lp THD at each amplitude, at fixed codes."""
     image = os.path.join(folder, "tone_tb.vvp")
-    logic.build("tone_tb", [TONE_BENCH, MODEL], image, parameters)
+    logic.build("tone_tb", [TONE_BENCH, TESTER, MODEL], image, parameters)
     args = [f"+r1_code={r1_code}", f"+gm1_code={gm1_code}", f"+peaks={len(peaks_mv)}"]
     args += [f"+peak{k}_mv={peak}" for k, peak in enumerate(peaks_mv, start=1)]
     text = logic.simulate(image, args, os.path.join(folder, "tone_tb.log"))

@@ -239,15 +239,27 @@ module gable_biquad_model #(
 
     // sleep and wake
 
-    // The node tables run from 0 to vdd in equal steps.
+    // The node tables run from 0 to vdd in equal steps. v lies in the table's
+    // cell grid_cell(u) at the clamped index u = grid_at(v).
+    function automatic real grid_at(input real v);
+        real u;
+        u = (v - node_v[0]) / (node_v[1] - node_v[0]);
+        if (u < 0) return 0;
+        if (u > node_points - 1) return node_points - 1;
+        return u;
+    endfunction
+
+    function automatic int grid_cell(input real u);
+        int i;
+        i = $rtoi(u);
+        return i > node_points - 2 ? node_points - 2 : i;
+    endfunction
+
     function automatic real out_current(input real v);
         real u;
         int i;
-        u = (v - node_v[0]) / (node_v[1] - node_v[0]);
-        if (u < 0) u = 0;
-        if (u > node_points - 1) u = node_points - 1;
-        i = $rtoi(u);
-        if (i > node_points - 2) i = node_points - 2;
+        u = grid_at(v);
+        i = grid_cell(u);
         return sleep_out_a[i] + (u - i) * (sleep_out_a[i + 1] - sleep_out_a[i]);
     endfunction
 
@@ -257,16 +269,10 @@ module gable_biquad_model #(
     function automatic real on_pairs(input int which, input real v_bpi, input real v_lpi);
         real u, w, f00, f01, f10, f11;
         int i, j;
-        u = (v_bpi - node_v[0]) / (node_v[1] - node_v[0]);
-        w = (v_lpi - node_v[0]) / (node_v[1] - node_v[0]);
-        if (u < 0) u = 0;
-        if (u > node_points - 1) u = node_points - 1;
-        if (w < 0) w = 0;
-        if (w > node_points - 1) w = node_points - 1;
-        i = $rtoi(u);
-        j = $rtoi(w);
-        if (i > node_points - 2) i = node_points - 2;
-        if (j > node_points - 2) j = node_points - 2;
+        u = grid_at(v_bpi);
+        w = grid_at(v_lpi);
+        i = grid_cell(u);
+        j = grid_cell(w);
         if (which == PCAS_LEVEL) begin
             f00 = sleep_pcas_v[j * node_points + i];
             f01 = sleep_pcas_v[j * node_points + i + 1];
@@ -406,16 +412,10 @@ module gable_biquad_model #(
     task set_limits;
         real u, w, source, sink;
         int i, j;
-        u = (bpi - node_v[0]) / (node_v[1] - node_v[0]);
-        w = (lpi - node_v[0]) / (node_v[1] - node_v[0]);
-        if (u < 0) u = 0;
-        if (u > node_points - 1) u = node_points - 1;
-        if (w < 0) w = 0;
-        if (w > node_points - 1) w = node_points - 1;
-        i = $rtoi(u);
-        j = $rtoi(w);
-        if (i > node_points - 2) i = node_points - 2;
-        if (j > node_points - 2) j = node_points - 2;
+        u = grid_at(bpi);
+        w = grid_at(lpi);
+        i = grid_cell(u);
+        j = grid_cell(w);
         u = u - i;
         w = w - j;
         source = iz_source_a[i] + u * (iz_source_a[i + 1] - iz_source_a[i]);

@@ -12,6 +12,7 @@ module gable_tester #(
     output real  vcm,
     output bit   pd,
     input  real  bp,
+    input  real  lp,
     input  logic measure_bw,
     input  logic measure_phase,
     output logic flag,
@@ -31,6 +32,9 @@ module gable_tester #(
     real last_phase_deg;
     bit  last_answer;
     int  tones = 0;
+
+    // lp's THD on the last call of thd
+    real lp_thd_pct;
 
     // tone generator state
     real tone_phase;
@@ -206,18 +210,21 @@ module gable_tester #(
     endtask
 
     // THD of bp over harmonics 2 to 9, on a tone whose period is a whole
-    // number of model steps so that the DFT bins are exact
+    // number of model steps so that the DFT bins are exact; lp's is kept in
+    // lp_thd_pct
     task automatic thd(input real f_near, input real peak, output real thd_pct, output real f_used);
         localparam int HARMONICS = 9;
-        real re[1:HARMONICS], im[1:HARMONICS];
-        real phase_step, sample_phase, y, distortion;
+        real bp_re[1:HARMONICS], bp_im[1:HARMONICS], lp_re[1:HARMONICS], lp_im[1:HARMONICS];
+        real phase_step, sample_phase, y_bp, y_lp, bp_sum, lp_sum;
         int period_steps, settle_steps, window_steps;
         period_steps = $rtoi(1.0 / (f_near * 1e-9 * step_ns) + 0.5);
         f_used = 1.0 / (period_steps * step_ns * 1e-9);
         phase_step = 2 * PI / period_steps;
         settle_steps = $rtoi(2 * SETTLE_NS / step_ns);
         window_steps = 4 * period_steps;
-        for (int h = 1; h <= HARMONICS; h++) begin re[h] = 0; im[h] = 0; end
+        for (int h = 1; h <= HARMONICS; h++) begin
+            bp_re[h] = 0; bp_im[h] = 0; lp_re[h] = 0; lp_im[h] = 0;
+        end
         to_half_step();
         tone_phase = 0;
         tone_on = 1;
@@ -225,19 +232,27 @@ module gable_tester #(
         for (int k = 0; k < settle_steps + window_steps; k++) begin
             if (k >= settle_steps) begin
                 sample_phase = (k - 0.5) * phase_step;
-                y = bp - vcm;
+                y_bp = bp - vcm;
+                y_lp = lp - vcm;
                 for (int h = 1; h <= HARMONICS; h++) begin
-                    re[h] += y * $cos(h * sample_phase);
-                    im[h] += y * $sin(h * sample_phase);
+                    bp_re[h] += y_bp * $cos(h * sample_phase);
+                    bp_im[h] += y_bp * $sin(h * sample_phase);
+                    lp_re[h] += y_lp * $cos(h * sample_phase);
+                    lp_im[h] += y_lp * $sin(h * sample_phase);
                 end
             end
             in = vcm + peak * $sin(k * phase_step);
             #(step_ns);
         end
         tone_off();
-        distortion = 0;
-        for (int h = 2; h <= HARMONICS; h++) distortion += re[h]*re[h] + im[h]*im[h];
-        thd_pct = 100 * $sqrt(distortion / (re[1]*re[1] + im[1]*im[1]));
+        bp_sum = 0;
+        lp_sum = 0;
+        for (int h = 2; h <= HARMONICS; h++) begin
+            bp_sum += bp_re[h]*bp_re[h] + bp_im[h]*bp_im[h];
+            lp_sum += lp_re[h]*lp_re[h] + lp_im[h]*lp_im[h];
+        end
+        thd_pct = 100 * $sqrt(bp_sum / (bp_re[1]*bp_re[1] + bp_im[1]*bp_im[1]));
+        lp_thd_pct = 100 * $sqrt(lp_sum / (lp_re[1]*lp_re[1] + lp_im[1]*lp_im[1]));
     endtask
 
     // handshake

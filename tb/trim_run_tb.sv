@@ -35,7 +35,7 @@ module trim_run_tb;
     );
 
     gable_tester #(.step_ns(STEP_NS), .clock_ns(CLOCK_NS), .target_hz(TARGET_HZ), .tone_peak(TRIM_PEAK)) tester (
-        .in, .vcm, .pd, .bp, .measure_bw, .measure_phase, .flag, .flag_valid
+        .in, .vcm, .pd, .bp, .lp, .measure_bw, .measure_phase, .flag, .flag_valid
     );
 
     always #(CLOCK_NS / 2) clk = ~clk;

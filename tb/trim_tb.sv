@@ -36,7 +36,7 @@ module trim_tb;
     );
 
     gable_tester #(.step_ns(STEP_NS), .clock_ns(CLOCK_NS), .target_hz(TARGET_HZ), .tone_peak(TONE_PEAK)) tester (
-        .in, .vcm, .pd, .bp, .measure_bw, .measure_phase, .flag, .flag_valid
+        .in, .vcm, .pd, .bp, .lp, .measure_bw, .measure_phase, .flag, .flag_valid
     );
 
     always #(CLOCK_NS / 2) clk = ~clk;
