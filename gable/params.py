@@ -46,16 +46,7 @@ def ladder_deck(corner, temp):
 def ta_deck(corner, temp):
     """Bias and a TA cell on tail1, as in U1, at every gm1 code."""
     deck = header(corner, "gable-biquad model: TA at every code", temp)
-    deck += f"""
-Vvdd vdd 0 {{vdd}}
-Vvcm vcm 0 {{vcm}}
-Iiref 0 iref 10u
-Riref iref 0 10meg
-Vpd pd 0 0
-{code_sources("g", "gm", 5, CURVE_CODE)}
-Xbias vdd 0 iref pd gm0 gm1 gm2 gm3 gm4 pdb nbias ncas tail1 tail2 tail3 bias
-Cnbias nbias 0 150f
-
+    deck += bias_lines(corner) + f"""
 * TA: z driven, o held at vcm, tail current through a probe
 Vz z 0 dc {{vcm}} ac 0
 Vtail tail1 tail_ta 0
@@ -99,16 +90,7 @@ alter @vo[acmag] = 0
 def conveyor_deck(corner, temp):
     """Bias, a conveyor cell as in U1 and a follower cell into the pin load."""
     deck = header(corner, "gable-biquad model: conveyor and follower", temp)
-    deck += f"""
-Vvdd vdd 0 {{vdd}}
-Vvcm vcm 0 {{vcm}}
-Iiref 0 iref 10u
-Riref iref 0 10meg
-Vpd pd 0 0
-{code_sources("g", "gm", 5, CURVE_CODE)}
-Xbias vdd 0 iref pd gm0 gm1 gm2 gm3 gm4 pdb nbias ncas tail1 tail2 tail3 bias
-Cnbias nbias 0 150f
-
+    deck += bias_lines(corner) + f"""
 * conveyor: y1 driven, X into the R1 ladder, Z held at vcm
 Vy y1 0 dc {{vcm}} ac 0
 Xcv vdd 0 pdb y1 vcm vcm xc xc zc oc vcm tail2 nbias ddccta
@@ -172,16 +154,8 @@ def fit_tran():
 
 
 def bias_lines(corner):
-    return f"""
-Vvdd vdd 0 {{vdd}}
-Vvcm vcm 0 {{vcm}}
-Iiref 0 iref 10u
-Riref iref 0 10meg
-Vpd pd 0 0
-{code_sources("g", "gm", 5, CURVE_CODE)}
-Xbias vdd 0 iref pd gm0 gm1 gm2 gm3 gm4 pdb nbias ncas tail1 tail2 tail3 bias
-Cnbias nbias 0 150f
-"""
+    """Supplies and the bias awake at the curve's code, for the awake block decks."""
+    return "\nVvdd vdd 0 {vdd}\nVvcm vcm 0 {vcm}\nVpd pd 0 0\n" + bias_line("pd") + "Cnbias nbias 0 150f\n"
 
 
 def conveyor_tone_deck(corner, temp, offset):
