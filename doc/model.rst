@@ -508,9 +508,10 @@ low at four corners. The X follower's term is the first to look at: it is
 fitted with pure tones, while in the filter bpi and lpi already carry
 harmonics when they reach U1, and in and bpi differ by a few millivolts.
 
-doc/linearity.rst compares both at 50 to 400 mV at tt and fs_hot_low. From
-50 to 200 mV the model's bp THD lies within 18% of the transistors' at tt
-and within 25% at fs_hot_low, and its lp THD within 12% at both. At 400 mV
-it reads about half of bp's THD (1.5% against 2.9% at tt, 2.0% against 6.1%
-at fs_hot_low), because U1's pairs and tails then leave the square-law region
-in which its second-order terms were fitted, while lp still agrees within 4%.
+The linearity record compares both at 50 to 400 mV at tt and fs_hot_low
+(``make linearity`` on commit 3fa6d00). From 50 to 200 mV the model's bp THD
+lies within 19% of the transistors' at tt and within 25% at fs_hot_low, and
+its lp THD within 13% at both. At 400 mV it reads about half of bp's THD
+(1.46% against 2.90% at tt, 2.00% against 6.10% at fs_hot_low), because U1's
+pairs and tails then leave the square-law region in which its second-order
+terms were fitted, while lp still agrees within 4%.
