@@ -93,8 +93,8 @@ Pins
      - gm1 trim, static
    * - bp, lp
      - output
-     - Bandpass and lowpass, each loaded by at most 2 pF. They float in
-       power-down.
+     - Bandpass and lowpass, each loaded by at most 2 pF. In power-down
+       the sleeping followers pull them (see Power-down).
 
 .. include:: plots/steps.rst
 
@@ -267,8 +267,12 @@ Power-down
 ----------
 
 While ``pd`` is high the bias and the supply header of every DDCCTA are off,
-bp and lp float, and the supply current is the one in the "Supply current in
-power-down" row. After ``pd`` falls, lp is within 2 mV of its final value in
+and the supply current is the one in the "Supply current in power-down" row.
+bp and lp do not float. The sleeping followers pull each pin to where their
+output current is zero, about 1.2 V at tt, 1.0 V at ss_cold, 1.15 V at
+fs_hot_low and 0.05 to 0.07 V at ff_hot and ff_hot_low (``signoff sim`` of the
+``wake`` bench at each corner on commit b5f5d5a, extracted DDCCTA). A receiver
+that reads bp or lp asleep must allow for that level. After ``pd`` falls, lp is within 2 mV of its final value in
 the time of the "Power-down release" row. That bench releases ``pd`` with a
 1 ns edge after a sleep that has left bpi and lpi at either rail, tries all
 four combinations and reports the slowest, so the row covers a long sleep at

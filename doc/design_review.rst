@@ -191,3 +191,69 @@ commit b68d844 reads Q after trim 0.949 to 1.000 (samples included), drift
 13.2% at worst (fs_hot_low), THD 0.54% at worst, and gain margins of 16.7 dB
 (core) and 15.6 dB (followers) at worst, so every finding above still holds
 on the extracted cells.
+
+Review of the signed-off filter
+-------------------------------
+
+Once every configuration ended SIGNOFF PASS with the DDCCTA and the R1 ladder
+extracted, a third review read the netlists, the layout scripts, the model,
+the controller and the datasheet, and ran operating points, tones, wake and
+sleep transients, mismatch samples, model benches and the flow. Its findings
+passed every row, because no row measured them. Findings 22 to 24 (the model
+and the controller) are mended below, each with a row or bench that now
+measures it. Findings 16 to 21 (the reference asleep, THD headroom, offset,
+the stopband floor, the drawn cell's matching and its supply vias) and 25
+(the model over the mismatch samples) are not mended yet and stand in the
+pending list. The figures in the last column come from the CI sign-off run of
+commit CI_COMMIT, with the DDCCTA and the R1 ladder extracted and the bias cell
+and top level schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 22
+     - The model's wake-up was a held state plus a fixed gate delay, so its lp
+       was within 2 mV at once after release, against 1.68 to 1.80 us on the
+       transistors. Its gate delay came from a deck with a typed 450 fF on
+       nbias.
+     - serious
+     - Asleep, bpi, lpi, bp and lp move on the leakage that sleep decks
+       measure on the cells. On release the tail, the Z branch's NMOS and its
+       PMOS come up as a release deck with the bias and all three DDCCTAs on
+       nbias shows, C2 slews on the TA tail and C1 on the Z branch's limits,
+       each side measured apart, and the loop settles from there.
+     - ``wake`` bench: ``model_wake_us`` from the four start states of the
+       transistors, own row model_wake within 20% at the five corners:
+       ROW_WAKE.
+   * - 23
+     - The model had no second harmonic and took its parameters at 27 C, so
+       its bp THD at 100 mV was 0.18% against 0.28% on the transistors at tt
+       and 0.13 to 0.17% against 0.54% at fs_hot_low.
+     - serious
+     - Second-order terms of U1's X, Z copy, TA and R1 and of the followers,
+       fitted from tone decks at the corner's temperature, with X loaded by
+       the ladder at each code. THD moves to its own ``tone`` bench, which
+       also runs the model.
+     - ``tone`` bench: ``model_thd_error_pct``, own row model_thd within 30%
+       at the five corners: ROW_THD. ``make linearity`` on commit 3fa6d00
+       compares 50 to 400 mV at tt and fs_hot_low.
+   * - 24
+     - The logic bench ran one well-behaved tester. No bench tried a short low
+       glitch on ``flag_valid`` (one answer then decides two bits), a stuck
+       ``flag_valid`` (the controller waited forever) or a part with no valid
+       code (it ended done at a saturated code).
+     - serious
+     - ``flag_valid`` must stay low for 16 synchronised clocks before the next
+       trial, a handshake time-out of 2^19 clocks ends the search with
+       ``error``, and ``at_limit`` marks a search that ended at an end of its
+       range. The ``logic`` bench sums every controller bench: the
+       self-checking bench on five parameter sets, the directed bench at four
+       seeds with every sequence above, and the reset test.
+     - Rows logic_bench and logic_reset: ROW_LOGIC. The inverted-flag fault
+       is caught. Own row flow_reg_setup: ROW_REG.

@@ -197,3 +197,35 @@ are now fitted from their magnitude and phase at 1.6 MHz (``x_gain_dc`` with
 ``f_core_hz``, ``alpha`` with ``f_zlead_hz``), and the same calculation gives
 1.600 MHz. In the CI sign-off run of commit 51c1c59 the trim bench reads a
 model error of 0.25% at tt and 0.61% at worst over the five corners.
+
+Model and controller
+--------------------
+
+These were met while the real-number model was given its sleep, wake and
+distortion and the trim controller its handshake rules. The runs that showed
+them were exploratory ``signoff sim`` runs of the ``wake`` and ``tone``
+benches and flow runs on work in progress, which are not kept, so the notes
+give causes rather than figures.
+
+Model woke early at tt and ss_cold
+   The first sleep and wake model brought the PMOS of U1's X and Z branches up
+   with nbias. On the transistors those PMOS conduct only once their cascode
+   gate pcas has come down from where the sleep left it, and until then the Z
+   branch sinks its whole class-A current and hp falls to its sink limit. The
+   release deck now records pcas, and the model holds the PMOS share back by
+   the time that pcas takes to fall from the level that the sleep deck gives
+   for the bpi and lpi at release.
+
+Model THD high at fs_hot_low and low at ss_cold
+   With second-order terms for X, Z, R1 and the followers alone, the model read
+   about a quarter high at fs_hot_low, because the TA's output swing on lpi
+   adds a second harmonic of its own. The TA now has a gain term and a square
+   term in lpi's swing, fitted with its output first held and then swinging.
+   At ss_cold the fit decks first held bpi and lpi at vcm, but in the filter
+   they sit at the TA's offset, where the cold pairs' terms differ. The decks
+   now bias both at the offset read off the TA curve.
+
+Controller outgrew its die
+   The low-time and time-out counters would have filled 78% of the 70 by
+   70 um core with the controller's cells, against the 48% that the flow was
+   set up for. The die is now 85 by 85 um, where the cells again fill 48%.

@@ -143,25 +143,12 @@ def benches(folder):
     return failures, unknown
 
 
-def trim_run(params, folder, thd_table=None):
-    """Codes that trim_ctrl finds on the model for one parameter file, with the model's f0 and THD.
-
-    With thd_table, the model's THD over amplitude at that f0 is also
-    written there as a table of amplitude_mv and thd_pct.
-    """
+def trim_run(params, folder):
+    """Codes that trim_ctrl finds on the model for one parameter file, with the model's f0 and Q."""
     image = os.path.join(folder, "trim_run_tb.vvp")
     build("trim_run_tb", [TRIM_RUN, *SHARED], image, params=params)
-    args = []
-    if thd_table:
-        table = os.path.abspath(thd_table)
-        if os.path.exists(table):
-            os.remove(table)
-        args.append(f"+thd_table={table}")
-    text = simulate(image, args, os.path.join(folder, "trim_run.log"))
-    found = figures(text, counts=["r1_code", "gm1_code"], values=["model_f0_hz", "model_q", "model_thd_pct"])
-    if thd_table and not os.path.exists(table):
-        raise LogicError(f"trim_run_tb wrote no THD table to {table}")
-    return found
+    text = simulate(image, [], os.path.join(folder, "trim_run.log"))
+    return figures(text, counts=["r1_code", "gm1_code"], values=["model_f0_hz", "model_q"])
 
 
 def main():

@@ -646,17 +646,39 @@ def z_shares(source, sink, release):
     return pmos, nmos
 
 
-def wake_parameters(corner, temp, folder, codes=None):
+def wake_parameters(corner, temp, folder, codes=None, sleep=True):
     """Sleep currents, both limits of the Z branch and of the TA, and their rise after release.
 
     With the codes of a trimmed part the decks load X with R1 at its code and
-    run the DAC at its code, otherwise at mid scale.
+    run the DAC at its code, otherwise at mid scale. Without sleep only the
+    limits are taken, for a model that never sleeps.
     """
     r1_code, gm1_code = codes if codes is not None else (LOAD_CODE, CURVE_CODE)
     count = NODE_POINTS
     values = {}
     for index, v in enumerate(node_grid(corner.vdd)):
         values[f"node_v[{index}]"] = v
+
+    where = os.path.join(folder, "limits")
+    log = run(limit_deck(corner, temp, r1_code, gm1_code), where, "limits")
+    figures = echoed(log)
+    tail = figures["limit_tail_a"]
+    if not tail > 0:
+        raise MeasureError(f"TA tail of {tail} A in the limit deck")
+    values["x_span_v"] = figures["x_span_v"]
+    tables = {}
+    for name in ("z_source", "z_sink", "ta_source", "ta_sink"):
+        path = os.path.join(where, f"{name}.txt")
+        column = "i(vz)" if name.startswith("z") else "i(vo)"
+        tables[name] = grid_column(read_table(path), column, count, path)
+    for index in range(count):
+        values[f"iz_source_a[{index}]"] = tables["z_source"][index]
+        values[f"iz_sink_a[{index}]"] = -tables["z_sink"][index]
+        values[f"ta_source_share[{index}]"] = tables["ta_source"][index] / tail
+        values[f"ta_sink_share[{index}]"] = -tables["ta_sink"][index] / tail
+
+    if not sleep:
+        return values
 
     where = os.path.join(folder, "sleep")
     log = run(sleep_deck(corner, temp, r1_code), where, "sleep")
@@ -684,24 +706,6 @@ def wake_parameters(corner, temp, folder, codes=None):
             values[f"sleep_lpi_a[{k}]"] = into_lpi[k] + gate[row]
     for index, current in enumerate(out):
         values[f"sleep_out_a[{index}]"] = current
-
-    where = os.path.join(folder, "limits")
-    log = run(limit_deck(corner, temp, r1_code, gm1_code), where, "limits")
-    figures = echoed(log)
-    tail = figures["limit_tail_a"]
-    if not tail > 0:
-        raise MeasureError(f"TA tail of {tail} A in the limit deck")
-    values["x_span_v"] = figures["x_span_v"]
-    tables = {}
-    for name in ("z_source", "z_sink", "ta_source", "ta_sink"):
-        path = os.path.join(where, f"{name}.txt")
-        column = "i(vz)" if name.startswith("z") else "i(vo)"
-        tables[name] = grid_column(read_table(path), column, count, path)
-    for index in range(count):
-        values[f"iz_source_a[{index}]"] = tables["z_source"][index]
-        values[f"iz_sink_a[{index}]"] = -tables["z_sink"][index]
-        values[f"ta_source_share[{index}]"] = tables["ta_source"][index] / tail
-        values[f"ta_sink_share[{index}]"] = -tables["ta_sink"][index] / tail
 
     where = os.path.join(folder, "release")
     run(release_deck(corner, temp, r1_code, gm1_code), where, "release")
@@ -787,7 +791,7 @@ def loop_fit(figures, code):
             f"alpha[{code}]": alpha * math.cos(lead), f"f_zlead_hz[{code}]": TARGET_HZ / math.tan(lead)}
 
 
-def extract(corner, temp, folder, codes=None):
+def extract(corner, temp, folder, codes=None, sleep=True):
     """Runs the block decks and returns the model's parameters as a dict."""
     params = {"vcm_v": corner.vcm}
 
@@ -834,7 +838,7 @@ def extract(corner, temp, folder, codes=None):
     params["c1_f"] = sum(value[u] for u in loads["bpi"]["units"]) + loads["bpi"]["wire"] + figures["cz_f"]
     params["c2_f"] = sum(value[u] for u in loads["lpi"]["units"]) + loads["lpi"]["wire"] + figures["co_f"]
 
-    params.update(wake_parameters(corner, temp, folder, codes))
+    params.update(wake_parameters(corner, temp, folder, codes, sleep))
     return params
 
 
@@ -894,8 +898,29 @@ ON_NODE_PAIRS = ("sleep_bpi_a", "sleep_lpi_a", "sleep_pcas_v")
 ON_WAKE_TIMES = ("wake_tail", "wake_source", "wake_sink", "wake_pcas_v")
 
 
+# Figures that only a model that sleeps reads. The code search never raises
+# pd, so its set may leave all of them out, and its model then stops if pd
+# rises. A set that has some of them and not the others is refused.
+SLEEP_NAMES = ("sleep_hp_v", "c_out_f", "sleep_bpi_a", "sleep_lpi_a", "sleep_pcas_v", "sleep_out_a",
+               "wake_t", "wake_tail", "wake_source", "wake_sink", "wake_pcas_v")
+
+
+def can_sleep(values):
+    """Whether a parameter set carries the sleep and wake figures: all of them, or none."""
+    bases = {NAME.fullmatch(name).group(1) for name in values if NAME.fullmatch(name)}
+    present = [name for name in SLEEP_NAMES if name in bases]
+    if present and len(present) != len(SLEEP_NAMES):
+        missing = [name for name in SLEEP_NAMES if name not in bases]
+        raise MeasureError(f"the set has {', '.join(present)} but not {', '.join(missing)}")
+    return bool(present)
+
+
 def tables(values):
-    """Scalars and tables of a parameter set, each table as a list in index order."""
+    """Scalars and tables of a parameter set, each table as a list in index order.
+
+    A set without its sleep and wake figures gets none of them here.
+    """
+    asleep = can_sleep(values)
     scalars, found = {}, {}
     for name, value in values.items():
         match = NAME.fullmatch(name)
@@ -911,10 +936,12 @@ def tables(values):
                 raise MeasureError(f"unknown table {name}")
             found.setdefault(base, {})[int(index)] = value
     for name in SCALARS:
-        if name not in scalars:
+        if name not in scalars and (asleep or name not in SLEEP_NAMES):
             raise MeasureError(f"parameter {name} is missing")
     lists = {}
     for base, length in TABLES.items():
+        if not asleep and base in SLEEP_NAMES:
+            continue
         entries = found.get(base, {})
         size = length or len(entries)
         missing = [i for i in range(size) if i not in entries]
@@ -925,11 +952,16 @@ def tables(values):
 
 
 def check(scalars, lists):
+    asleep = "wake_t" in lists
     for name in POSITIVE:
+        if not asleep and name in SLEEP_NAMES:
+            continue
         for value in lists.get(name, [scalars.get(name)]):
             if not value > 0:
                 raise MeasureError(f"{name} must be positive, is {value}")
     for name in NOT_NEGATIVE:
+        if not asleep and name in SLEEP_NAMES:
+            continue
         for value in lists.get(name, [scalars.get(name)]):
             if value < 0:
                 raise MeasureError(f"{name} must not be negative, is {value}")
@@ -946,18 +978,21 @@ def check(scalars, lists):
 
 
 def check_grids(lists):
-    nodes, times = lists["node_v"], lists["wake_t"]
+    nodes = lists["node_v"]
     if len(nodes) < 2 or nodes[0] != 0:
         raise MeasureError("node_v needs at least 2 points from 0")
     step = nodes[1] - nodes[0]
     if step <= 0 or any(abs(b - a - step) > 1e-6 * step for a, b in zip(nodes, nodes[1:])):
         raise MeasureError("node_v must rise in equal steps")
     for name in ON_NODES:
-        if len(lists[name]) != len(nodes):
+        if name in lists and len(lists[name]) != len(nodes):
             raise MeasureError(f"{name} has {len(lists[name])} points, node_v {len(nodes)}")
+    if "wake_t" not in lists:
+        return
     for name in ON_NODE_PAIRS:
         if len(lists[name]) != len(nodes) ** 2:
             raise MeasureError(f"{name} has {len(lists[name])} points, not {len(nodes)} squared")
+    times = lists["wake_t"]
     if len(times) < 2 or times[0] != 0 or any(b <= a for a, b in zip(times, times[1:])):
         raise MeasureError("wake_t must rise from 0")
     for name in ON_WAKE_TIMES:
@@ -971,15 +1006,20 @@ INCLUDE = "gable_biquad_params.svh"
 def include_text(values, source):
     scalars, lists = tables(values)
     check(scalars, lists)
+    asleep = "wake_t" in lists
     lines = [f"// Model parameters from {source}, written by gable.params; do not edit",
+             f"localparam bit can_sleep = {int(asleep)};",
              f"localparam int curve_points = {len(lists['ta_curve_v'])};",
              f"localparam int node_points = {len(lists['node_v'])};",
-             f"localparam int wake_points = {len(lists['wake_t'])};"]
+             f"localparam int wake_points = {len(lists['wake_t']) if asleep else 1};"]
+    if not asleep:
+        lines.append("// no sleep or wake figures: each stands at 1 and the model stops if pd rises")
     for name in SCALARS:
-        lines.append(f"localparam real {name} = {scalars[name]:.9e};")
+        lines.append(f"localparam real {name} = {scalars.get(name, 1.0):.9e};")
     for base in TABLES:
-        entries = ", ".join(f"{v:.9e}" for v in lists[base])
-        lines.append(f"real {base} [0:{len(lists[base]) - 1}] = '{{{entries}}};")
+        table = lists.get(base, [1.0])
+        entries = ", ".join(f"{v:.9e}" for v in table)
+        lines.append(f"real {base} [0:{len(table) - 1}] = '{{{entries}}};")
     return "\n".join(lines) + "\n"
 
 

@@ -122,7 +122,7 @@ def model_parameters(corner, codes_folder):
     if corner.temp == TRIM_TEMP:
         return os.path.join(codes_folder, "model_params.txt")
     folder = os.path.join(corner.folder, "model_hot" if corner.temp > TRIM_TEMP else "model_cold")
-    values = params.extract(corner, corner.temp, folder)
+    values = params.extract(corner, corner.temp, folder, sleep=False)
     path = os.path.join(folder, "model_params.txt")
     params.write(values, path)
     return path

@@ -69,7 +69,7 @@ def search(filt):
 def model_codes(corner):
     """Codes that the controller finds on the model, and the model's own figures."""
     folder = os.path.join(corner.folder, "model")
-    values = params.extract(corner, TRIM_TEMP, folder)
+    values = params.extract(corner, TRIM_TEMP, folder, sleep=False)
     path = os.path.join(folder, "model_params.txt")
     params.write(values, path)
     for code in (15, 16, 31):

@@ -370,6 +370,8 @@ module gable_biquad_model #(
     // bpi and lpi as given, the others where the transistors' operating
     // point puts them.
     task set_asleep(input real bpi_v, input real lpi_v);
+        if (!can_sleep)
+            $fatal(1, "gable_biquad_model: set_asleep, but the parameter set has no sleep and wake figures");
         bpi = bpi_v;
         lpi = lpi_v;
         hp = vcm + sleep_hp_v;
@@ -483,6 +485,8 @@ module gable_biquad_model #(
             end
 
             if (pd) begin
+                if (!can_sleep)
+                    $fatal(1, "gable_biquad_model: pd rose, but the parameter set has no sleep and wake figures");
                 sleep_until_release();
                 released_at = $realtime;
                 source_lead = pcas_lead(on_pairs(PCAS_LEVEL, bpi, lpi));

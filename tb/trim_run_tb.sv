@@ -1,4 +1,4 @@
-// Trim of one parameter set: codes from trim_ctrl, f0 and THD from the model
+// Trim of one parameter set: codes from trim_ctrl, f0 and Q from the model
 `timescale 1ns/1ps
 
 module trim_run_tb;
@@ -7,7 +7,6 @@ module trim_run_tb;
     localparam real CLOCK_NS = 20.0;
     localparam real TARGET_HZ = 1.6e6;
     localparam real TRIM_PEAK = 0.02;
-    localparam real THD_PEAK = 0.1;
     localparam real TIMEOUT_NS = 40.0e6;
 
     // f0 is taken with a small tone, as an ac analysis of the transistors
@@ -40,36 +39,9 @@ module trim_run_tb;
 
     always #(CLOCK_NS / 2) clk = ~clk;
 
-    // THD over amplitude at the trimmed f0, for the datasheet
-    function automatic real table_mv(input int k);
-        case (k)
-            0: return 5.0;
-            1: return 10.0;
-            2: return 20.0;
-            3: return 50.0;
-            4: return 100.0;
-            5: return 150.0;
-            default: return 200.0;
-        endcase
-    endfunction
-
-    task automatic write_thd_table(input string path, input real f0);
-        int fd;
-        real thd, f_thd;
-        fd = $fopen(path, "w");
-        if (fd == 0) $fatal(1, "trim_run_tb: cannot write %s", path);
-        $fdisplay(fd, "amplitude_mv thd_pct");
-        for (int k = 0; k < 7; k++) begin
-            tester.thd(f0, table_mv(k) * 1e-3, thd, f_thd);
-            $fdisplay(fd, "%0g %.6f", table_mv(k), thd);
-        end
-        $fclose(fd);
-    endtask
-
     initial begin
-        real f0, bw, f_peak, thd, f_thd;
+        real f0, bw, f_peak;
         bit finished;
-        string thd_path;
 
         wait (model.loaded);
         repeat (5) @(negedge clk);
@@ -94,13 +66,10 @@ module trim_run_tb;
 
         tester.phase_zero(F0_PEAK, f0);
         tester.bandwidth(F0_PEAK, bw, f_peak);
-        tester.thd(f0, THD_PEAK, thd, f_thd);
         $display("r1_code = %0d", r1_code);
         $display("gm1_code = %0d", gm1_code);
         $display("model_f0_hz = %.6e", f0);
         $display("model_q = %.6f", f0 / bw);
-        $display("model_thd_pct = %.6f", thd);
-        if ($value$plusargs("thd_table=%s", thd_path)) write_thd_table(thd_path, f0);
         $finish;
     end
 

@@ -18,11 +18,10 @@ RUN_OUTPUT = """r1_code = 6
 gm1_code = 17
 model_f0_hz = 1.593359e+06
 model_q = 0.981200
-model_thd_pct = 0.318395
 tb/trim_run_tb.sv:74: $finish called at 3302755000 (1ps)
 """
 
-RUN_FIGURES = dict(counts=["r1_code", "gm1_code"], values=["model_f0_hz", "model_q", "model_thd_pct"])
+RUN_FIGURES = dict(counts=["r1_code", "gm1_code"], values=["model_f0_hz", "model_q"])
 
 
 # figure lines
@@ -44,8 +43,7 @@ def test_count_that_disagrees_with_its_fail_lines(old, new):
 
 def test_trim_run_figures():
     found = logic.figures(RUN_OUTPUT, **RUN_FIGURES)
-    assert found == {"r1_code": 6, "gm1_code": 17, "model_f0_hz": 1.593359e6, "model_q": 0.9812,
-                     "model_thd_pct": 0.318395}
+    assert found == {"r1_code": 6, "gm1_code": 17, "model_f0_hz": 1.593359e6, "model_q": 0.9812}
     assert isinstance(found["r1_code"], int)
 
 
@@ -67,12 +65,12 @@ def test_bench_count_missing_or_garbled(text):
 
 @pytest.mark.parametrize("old, new", [
     ("r1_code = 6\n", ""),
-    ("model_thd_pct = 0.318395\n", ""),
+    ("model_q = 0.981200\n", ""),
     ("gm1_code = 17", "gm1_code = 17.5"),
     ("model_f0_hz = 1.593359e+06", "model_f0_hz = nan"),
     ("model_f0_hz = 1.593359e+06", "model_f0_hz = inf"),
     ("model_f0_hz = 1.593359e+06", "model_f0_hz = 1.593359e+06 Hz"),
-    ("model_thd_pct = 0.318395", "model_thd_pct = 0.318395\nmodel_thd_pct = 0.3"),
+    ("model_q = 0.981200", "model_q = 0.981200\nmodel_q = 0.9"),
 ])
 def test_trim_run_missing_or_garbled(old, new):
     assert old in RUN_OUTPUT
@@ -138,15 +136,7 @@ def test_bad_parameter_file_stops_the_run(tmp_path, old, new):
 # transfer function of the typical set puts f0 at 1.59337 MHz at these codes,
 # and its -3 dB edges at 1.0858 and 2.7404 MHz, so Q is 0.9634.
 def test_trim_run_on_the_typical_part(tmp_path):
-    table = tmp_path / "thd.txt"
-    found = logic.trim_run(os.path.join(CASES, "model_params_tt.txt"), str(tmp_path), thd_table=str(table))
+    found = logic.trim_run(os.path.join(CASES, "model_params_tt.txt"), str(tmp_path))
     assert (found["r1_code"], found["gm1_code"]) == (6, 17)
     assert found["model_f0_hz"] == pytest.approx(1.59337e6, rel=1e-4)
     assert found["model_q"] == pytest.approx(0.9634, rel=2e-3)
-    assert 0.1 < found["model_thd_pct"] < 1.0
-
-    lines = table.read_text().split("\n")
-    assert lines[0] == "amplitude_mv thd_pct"
-    thd = dict(tuple(map(float, line.split())) for line in lines[1:] if line)
-    assert thd[100.0] == pytest.approx(found["model_thd_pct"], rel=1e-6)
-    assert list(thd.values()) == sorted(thd.values())

@@ -6,7 +6,9 @@ an ultrasonic flow meter, built as a hard macro on SKY130. It is centred at
 drives 2 pF on each of its bandpass and lowpass pins, and runs from 1.62 to
 1.98 V over -40 to 125 C. Between bursts the meter pulls `pd` high, the macro
 draws nanoamps, and it is back within 2 mV of its lp level less than 2 us
-after release (see Results).
+after release (see Results). Asleep the followers do not float their pins but
+pull them to where their output current is zero, about 1.2 V at tt and
+0.05 V at ff_hot (`signoff sim` of the wake bench on commit b5f5d5a).
 
 The filter is the DDCCTA universal biquad: three differential-difference
 current conveyors with transconductance amplifiers (DDCCTA), a grounded
@@ -58,7 +60,7 @@ v(bp)/v(in) crosses 0 degrees at the pins.
 | pd | input | high for power-down |
 | r1_code0..3 | input | R1 trim, about 6.48 + 0.579 code kOhm at tt (signoff sim run of ladder_block at tt on commit 8e30af0, extracted ladder) |
 | gm1_code0..4 | input | gm1 tail, about 8.45 + 0.735 code uA at tt (signoff sim run of bias_block at tt on commit 8e30af0, schematic bias cell) |
-| bp, lp | output | bandpass and lowpass, 2 pF each; float asleep |
+| bp, lp | output | bandpass and lowpass, 2 pF each; pulled by the sleeping followers asleep |
 
 The trim codes come from the tester through the trim controller, whose rules
 (four-phase handshake, flag polarity, a tone of at most 20 mV peak) are in
