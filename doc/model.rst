@@ -133,6 +133,15 @@ given twice, a table with a gap, a value that is not a finite number, and a
 value out of its range (negative capacitance, a TA curve that does not fall
 through zero) are refused there, so no compile starts.
 
+The code search never raises ``pd``, so the trim, tone and wake benches take
+their 27 C set without the sleep and wake figures (``sleep_*``, ``wake_*``
+and ``c_out_f``), which saves the three slowest decks in every run of the code
+search. Such a set compiles with ``can_sleep`` low and placeholders for those
+figures, and the model stops with ``$fatal`` if ``pd`` rises or a testbench
+calls ``set_asleep``. A set that carries only some of them is refused. The
+wake bench adds the sleep and wake figures, taken at the part's own codes,
+before it runs the model.
+
 .. list-table::
    :header-rows: 1
 
