@@ -4,10 +4,10 @@ gable-biquad datasheet
 .. make datasheet reads these names for the plot footnotes, so change them
    together with the RUN and NOISE_RUN folders it is given.
 
-.. |run| replace:: CI sign-off run of commit 51c1c59
-.. |noise run| replace:: CI sign-off run of commit 51c1c59
-.. |model run| replace:: real-number model on the tt parameters and codes of a signoff sim run of the tone bench at tt, commit da94f82
-.. |linearity run| replace:: make linearity run of commit da94f82 (doc/linearity.rst)
+.. |run| replace:: CI sign-off run of commit a6b304a
+.. |noise run| replace:: CI sign-off run of commit a6b304a
+.. |model run| replace:: real-number model on the tt parameters and codes of the tone bench in the CI sign-off run of commit a6b304a
+.. |linearity run| replace:: make linearity run of commit 3fa6d00 (linearity record)
 
 gable-biquad is a second-order bandpass filter for the receive path of an
 ultrasonic flow meter, made as a hard macro for SKY130. It is centred at 1.6 MHz with a Q of
@@ -129,12 +129,15 @@ mismatch samples) Typ is their mean, and where it is judged at another corner
 alone Typ is left blank. "Extracted cells" means the DDCCTA and the R1 ladder
 from their extracted netlists with the rest on the schematic, as described
 above. The limits are the specification's, except for the two gain-margin
-rows, which the project added. Stretch rows gate nothing.
+rows, the register-to-register slack and the model's wake-up and THD rows,
+which the project added. Stretch rows gate nothing.
 
 .. include:: plots/electrical.rst
 
-The model row compares the real-number model's f0 with the transistors' at
-the codes that the trim controller found on the model, at 27 C.
+The model rows compare the real-number model with the transistors at the
+codes that the trim controller found on the model: f0 at 27 C, bp THD at
+100 mV at the corner's temperature, and the wake-up time from the four sleep
+states of the wake bench.
 
 Frequency response
 ------------------
@@ -158,9 +161,11 @@ answers. In sign-off the ``trim`` bench runs the same controller in Icarus
 against the real-number model, with the model's parameters taken from block
 decks at the corner, and applies the codes it finds to the transistor filter.
 The ``logic`` bench checks the controller against an exhaustive search on the
-model for five parameter sets, and the ``flow`` bench takes it through the
-OpenROAD flow on sky130hd. The rules below come from the trim controller description, sections Search, Handshake,
-Ports and Tone amplitude.
+model for five parameter sets, runs its directed bench at four seeds with
+glitches, stuck handshakes, resets and parts with no valid code, and runs its
+reset test. The ``flow`` bench takes it through the OpenROAD flow on
+sky130hd. The rules below come from the trim controller description,
+sections Search, Handshake, Ports and Tone amplitude.
 
 1. After a rising edge on ``start``, gm1_code is held at 16 and r1_code is
    searched from the MSB down with ``measure_bw`` high. The tester measures
@@ -316,13 +321,14 @@ the points from the transistors at the same codes, with the DDCCTA and R1
 ladder extracted, in the |linearity run|. lp carries about 0.5% THD at 100 mV
 and 1.6 to 2.3% at 200 mV.
 
-The model carries a second-order term for each block (doc/model.rst). In
-``signoff sim`` runs of the tone bench at commit da94f82 it reads between 14%
-below and 2% above the transistors at 100 mV at the five corners. At 200 mV
-it stays within 3% at tt, and it follows lp up to 400 mV. At 400 mV the
-transistors' bp THD grows faster than the square law, because U1's pairs and
-their tails leave their square-law region, and the model reads about half of
-it (1.5% against 2.9% at tt, 2.0% against 6.1% at fs_hot_low).
+The model carries a second-order term for each block (see the model notes,
+Distortion). In the |run| it reads between 17% below and 3% above the
+transistors at 100 mV at the five corners (row model_thd). In the
+|linearity run| it stays within 4% at 200 mV at tt and follows lp up to
+400 mV. At 400 mV the transistors' bp THD grows faster than the square law,
+because U1's pairs and their tails leave their square-law region, and the
+model reads about half of it (1.46% against 2.90% at tt, 2.00% against 6.10%
+at fs_hot_low).
 
 .. image:: plots/thd.png
 

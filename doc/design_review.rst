@@ -205,7 +205,7 @@ measures it. Findings 16 to 21 (the reference asleep, THD headroom, offset,
 the stopband floor, the drawn cell's matching and its supply vias) and 25
 (the model over the mismatch samples) are not mended yet and stand in the
 pending list. The figures in the last column come from the CI sign-off run of
-commit CI_COMMIT, with the DDCCTA and the R1 ladder extracted and the bias cell
+commit a6b304a, with the DDCCTA and the R1 ladder extracted and the bias cell
 and top level schematic.
 
 .. list-table::
@@ -230,7 +230,7 @@ and top level schematic.
        each side measured apart, and the loop settles from there.
      - ``wake`` bench: ``model_wake_us`` from the four start states of the
        transistors, own row model_wake within 20% at the five corners:
-       ROW_WAKE.
+       -2.9 to +1.1%.
    * - 23
      - The model had no second harmonic and took its parameters at 27 C, so
        its bp THD at 100 mV was 0.18% against 0.28% on the transistors at tt
@@ -241,7 +241,7 @@ and top level schematic.
        the ladder at each code. THD moves to its own ``tone`` bench, which
        also runs the model.
      - ``tone`` bench: ``model_thd_error_pct``, own row model_thd within 30%
-       at the five corners: ROW_THD. ``make linearity`` on commit 3fa6d00
+       at the five corners: -16.9 to +2.7%. ``make linearity`` on commit 3fa6d00
        compares 50 to 400 mV at tt and fs_hot_low.
    * - 24
      - The logic bench ran one well-behaved tester. No bench tried a short low
@@ -255,5 +255,5 @@ and top level schematic.
        range. The ``logic`` bench sums every controller bench: the
        self-checking bench on five parameter sets, the directed bench at four
        seeds with every sequence above, and the reset test.
-     - Rows logic_bench and logic_reset: ROW_LOGIC. The inverted-flag fault
-       is caught. Own row flow_reg_setup: ROW_REG.
+     - Rows logic_bench and logic_reset: 0 failed checks and 0 unknown outputs. The inverted-flag fault
+       is caught with 798 failed checks. Own row flow_reg_setup: 44.09 ns.

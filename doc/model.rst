@@ -289,15 +289,59 @@ them with its own states:
   The two are coupled, because U1's Z output and its TA output share the
   cell's floating vddi. With bpi high and lpi low a current runs from bpi
   through the Z PMOS stack into vddi and out through the TA's PMOS into lpi.
-  With the two at the rails the sleep deck reads 118 uA at ff_hot and 35 uA
-  at tt (extracted cells, the runs named under Agreement with the
-  transistors). From bpi at vdd and lpi at 0 V the transistors' two nodes end
-  0.8 V apart after 2 us asleep at ff_hot, 1.3 V at tt and 1.6 V at ss_cold.
+  With the two at the rails the sleep deck of the runs below reads 118 uA at
+  ff_hot and 35 uA at tt. From bpi at vdd and lpi at 0 V the two nodes end
+  0.8 V apart after 2 us asleep at ff_hot, 1.3 V at tt and 1.6 V at ss_cold
+  (table below).
 * bp and lp move on ``sleep_out_a`` into ``c_out_f``, towards where the
   sleeping follower's output current is zero. They do not float. On the
-  transistors they rest near 1.2 V at tt and near 0.05 V at ff_hot (table at
-  the end).
+  transistors they rest near 1.2 V at tt and near 0.05 V at ff_hot (table
+  below).
 * hp stays at vcm plus ``sleep_hp_v``, where R1 holds it.
+
+The table gives the states at release after 2 us asleep, from ``signoff
+sim`` runs of the ``wake`` bench at each corner on commit b5f5d5a (extracted
+DDCCTA and ladder, model with its sleep tables at r1 8 and gm1 16). The
+range of lp covers the four start states.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - lp asleep, transistors
+     - lp asleep, model
+     - bpi, lpi from vdd and 0 V, transistors
+     - bpi, lpi from vdd and 0 V, model
+   * - tt
+     - 1.197 to 1.221 V
+     - 1.219 V
+     - 1.574 V, 0.252 V
+     - 1.565 V, 0.240 V
+   * - ss_cold
+     - 1.009 to 1.031 V
+     - 1.031 V
+     - 1.606 V, 0.015 V
+     - 1.604 V, 0.016 V
+   * - ff_hot
+     - 0.046 to 0.051 V
+     - 0.091 V
+     - 1.441 V, 0.612 V
+     - 1.362 V, 0.626 V
+   * - ff_hot_low
+     - 0.072 to 0.075 V
+     - 0.086 V
+     - 1.110 V, 0.593 V
+     - 1.047 V, 0.596 V
+   * - fs_hot_low
+     - 1.144 to 1.154 V
+     - 1.154 V
+     - 1.127 V, 0.541 V
+     - 1.072 V, 0.547 V
+
+The model's asleep lp is the same at every start, because the follower's
+output current hardly depends on its input asleep. At ff_hot it lies 40 mV
+high, where the zero of the output current falls between the first two
+points of the 124 mV grid.
 
 Asleep the model takes steps that move no node by more than 1 mV or by more
 than a fifth of its time constant, and it updates bp and lp each time the
@@ -398,9 +442,11 @@ code. A trial within 0.5% of the bandwidth target or 0.1 degree of zero phase
 is called a fault of the case, not of the controller. It prints one line,
 ``failures = N``.
 
-``python3 -m gable.logic`` runs the bench on five parameter sets, two at a
-time, and the reset test, in about 25 s, and prints ``failures`` and
-``unknown_outputs`` for the ``logic`` bench:
+``python3 -m gable.logic`` runs the bench on five parameter sets, the
+controller's directed bench at four seeds and its reset test, two at a time
+(56 s in the CI sign-off run of commit a6b304a, beside the other benches), and
+prints the sum of their failed checks as ``failures`` and
+``unknown_outputs`` for the ``logic`` bench. The five sets are made up:
 
 .. list-table::
    :header-rows: 1
@@ -431,16 +477,17 @@ time, and the reset test, in about 25 s, and prints ``failures`` and
      - 23
 
 ``trim_run`` in gable/logic.py runs tb/trim_run_tb.sv on one parameter file
-in about 9 s and returns ``r1_code`` and ``gm1_code`` from the controller,
+and returns ``r1_code`` and ``gm1_code`` from the controller,
 ``model_f0_hz`` (the bp phase zero against in, taken with a 1 mV tone to
-compare with an ac analysis) and ``model_thd_pct`` (harmonics 2 to 9 of bp at
-100 mV peak at that f0).
+compare with an ac analysis) and ``model_q`` (that f0 over the -3 dB
+bandwidth that the tester finds with the same tone).
 
 The tone testbench (tb/tone_tb.sv) runs the model at fixed codes, given as
 ``+r1_code``, ``+gm1_code``, ``+peaks=N`` and ``+peak1_mv`` to ``+peakN_mv``
-(up to 12). It finds the bp phase zero with a 1 mV tone, as above, and then
-prints THD (harmonics 2 to 9) of bp and lp at each amplitude at that f0, on
-a tone whose period is a whole number of model steps. ``model_tones`` in
+(up to 12). Through the tester model it finds the bp phase zero with a 1 mV
+tone, as above, and then prints THD (harmonics 2 to 9) of bp and lp at each
+amplitude at that f0, on a tone whose period is a whole number of model
+steps. ``model_tones`` in
 gable/tone.py runs it in about 1 s. The ``tone`` bench uses it for its
 ``model_thd_pct``, and ``make datasheet`` for the THD plot.
 
@@ -463,56 +510,91 @@ and 140 to 175 s at the other corners, two corners at a time.
 Agreement with the transistors
 ------------------------------
 
-In the CI sign-off run of commit 51c1c59 the model's f0 at the codes it found
-differs from the transistors' by 0.09 to 0.61% at the five corners (row
-model_f0). Over the ten tt mismatch samples it differs by up to 3.0%, because
-the block decks that give the model its parameters draw their own mismatch,
-not that of the filter's cells, so the model is a typical part of the sample's
-corner rather than the sample itself.
-
-The ``tone`` bench compares the model's bp THD with the transistors' at
-100 mV peak, each at its own f0 at the corner's temperature, at the codes
-found at 27 C, with the model's parameters extracted at the corner's
-temperature (row model_thd, within 30%). These figures come from
-``signoff sim signoff/gable_biquad.toml tone --corner C --samples 0`` at
-commit da94f82, with the DDCCTA and R1 ladder extracted:
+Every figure in this section comes from the CI sign-off run of commit
+a6b304a, with the DDCCTA and the R1 ladder extracted and the bias cell and
+top level schematic. At the codes that the model found, at 27 C, the model
+and the transistors compare as follows (rows model_f0, model_thd and
+model_wake; the Q error is printed by the ``trim`` bench and judged by no
+row):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - r1_code, gm1_code
-     - Transistors (%)
-     - Model (%)
-     - Model error (%)
+     - f0 error (%)
+     - Q error (%)
+     - bp THD, transistors (%)
+     - bp THD, model (%)
+     - THD error (%)
+     - Wake, transistors (us)
+     - Wake, model (us)
+     - Wake error (%)
    * - tt
      - 6, 14
+     - 0.25
+     - -0.66
      - 0.282
-     - 0.250
-     - -11.4
+     - 0.246
+     - -12.8
+     - 1.775
+     - 1.794
+     - 1.1
    * - ss_cold
-     - 2, 22
-     - 0.436
-     - 0.377
-     - -13.4
+     - 2, 23
+     - 0.36
+     - -0.14
+     - 0.438
+     - 0.385
+     - -12.2
+     - 1.671
+     - 1.628
+     - -2.6
    * - ff_hot
-     - 12, 8
-     - 0.296
-     - 0.255
-     - -13.7
+     - 13, 9
+     - 0.16
+     - -0.78
+     - 0.285
+     - 0.237
+     - -16.9
+     - 1.796
+     - 1.796
+     - 0.0
    * - ff_hot_low
-     - 12, 9
-     - 0.356
-     - 0.322
-     - -9.5
+     - 13, 10
+     - 0.19
+     - -0.85
+     - 0.350
+     - 0.306
+     - -12.6
+     - 1.759
+     - 1.709
+     - -2.9
    * - fs_hot_low
      - 2, 20
+     - 0.30
+     - -0.21
      - 0.537
-     - 0.547
-     - 1.8
+     - 0.552
+     - 2.7
+     - 1.710
+     - 1.719
+     - 0.5
+
+The f0 error is the size of the difference at 27 C. THD is bp's at 100 mV
+peak, each at its own f0 at the corner's temperature, with the model's
+parameters extracted at that temperature. The wake times are the slowest of
+the four start states of the wake bench. Start by start the model can be
+further off: from bpi low and lpi high at ff_hot_low the transistors take
+1.54 us and the model 1.18 us. Over the ten tt mismatch
+samples the model's f0 differed from the transistors' by up to 3.0% in the
+CI sign-off run of commit 51c1c59, because the block decks that give the
+model its parameters draw their own mismatch, not that of the filter's
+cells. The model is a typical part of the sample's corner rather than the
+sample itself, which the pending list keeps open.
 
 Without the second-order terms the model read 0.18% at tt and 0.13 to 0.17%
-at fs_hot_low, where the transistors read 0.54%. It still reads 9 to 14%
+at fs_hot_low, where the transistors read 0.54%. It still reads 12 to 17%
 low at four corners. The X follower's term is the first to look at: it is
 fitted with pure tones, while in the filter bpi and lpi already carry
 harmonics when they reach U1, and in and bpi differ by a few millivolts.

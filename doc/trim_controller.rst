@@ -156,14 +156,14 @@ Tone amplitude
 --------------
 
 The tester's tone must be at most 20 mV peak at the in pin. The filter's
-phase-zero falls with signal level, because the TA compresses. The ``trim``
-bench records the shift at 100 mV peak as ``tone_shift_pct``. On the
-schematic (``signoff sim`` runs of the ``trim`` bench at the three corners, on
-the netlists of commit afb733e) it was -2.5% at tt and -1.4% to -3.6% over the
-corners and their temperatures. The shift goes as the
-square of the amplitude, so at 20 mV it is about 0.1%, small against the 4%
-limit on f0. Trimmed with a 100 mV tone, the part would end about 2.5% high in
-small-signal f0, and the gm1 code would move by a few steps.
+phase-zero falls with signal level, because the TA compresses. The ``tone``
+bench records the shift at 100 mV peak as ``tone_shift_pct``. In the CI
+sign-off run of commit a6b304a (DDCCTA and ladder extracted) it was -2.2% at
+tt and -1.4% to -2.3% over the five corners at their temperatures. The shift
+goes as the square of the amplitude, so at 20 mV it is below 0.1%, small
+against the 4% limit on f0. Trimmed with a 100 mV tone, the part would end
+about 2% high in small-signal f0, and the gm1 code would move by a few
+steps.
 
 Verification
 ------------

@@ -47,7 +47,7 @@ v(bp)/v(in) crosses 0 degrees at the pins.
 | `r1_ladder` | spice/r1_ladder.spice | 16 res_high_po units, lvt PMOS bypass switches at the vcm end |
 | `gable_biquad` | spice/gable_biquad.spice | U1 to U3, ladder, C1 and C2 (16 MIM units each), bias, wire loads |
 | `trim_ctrl` | rtl/trim_ctrl.sv | successive approximation of r1_code and gm1_code on the tester's flags, four-phase handshake with a minimum low time of flag_valid, a time-out and a range-end status |
-| `gable_biquad_model` | model/gable_biquad_model.sv | real-number model with the trim pins and power-down timing, parameters from block decks |
+| `gable_biquad_model` | model/gable_biquad_model.sv | real-number model with the trim pins, sleep and wake, and second-order distortion, parameters from block decks |
 
 ## Pins
 
@@ -69,8 +69,9 @@ doc/trim_controller.rst.
 ## Results
 
 The figures below are the spec table of the `signoff run` that CI made on commit
-51c1c59 (2026-12-25), which ended SIGNOFF PASS for all three configurations.
-The three DDCCTA cells and the R1 ladder are simulated from the netlists that
+a6b304a (2026-12-25) in a clean clone, which ended SIGNOFF PASS for all three
+configurations in 17 min 16 s on an otherwise idle 8-core machine. The
+three DDCCTA cells and the R1 ladder are simulated from the netlists that
 Magic extracted from their drawn layouts (capacitance only). The bias cell, C1,
 C2 and the wiring between the cells are still schematic, with the estimated
 wire loads of the top level, which is why signoff labels those rows "on the
@@ -81,22 +82,22 @@ The trim controller found these codes (r1, gm1) on the real-number model at
 | Corner | Process, vdd, temperature, R and C | 1.62 V | 1.98 V |
 |---|---|---|---|
 | tt | tt, 1.8 V, 27 C | 6, 14 | 6, 13 |
-| ss_cold | ss, 1.62 V, -40 C, high | 2, 22 | 2, 20 |
-| ff_hot | ff, 1.98 V, 125 C, low | 12, 9 | 12, 8 |
-| ff_hot_low | ff, 1.62 V, 125 C, low | 12, 9 | 12, 8 |
+| ss_cold | ss, 1.62 V, -40 C, high | 2, 23 | 2, 21 |
+| ff_hot | ff, 1.98 V, 125 C, low | 13, 10 | 13, 9 |
+| ff_hot_low | ff, 1.62 V, 125 C, low | 13, 10 | 13, 9 |
 | fs_hot_low | fs, 1.62 V, 125 C, high | 2, 20 | 2, 18 |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| f0 after trim, at 27 C, both supply ends | at least 1.536, at most 1.664 | 1.581 | MHz | ss_cold temp=27 vdd=1.62 | 1.581 | 1.6006 | met on the schematic |
-| Q after trim, at 27 C, both supply ends | at least 0.85, at most 1.15 | 0.9451 |  | fs_hot_low temp=27 vdd=1.62 | 0.9451 | 0.9785 | met on the schematic |
-| Q after trim, at 27 C, fixed-seed mismatch | at least 0.85, at most 1.15 | 0.9373 |  | tt sample 8 | 0.9373 | 0.9944 | met on the schematic |
+| f0 after trim, at 27 C, both supply ends | at least 1.536, at most 1.664 | 1.5821 | MHz | tt temp=27 vdd=1.62 | 1.5821 | 1.5957 | met on the schematic |
+| Q after trim, at 27 C, both supply ends | at least 0.85, at most 1.15 | 0.9451 |  | fs_hot_low temp=27 vdd=1.62 | 0.9451 | 1.0083 | met on the schematic |
+| Q after trim, at 27 C, fixed-seed mismatch | at least 0.85, at most 1.15 | 0.9601 |  | tt sample 10 | 0.9601 | 0.9951 | met on the schematic |
 | f0 drift from -40 to 125 C at the 27 C trim | at most 15 | 13.179 | % | fs_hot_low | 11.131 | 13.179 | met on the schematic |
 | f0 drift from -40 to 125 C, stretch | at most 8 | 13.179 | % | fs_hot_low | 11.131 | 13.179 | missed on the schematic (stretch) |
-| Bandpass THD at f0, 100 mV peak input | at most 2 | 0.5367 | % | fs_hot_low | 0.281 | 0.5367 | met on the schematic |
-| Bandpass THD at f0, 100 mV peak input, fixed-seed mismatch | at most 2 | 0.3084 | % | tt sample 1 | 0.2521 | 0.3084 | met on the schematic |
-| Bandpass THD at f0, stretch | at most 1 | 0.5367 | % | fs_hot_low | 0.281 | 0.5367 | met on the schematic (stretch) |
-| Power-down release until lowpass DC is within 2 mV of final | at most 5 | 1.7982 | us | ff_hot | 1.6817 | 1.7982 | met on the schematic |
+| Bandpass THD at f0, 100 mV peak input | at most 2 | 0.5371 | % | fs_hot_low | 0.2819 | 0.5371 | met on the schematic |
+| Bandpass THD at f0, 100 mV peak input, fixed-seed mismatch | at most 2 | 0.309 | % | tt sample 1 | 0.2473 | 0.309 | met on the schematic |
+| Bandpass THD at f0, stretch | at most 1 | 0.5371 | % | fs_hot_low | 0.2819 | 0.5371 | met on the schematic (stretch) |
+| Power-down release until lowpass DC is within 2 mV of final | at most 5 | 1.7964 | us | ff_hot | 1.6708 | 1.7964 | met on the schematic |
 | Supply current awake | at most 1000 | 761.47 | uA | tt | 761.47 | 761.47 | met on the schematic |
 | Supply current in power-down | at most 2 | 0.022462 | uA | ff_hot | 0.022462 | 0.022462 | met on the schematic |
 | Bandpass f0 at mid trim codes, typical corner | at least 1.44, at most 1.76 | 1.5531 | MHz | tt | 1.5531 | 1.5531 | met on the schematic |
@@ -104,23 +105,31 @@ The trim controller found these codes (r1, gm1) on the real-number model at
 | Phase margin of the gm1 DDCCTA X follower, loaded by R1 | at least 60 | 88.3 | deg | ff_hot_low | 88.3 | 92.4 | met on the schematic |
 | Phase margin of an output DDCCTA X follower, loaded by 2 pF | at least 60 | 65.88 | deg | ff_hot_low | 65.88 | 78.76 | met on the schematic |
 | Supply ramp end until lowpass DC is within 2 mV of final, power-down low | at most 10 | 1.8823 | us | ss_cold | 0.7573 | 1.8823 | met on the schematic |
-| Model f0 against the transistors, at the codes that the model found | at most 2 | 0.613 | % | ss_cold temp=27 | 0.086 | 0.613 | met on the schematic |
+| Model f0 against the transistors, at the codes that the model found | at most 2 | 0.363 | % | ss_cold temp=27 | 0.158 | 0.363 | met on the schematic |
 | Self-checking trim controller bench, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Reset test in Icarus, outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Trim controller through the stock flow, routing and DRC violations | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Trim controller worst setup slack, slow and fast corners, 5% derate | at least 0 | 9.3992 | ns | tt | 9.3992 | 9.3992 | met |
-| Trim controller worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1622 | ns | tt | 0.1622 | 0.1622 | met |
+| Trim controller worst setup slack, slow and fast corners, 5% derate | at least 0 | 9.3926 | ns | tt | 9.3926 | 9.3926 | met |
+| Trim controller worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1544 | ns | tt | 0.1544 | 0.1544 | met |
 | Gain margin of the gm1 DDCCTA X follower, loaded by R1 | at least 10 | 16.74 | dB | ff_hot | 16.74 | 17.37 | met on the schematic |
 | Gain margin of an output DDCCTA X follower, loaded by 2 pF | at least 10 | 15.63 | dB | ff_hot | 15.63 | 17.39 | met on the schematic |
 | Output noise density at bp, 1.6 MHz, mid trim codes | no limit | 186.47 | nV/rtHz | tt | 173.12 | 199.33 | measured on the schematic (stretch) |
 | Output noise at bp from 0.8 to 3.2 MHz, mid trim codes | no limit | 240.84 | uV rms | tt | 219.95 | 272.15 | measured on the schematic (stretch) |
+| Trim controller worst register-to-register setup slack, slow and fast corners, 5% derate | at least 0 | 44.09 | ns | tt | 44.09 | 44.09 | met |
+| Model wake-up time against the transistors | at least -20, at most 20 | -2.863 | % | ff_hot_low | -2.863 | 1.11 | met on the schematic |
+| Model bandpass THD against the transistors, 100 mV peak at f0 | at least -30, at most 30 | -16.94 | % | ff_hot | -16.94 | 2.67 | met on the schematic |
 
-The model row is judged at the five corners. Over the ten tt mismatch samples
-the model's f0 differs from the transistors' by up to 3.0%, because the block
-decks that give the model its parameters draw their own mismatch, not that of
-the filter's cells. The noise rows have no limit and gate nothing.
+The model rows are judged at the five corners: f0 within 0.16 to 0.36%, bp
+THD at 100 mV 17% below to 3% above the transistors, and the wake-up time
+within 2.9%. Over the ten tt mismatch samples the model's f0 differs from the
+transistors' by 0.52 to 3.16%, because the block decks that give the model its
+parameters draw their own mismatch, not that of the filter's cells; no row
+judges that yet (see Open items). The noise rows have no limit and gate
+nothing.
 
-The own rows hold the gain margin of each X loop at 10 dB or more. The two
+The own rows hold the gain margin of each X loop at 10 dB or more, the trim
+controller's register-to-register setup slack at zero or more, and the
+model's wake-up time and THD within 20% and 30% of the transistors'. The two
 drawn cells pass their own sign-off in the same CI run (SIGNOFF PASS):
 
 | Cell | Size | DRC (Magic, KLayout) | LVS | Row on the extracted netlist, five corners |
@@ -129,16 +138,23 @@ drawn cells pass their own sign-off in the same CI run (SIGNOFF PASS):
 | r1_ladder | 109.9 x 19.0 um | clean | match | code 15 over code 0, 2.33 to 2.37 (at least 1.67) |
 
 The planted faults are caught in that run: the nbias pull-down driven from
-`pdb` (bandpass_tt), the gm1 DAC MSB drained to vss (the model's gm1 at code 16
-falls from 111 to 65 uA/V and f0 after trim comes out at 1.484 MHz at
-ss_cold), two pair drains swapped in the layout script (LVS) and the trim
-controller's flag sense inverted (50 failed checks in the logic bench).
+`pdb` (bandpass_tt reads 0.0033 MHz), the gm1 DAC MSB drained to vss (the
+model's gm1 at code 16 falls from 106 to 62 uA/V at ss_cold, gm1_code runs to
+31 and f0 after trim comes out at 1.484 MHz there), two pair drains swapped
+in the layout script (LVS) and the trim controller's flag sense inverted
+(798 failed checks in the logic bench).
+
+With the tones in the trim bench, the same CI on a clean clone of commit
+fc68afb took 20 min 57 s. The tones now run once a corner and sample in the
+tone bench, and the code search of every bench takes its model parameters
+without the sleep decks, which it never uses.
 
 The crossings that the five corners leave out, and the mismatch samples at
 ff_hot_low and fs_hot_low, are recorded in doc/crossings.rst (a run of commit
-2499dab, which searched the codes on the transistors; the circuits are the
-same). Every row there
-holds except the 8% drift stretch goal.
+2499dab, which searched the codes on the transistors and took THD from the
+trim bench; the circuits are the same). Every row there holds except the 8%
+drift stretch goal. `make crossings` has not been run since THD moved to the
+tone bench and the model gained its sleep, wake and distortion.
 
 ## Layout
 
@@ -175,8 +191,11 @@ f0 on the transistors and on the model:
     make trim CORNER=tt
     make tone CORNER=tt
 
-Each runs the one corner without mismatch samples and takes TRIM_TIME.
-`make trim CORNER=tt SAMPLES=10` adds the ten fixed-seed mismatch samples.
+Each runs the one corner without mismatch samples, prints its figures and
+rows, and exits 0 on a healthy design (a missed stretch goal is printed but
+fails nothing). On an idle 8-core machine `make trim CORNER=tt` took 75 s and
+`make tone CORNER=tt` 78 s on commit a6b304a. `make trim CORNER=tt SAMPLES=10`
+adds the ten fixed-seed mismatch samples.
 
 Run the tests:
 
@@ -188,10 +207,13 @@ simulates the transistor filter at the codes it finds. `make trim_transistors
 CORNER=C` runs the first cut's successive approximation on the transistors
 instead, for comparison. The tone bench finds the same codes, runs a 100 mV
 tone at the transistors' f0 at the corner's temperature, and compares the
-model's THD with it. `make linearity` runs 50 to 400 mV tones on both at tt
-and fs_hot_low and writes doc/linearity.rst, outside CI. `make logic` runs the controller's self-checking
-bench on the model and its reset test, `make flow` takes it through the
-OpenROAD flow, `make directed` runs a short directed testbench, and
+model's THD with it. The wake bench releases the transistors and the model
+from four sleep states and compares their wake-up times. `make linearity`
+runs 50 to 400 mV tones on both at tt and fs_hot_low and writes
+doc/linearity.rst, outside CI. `make logic` runs every controller bench (the
+self-checking bench on the model, the directed bench at four seeds and the
+reset test), `make flow` takes it through the OpenROAD flow, `make directed`
+runs the directed bench at one seed, and
 `make datasheet RUN=...` regenerates the datasheet's plots and tables from a
 sign-off run. The model is described in doc/model.rst and the controller in
 doc/trim_controller.rst.
@@ -225,7 +247,12 @@ makes the target exit non-zero once the other cases are done.
 
 signoff/pending lists what is not met or not built yet. The top level is not
 drawn, so the bias cell, C1, C2 and the wiring between the cells are still
-simulated from the schematic with estimated wire loads. doc/datasheet.rst is
-the datasheet, doc/design_review.rst keeps the reviews of the plan and of the
-first cut with the run that covers each finding, and doc/failures.rst the
+simulated from the schematic with estimated wire loads. The review of the
+signed-off filter found faults that no row measures yet, each on the list: the
+reference current sunk asleep, THD headroom at 200 mV, the bp offset over
+mismatch, the stopband floor, the drawn DDCCTA's matching and supply vias, and
+the model's parameters over the mismatch samples. doc/datasheet.rst is
+the datasheet, doc/design_review.rst keeps the reviews of the plan, of the
+first cut and of the signed-off filter with the run that covers each finding,
+and doc/failures.rst the
 design failures met so far.
