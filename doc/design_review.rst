@@ -201,12 +201,12 @@ the controller and the datasheet, and ran operating points, tones, wake and
 sleep transients, mismatch samples, model benches and the flow. Its findings
 passed every row, because no row measured them. Findings 22 to 24 (the model
 and the controller) are mended below, each with a row or bench that now
-measures it. Findings 16 to 21 (the reference asleep, THD headroom, offset,
-the stopband floor, the drawn cell's matching and its supply vias) and 25
-(the model over the mismatch samples) are not mended yet and stand in the
-pending list. The figures in the last column come from the CI sign-off run of
-commit a6b304a, with the DDCCTA and the R1 ladder extracted and the bias cell
-and top level schematic.
+measures it. Findings 16 to 21 and 25 are not mended yet. Each has a row
+in signoff/pending under the key given in its last column, and no row or run
+measures it yet. The figures in the failing cases come from the review's own
+runs on commit fc68afb, and those in the last column from the CI sign-off run
+of commit a6b304a, both with the DDCCTA and the R1 ladder extracted and the
+bias cell and top level schematic.
 
 .. list-table::
    :header-rows: 1
@@ -217,6 +217,45 @@ and top level schematic.
      - Severity
      - Fix
      - Test or run
+   * - 16
+     - Asleep, the iref pin is shorted to vss, so the chip's reference keeps
+       sinking its whole 10 uA into the macro (20.8 mV on iref at ff_hot).
+       The benches feed iref from an ideal source and measure only vdd and
+       vcm.
+     - serious
+     - Not mended yet.
+     - None yet. Pending: review_iref_asleep.
+   * - 17
+     - U1's pair tails leave saturation first, so bp THD reaches 1% near
+       160 mV at fs_hot_low (0.75% at 200 mV at tt, 1.40% at fs_hot_low).
+     - serious
+     - Not mended yet.
+     - None yet. Pending: review_thd_headroom.
+   * - 18
+     - The bp offset spans -21.2 to +12.9 mV over the ten tt samples, mostly
+       U2's own, which moves a zero-crossing receiver's edges by up to 20 ns.
+     - serious
+     - Not mended yet.
+     - None yet. Pending: review_bp_offset.
+   * - 19
+     - The bandpass response is flat at -33 dB below 16 kHz (-29.5 dB at
+       fs_hot_low), because the TA's DC gain is about 45.
+     - serious
+     - Not mended yet.
+     - None yet. Pending: review_stopband_floor.
+   * - 20
+     - In the drawn DDCCTA every matched array ends 0.29 um from a diffusion
+       end, with its dummies on their own islands. The kit's length-of-diffusion
+       stress, which Magic does not extract, moves Q at mid codes by 3.5%.
+     - serious
+     - Not mended yet.
+     - None yet. Pending: review_layout_matching.
+   * - 21
+     - The DDCCTA's whole supply current reaches its vdd pin through one via1
+       cut, rated 0.29 mA at 90 C.
+     - serious
+     - Not mended yet.
+     - None yet. Pending: review_supply_vias.
    * - 22
      - The model's wake-up was a held state plus a fixed gate delay, so its lp
        was within 2 mV at once after release, against 1.68 to 1.80 us on the
@@ -257,3 +296,12 @@ and top level schematic.
        seeds with every sequence above, and the reset test.
      - Rows logic_bench and logic_reset: 0 failed checks and 0 unknown outputs. The inverted-flag fault
        is caught with 798 failed checks. Own row flow_reg_setup: 44.09 ns.
+   * - 25
+     - Over the ten tt samples the model's f0 differs from the transistors' by
+       up to 3.0%, because the block decks draw their own mismatch, not that of
+       the filter's cells. In the CI run of commit a6b304a it reads 0.52 to
+       3.16%.
+     - serious
+     - Not mended yet.
+     - None yet (``model_error_pct`` is printed over the samples, and no row
+       judges it). Pending: review_model_samples.

@@ -202,10 +202,11 @@ Model and controller
 --------------------
 
 These were met while the real-number model was given its sleep, wake and
-distortion and the trim controller its handshake rules. The runs that showed
-them were exploratory ``signoff sim`` runs of the ``wake`` and ``tone``
-benches and flow runs on work in progress, which are not kept, so the notes
-give causes rather than figures.
+distortion and the trim controller its handshake rules. Unless a note names
+another run, the runs that showed them were exploratory ``signoff sim`` runs
+of the ``wake`` and ``tone`` benches (extracted DDCCTA and ladder) and flow
+runs on work in progress, which are not kept, so their few figures cannot be
+traced further.
 
 Model woke early at tt and ss_cold
    The first sleep and wake model brought the PMOS of U1's X and Z branches up
@@ -228,4 +229,23 @@ Model THD high at fs_hot_low and low at ss_cold
 Controller outgrew its die
    The low-time and time-out counters would have filled 78% of the 70 by
    70 um core with the controller's cells, against the 48% that the flow was
-   set up for. The die is now 85 by 85 um, where the cells again fill 48%.
+   set up for. The die is now 85 by 85 um, where the cells again fill 48%
+   (``python3 -m gable.flow`` on commit 7b0e920).
+
+CI past its 20 minute aim
+   With the tones moved to the tone bench but the model's sleep, wake and
+   distortion decks added to every extraction, the CI run of commit 7cc3ebb on
+   a clean clone took 23 min 5 s, against 20 min 57 s for commit fc68afb.
+   Each of the 30 trim variants spent about 30 s in the sleep, follower and
+   release decks, which the code search never uses because it never raises
+   ``pd``, and the faults check reruns the trim two at a time. The code
+   search now takes an awake-only parameter set, and its model stops with
+   ``$fatal`` if ``pd`` rises. The CI run of commit a6b304a took 17 min 16 s
+   with the same spec table.
+
+Linearity run broken by a change under it
+   The first ``make linearity`` on commit ac62239 ended with the tone bench at
+   tt reporting that iverilog failed on tone_tb, because the tester and tone
+   testbench were being edited while the run compiled them. Its output was not
+   kept. ``make linearity`` was run again on commit 3fa6d00 with nothing
+   changing, and the linearity record holds that run.

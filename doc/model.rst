@@ -54,7 +54,7 @@ ladder itself loads X at each of its 16 codes. R1 sets how hard the X output
 works: at tt, from code 0 to 15, x_gain_dc rises from 0.972 to 0.988 and the
 Z copy's zero falls from 24.5 to 10.5 MHz (trim bench parameters of a
 ``signoff sim`` run of the trim, tone and wake benches at the five corners on
-commit 5a5f88e).
+commit 5a5f88e, extracted DDCCTA and ladder).
 
 Distortion
 ----------
@@ -594,7 +594,8 @@ cells. The model is a typical part of the sample's corner rather than the
 sample itself, which the pending list keeps open.
 
 Without the second-order terms the model read 0.18% at tt and 0.13 to 0.17%
-at fs_hot_low, where the transistors read 0.54%. It still reads 12 to 17%
+at fs_hot_low, where the transistors read 0.54% (design review of commit
+fc68afb, extracted DDCCTA and ladder). It still reads 12 to 17%
 low at four corners. The X follower's term is the first to look at: it is
 fitted with pure tones, while in the filter bpi and lpi already carry
 harmonics when they reach U1, and in and bpi differ by a few millivolts.

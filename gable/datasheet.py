@@ -248,7 +248,8 @@ def steps_text(params_path, corner="tt"):
     return (f"At {corner}, R1 is about {steps['r1_kohm']:.2f} + {steps['r1_step_kohm']:.3f} x r1_code "
             f"kOhm and the U1 TA tail about {steps['tail_ua']:.2f} + {steps['tail_step_ua']:.3f} x "
             "gm1_code uA, from the block decks that gave the trim bench its model parameters "
-            "at 27 C.\n")
+            "at 27 C (R1 on the extracted ladder, the tail through the bias schematic and the "
+            "extracted DDCCTA).\n")
 
 
 def noise_table(values, corners):

@@ -8,7 +8,8 @@ drives 2 pF on each of its bandpass and lowpass pins, and runs from 1.62 to
 draws nanoamps, and it is back within 2 mV of its lp level less than 2 us
 after release (see Results). Asleep the followers do not float their pins but
 pull them to where their output current is zero, about 1.2 V at tt and
-0.05 V at ff_hot (`signoff sim` of the wake bench on commit b5f5d5a).
+0.05 V at ff_hot (transistors, extracted DDCCTA and ladder, bias schematic:
+`signoff sim` of the wake bench on commit b5f5d5a).
 
 The filter is the DDCCTA universal biquad: three differential-difference
 current conveyors with transconductance amplifiers (DDCCTA), a grounded
@@ -145,9 +146,11 @@ in the layout script (LVS) and the trim controller's flag sense inverted
 (798 failed checks in the logic bench).
 
 With the tones in the trim bench, the same CI on a clean clone of commit
-fc68afb took 20 min 57 s. The tones now run once a corner and sample in the
-tone bench, and the code search of every bench takes its model parameters
-without the sleep decks, which it never uses.
+fc68afb took 20 min 57 s. With the tones moved but the model's new decks in
+every extraction, commit 7cc3ebb took 23 min 5 s. The code search of every
+bench now takes its model parameters without the sleep decks, which it never
+uses, and the final commit 03efd6e, which changes only documents after
+a6b304a, took 18 min 5 s with the same spec table.
 
 The crossings that the five corners leave out, and the mismatch samples at
 ff_hot_low and fs_hot_low, are recorded in doc/crossings.rst (a run of commit
