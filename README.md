@@ -149,8 +149,9 @@ With the tones in the trim bench, the same CI on a clean clone of commit
 fc68afb took 20 min 57 s. With the tones moved but the model's new decks in
 every extraction, commit 7cc3ebb took 23 min 5 s. The code search of every
 bench now takes its model parameters without the sleep decks, which it never
-uses, and the final commit 03efd6e, which changes only documents after
-a6b304a, took 18 min 5 s with the same spec table.
+uses. Commits 03efd6e and 0701d4f, which change only documents, the pending
+list and a generated datasheet table after a6b304a, took 18 min 5 s and
+19 min 20 s with the same spec table.
 
 The crossings that the five corners leave out, and the mismatch samples at
 ff_hot_low and fs_hot_low, are recorded in doc/crossings.rst (a run of commit
