@@ -7,6 +7,12 @@ Vin in_src 0 dc {vcm} ac 1
 Vpd pd_src 0 0
 
 .control
+* output offsets at the operating point, input at vcm
+op
+let bp_off = 1000*(v(bp)-v(vcm))
+let lp_off = 1000*(v(lp)-v(vcm))
+echo "bp_offset_mv = $&bp_off"
+echo "lp_offset_mv = $&lp_off"
 ac dec 50 100 100meg
 let h = v(bp)/v(in)
 set wr_singlescale

@@ -3,8 +3,7 @@
 
 Vvcm vcm_src 0 {vcm}
 Rvcm vcm_src vcm 50
-Iiref 0 iref 10u
-Riref iref 0 10meg
+.include benches/reference.inc
 Rin in_src in 1k
 Rpd pd_src pd 1k
 

@@ -2,8 +2,7 @@ gable-biquad X-loop stability of the gm1 core and of an output follower
 Vvdd vdd 0 {vdd}
 Vvcm vcm_src 0 {vcm}
 Rvcm vcm_src vcm 50
-Iiref 0 iref 10u
-Riref iref 0 10meg
+.include benches/reference.inc
 Vpd pd_src 0 0
 Rpd pd_src pd 1k
 
@@ -25,7 +24,7 @@ Cw_nbias nbias 0 150f
 
 * gm1 core: X loads are R1 and the hp node, Z sits on C1 held by its own TA
 Rin vcm in 1k
-XU1 vdd 0 pdb in vcm vcm hp hp_fb z1 z1 vcm tail1 nbias ddccta
+XU1 vdd 0 pdb in vcm vcm hp hp_fb z1 z1 z1 vcm tail1 nbias ddccta
 XR1 vdd 0 hp vcm r1_code0 r1_code1 r1_code2 r1_code3 r1_ladder
 Cw_hp hp 0 40f
 C1 z1 0 10p
@@ -35,7 +34,7 @@ Vinj1 inj1 0 dc 0 ac 1
 
 * output follower, loop broken
 Rbp vcm ybp 1k
-XU2 vdd 0 pdb ybp bp_fb bp_fb bp bp_fb z2 z2 vcm tail2 nbias ddccta
+XU2 vdd 0 pdb ybp bp_fb bp_fb bp bp_fb z2 z2 z2 vcm tail2 nbias ddccta
 Cbp bp 0 2p
 Cw_bp bp 0 50f
 Lbreak2 bp bp_fb 1g
@@ -45,7 +44,7 @@ Vinj2 inj2 0 dc 0 ac 0
 * output follower, loop closed, for its lag at f0
 Vfol fol_src 0 dc {vcm} ac 0
 Rfol fol_src ylp 1k
-XU3 vdd 0 pdb ylp lp lp lp lp z3 z3 vcm tail3 nbias ddccta
+XU3 vdd 0 pdb ylp lp lp lp lp z3 z3 z3 vcm tail3 nbias ddccta
 Clp lp 0 2p
 Cw_lp lp 0 50f
 

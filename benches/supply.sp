@@ -11,11 +11,14 @@ tran 20n 60u 0 100n
 meas tran idd_on avg i(vvdd) from=10u to=20u
 meas tran idd_off avg i(vvdd) from=50u to=60u
 meas tran ivcm_off avg i(vvcm) from=50u to=60u
+meas tran iref_off avg i(vref_sense) from=50u to=60u
 let awake = -idd_on*1e6
 let sleep = -idd_off*1e6
 let sleep_vcm = -ivcm_off*1e6
+let sleep_iref = iref_off*1e6
 echo "awake_ua = $&awake"
 echo "sleep_ua = $&sleep"
 echo "sleep_vcm_ua = $&sleep_vcm"
+echo "sleep_iref_ua = $&sleep_iref"
 .endc
 .end

@@ -119,6 +119,13 @@ def selectivity_db(freq, response, f0):
     return centre - skirt
 
 
+def floor_db(freq, response, f):
+    """Gain at f over the peak gain of the sweep, in dB (negative below the peak)."""
+    _check_pair(freq, response, "floor_db")
+    db = magnitude_db(response)
+    return _value_at(freq, db, f) - max(db)
+
+
 def phase_at_deg(freq, response, f):
     _check_pair(freq, response, "phase_at")
     return _value_at(freq, unwrapped_phase_deg(response), f)

@@ -50,7 +50,7 @@ def ta_deck(corner, temp):
 * TA: z driven, o held at vcm, tail current through a probe
 Vz z 0 dc {{vcm}} ac 0
 Vtail tail1 tail_ta 0
-Xta vdd 0 pdb vcm vcm vcm xt xt z o vcm tail_ta nbias ddccta
+Xta vdd 0 pdb vcm vcm vcm xt xt z z o vcm tail_ta nbias ddccta
 Rxt xt vcm 10k
 Vo o vcm dc 0 ac 0
 
@@ -93,7 +93,7 @@ def conveyor_deck(corner, temp):
     deck += bias_lines(corner) + f"""
 * conveyor: y1 driven, X into the R1 ladder, Z held at vcm
 Vy y1 0 dc {{vcm}} ac 0
-Xcv vdd 0 pdb y1 vcm vcm xc xc zc oc vcm tail2 nbias ddccta
+Xcv vdd 0 pdb y1 vcm vcm xc xc zc zc oc vcm tail2 nbias ddccta
 Xr1 vdd 0 xc xl r0 r1 r2 r3 r1_ladder
 Vxl xl vcm 0
 {code_sources("r", "r", 4, 0)}
@@ -102,7 +102,7 @@ Voc oc vcm 0
 
 * follower into the pin load
 Vf yf 0 dc {{vcm}} ac 0
-Xfo vdd 0 pdb yf bpf bpf bpf bpf zf zf vcm tail3 nbias ddccta
+Xfo vdd 0 pdb yf bpf bpf bpf bpf zf zf zf vcm tail3 nbias ddccta
 Cf bpf 0 {PIN_LOAD}
 """
     f = TARGET_HZ
@@ -173,7 +173,7 @@ def conveyor_tone_deck(corner, temp, offset):
 Vin int 0 sin({corner.vcm} {FIT_PEAK} {TARGET_HZ})
 Vbp bpt 0 sin({corner.vcm + offset:.6f} {FIT_PEAK} {TARGET_HZ})
 Vlp lpt 0 sin({corner.vcm + offset:.6f} {FIT_PEAK} {TARGET_HZ} 0 0 90)
-Xcv vdd 0 pdb int bpt lpt xc xc zc oc vcm tail1 nbias ddccta
+Xcv vdd 0 pdb int bpt lpt xc xc zc zc oc vcm tail1 nbias ddccta
 Vxl xc xl 0
 Xr1 vdd 0 xl vcm r0 r1 r2 r3 r1_ladder
 {code_sources("r", "r", 4, 0)}
@@ -196,7 +196,7 @@ def follower_tone_deck(corner, temp, offset):
     deck += bias_lines(corner)
     deck += f"""
 Vf yf 0 sin({corner.vcm + offset:.6f} {FIT_PEAK} {TARGET_HZ})
-Xfo vdd 0 pdb yf bpf bpf bpf bpf zf zf vcm tail3 nbias ddccta
+Xfo vdd 0 pdb yf bpf bpf bpf bpf zf zf zf vcm tail3 nbias ddccta
 Cf bpf 0 {PIN_LOAD}
 """
     control = (f"set wr_singlescale\nset wr_vecnames\n{fit_tran()}\n"
@@ -211,7 +211,7 @@ def ta_tone_deck(corner, temp, offset):
     deck += bias_lines(corner)
     deck += f"""
 Vz z 0 sin({level:.6f} {FIT_PEAK} {TARGET_HZ})
-Xta vdd 0 pdb vcm vcm vcm xt xt z o vcm tail1 nbias ddccta
+Xta vdd 0 pdb vcm vcm vcm xt xt z z o vcm tail1 nbias ddccta
 Rxt xt vcm 10k
 Vo o lpt 0
 Vlp lpt 0 sin({level:.6f} 0 {TARGET_HZ} 0 0 90)
@@ -440,7 +440,7 @@ def node_sweep(source, corner):
 
 
 def bias_line(pd_node, gm1_code=CURVE_CODE):
-    return (f"Iiref 0 iref 10u\nRiref iref 0 10meg\n{code_sources('g', 'gm', 5, gm1_code)}"
+    return (f".include benches/reference.inc\n{code_sources('g', 'gm', 5, gm1_code)}"
             f"Xbias vdd 0 iref {pd_node} gm0 gm1 gm2 gm3 gm4 pdb nbias ncas tail1 tail2 tail3 bias\n")
 
 
@@ -456,7 +456,7 @@ Vvdd vdd 0 {{vdd}}
 Vvcm vcm 0 {{vcm}}
 Vpd pd 0 {{vdd}}
 {bias_line("pd")}
-XU1 vdd 0 pdb vcm bpi lpi hp hp bpi lpi vcm tail1 nbias ddccta
+XU1 vdd 0 pdb vcm bpi lpi hp hp bpi bpi lpi vcm tail1 nbias ddccta
 {code_sources("r", "rb", 4, r1_code)}XR1 vdd 0 hp vcm rb0 rb1 rb2 rb3 r1_ladder
 Vbpi bpi 0 {{vcm}}
 Vlpi lpi 0 {{vcm}}
@@ -482,7 +482,7 @@ Vvdd vdd 0 {{vdd}}
 Vvcm vcm 0 {{vcm}}
 Vpd pd 0 {{vdd}}
 {bias_line("pd")}
-XU2 vdd 0 pdb fin fout fout fout fout fz fz vcm tail2 nbias ddccta
+XU2 vdd 0 pdb fin fout fout fout fout fz fz fz vcm tail2 nbias ddccta
 Vfin fin 0 {{vcm}}
 Vfout fout 0 dc {{vcm}} ac 0
 .control
@@ -505,7 +505,7 @@ wrdata sleep_in.txt i(vfin)
 
 def u1_driven(tail, r1_code):
     """U1 with X into R1 at r1_code, y2 and y3 driven, z and o held by probes."""
-    return (f"XU1 vdd 0 pdb vcm y2 y3 xr xr z o vcm {tail} nbias ddccta\n"
+    return (f"XU1 vdd 0 pdb vcm y2 y3 xr xr z z o vcm {tail} nbias ddccta\n"
             f"{code_sources('r', 'rb', 4, r1_code)}XR1 vdd 0 xr vcm rb0 rb1 rb2 rb3 r1_ladder\n"
             "Vy2 y2 0 {vcm}\nVy3 y3 0 {vcm}\nVz z 0 {vcm}\nVo o 0 {vcm}\n")
 
@@ -567,8 +567,8 @@ Vpd pd 0 pwl(0 {{vdd}} {RELEASE_AT} {{vdd}} {RELEASE_AT + 1e-9} 0)
 {bias_line("pd", gm1_code)}
 Vtail tail1 tail_u1 0
 {u1_driven("tail_u1", r1_code)}
-XU2 vdd 0 pdb vcm bp bp bp bp z2 z2 vcm tail2 nbias ddccta
-XU3 vdd 0 pdb vcm lp lp lp lp z3 z3 vcm tail3 nbias ddccta
+XU2 vdd 0 pdb vcm bp bp bp bp z2 z2 z2 vcm tail2 nbias ddccta
+XU3 vdd 0 pdb vcm lp lp lp lp z3 z3 z3 vcm tail3 nbias ddccta
 Cbp bp 0 {PIN_LOAD}
 Clp lp 0 {PIN_LOAD}
 * The probe currents ring from step to step under trapezoidal integration.
@@ -730,12 +730,28 @@ def integrator_loads(netlist_text):
     body = re.search(r"^\.subckt gable_biquad\b.*?^\.ends", netlist_text, re.M | re.S | re.I)
     if not body:
         raise MeasureError("no gable_biquad subcircuit in the netlist")
-    loads = {"bpi": {"units": [], "wire": 0.0}, "lpi": {"units": [], "wire": 0.0}}
-    for line in body.group(0).splitlines():
-        words = line.split()
-        if len(words) < 3 or words[0].startswith("*"):
+    loads = {"bpi": {"units": [], "wire": 0.0, "series": None}, "lpi": {"units": [], "wire": 0.0, "series": None}}
+    lines = [line.split() for line in body.group(0).splitlines()]
+    lines = [words for words in lines if len(words) >= 3 and not words[0].startswith("*")]
+
+    # a resistor from an integrating node puts the capacitors of its far end behind it
+    behind = {}
+    for words in lines:
+        if not words[0].upper().startswith(("R", "XR")):
             continue
+        ends = [words[1].lower(), words[2].lower()]
+        for node in loads:
+            if node in ends:
+                far = ends[1 - ends.index(node)]
+                if loads[node]["series"] is not None:
+                    raise MeasureError(f"two resistors on {node}")
+                loads[node]["series"] = series_resistor(words)
+                behind[far] = node
+
+    for words in lines:
+        line = " ".join(words)
         node = words[1].lower()
+        node = behind.get(node, node)
         if node not in loads:
             continue
         if words[0].upper().startswith("X") and "cap_mim_m3_1" in line:
@@ -752,11 +768,30 @@ def integrator_loads(netlist_text):
     return loads
 
 
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+def series_resistor(words):
+    """A kit poly resistor as (model, length), or a plain resistor as its value in ohm."""
+    if words[0].upper().startswith("XR"):
+        model = next((word for word in words if "__res_" in word), None)
+        length = next((word for word in words if word.lower().startswith("l=")), None)
+        if not (model and length):
+            raise MeasureError(f"resistor line without a kit model and l: {' '.join(words)}")
+        return (model, float(length[2:]))
+    if len(words) < 4:
+        raise MeasureError(f"resistor line without a value: {' '.join(words)}")
+    return parse_value(words[3])
+
+
+def resistor_deck(corner, temp, model, length):
+    deck = header(corner, "gable-biquad model: C2 series resistor", temp)
+    deck += f"Vr a 0 1\nXr a 0 0 {model} l={length}\n.control\nop\nlet r = -1 / i(vr)\necho \"rz_ohm = $&r\"\n.endc\n.end\n"
+    return deck
+
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 
 def parse_value(text):
-    match = re.fullmatch(r"([\d.]+(?:e-?\d+)?)([fpnum]?)", text.lower())
+    match = re.fullmatch(r"([\d.]+(?:e-?\d+)?)([fpnumk]?)", text.lower())
     if not match:
         raise MeasureError(f"unreadable value {text}")
     return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
@@ -837,6 +872,14 @@ def extract(corner, temp, folder, codes=None, sleep=True):
     value = {u: unit_f[f"unit_f[{n}]"] for n, u in enumerate(units)}
     params["c1_f"] = sum(value[u] for u in loads["bpi"]["units"]) + loads["bpi"]["wire"] + figures["cz_f"]
     params["c2_f"] = sum(value[u] for u in loads["lpi"]["units"]) + loads["lpi"]["wire"] + figures["co_f"]
+    if loads["bpi"]["series"] is not None:
+        raise MeasureError("the model has no resistor in series with C1")
+    series = loads["lpi"]["series"]
+    if isinstance(series, tuple):
+        log = run(resistor_deck(corner, temp, *series), os.path.join(folder, "rz"), "rz")
+        params["rz_ohm"] = echoed(log)["rz_ohm"]
+    else:
+        params["rz_ohm"] = series or 0.0
 
     params.update(wake_parameters(corner, temp, folder, codes, sleep))
     return params
@@ -879,7 +922,7 @@ def read(path):
 # Every figure that the model reads, and the length of each table. A set that
 # misses one, or carries one that the model does not know, is refused here,
 # before it reaches a compile.
-SCALARS = ("vcm_v", "c1_f", "c2_f", "gz_s", "go_s", "f_out_hz", "k2_per_v",
+SCALARS = ("vcm_v", "c1_f", "c2_f", "rz_ohm", "gz_s", "go_s", "f_out_hz", "k2_per_v",
            "d2_s_per_v", "ta_k1_per_v", "ta_k2_per_v2",
            "sleep_hp_v", "c_out_f", "x_span_v")
 TABLES = {"r1_ohm": 16, "gm1_s": 32, "tail_a": 32, "ta_curve_v": None, "ta_curve_i": None,
@@ -890,7 +933,7 @@ TABLES = {"r1_ohm": 16, "gm1_s": 32, "tail_a": 32, "ta_curve_v": None, "ta_curve
           "wake_t": None, "wake_tail": None, "wake_source": None, "wake_sink": None, "wake_pcas_v": None}
 POSITIVE = ("c1_f", "c2_f", "alpha", "x_gain_dc", "f_core_hz", "f_zlead_hz", "f_out_hz",
             "r1_ohm", "gm1_s", "tail_a", "c_out_f", "x_span_v")
-NOT_NEGATIVE = ("gz_s", "go_s", "wake_tail", "wake_source", "wake_sink")
+NOT_NEGATIVE = ("rz_ohm", "gz_s", "go_s", "wake_tail", "wake_source", "wake_sink")
 
 # tables on the node grid, and on the wake times
 ON_NODES = ("sleep_out_a", "iz_source_a", "iz_sink_a", "ta_source_share", "ta_sink_share")

@@ -9,6 +9,8 @@ from . import measure
 from .spice import complex_column, read_table
 
 TARGET_HZ = 1.6e6
+# The stopband floor is read a decade below f0/10, where an ideal Q of 1 gives -40 dB.
+FLOOR_HZ = 16e3
 SETTLE_BAND = 2e-3
 
 
@@ -24,6 +26,7 @@ def ac(folder):
     print(f"selectivity_db = {measure.selectivity_db(freq, h, f0):.3f}")
     low, high = measure.bandwidth_3db(freq, h)
     print(f"q = {f0 / (high - low):.4f}")
+    print(f"floor_db = {measure.floor_db(freq, h, FLOOR_HZ):.3f}")
 
 
 def stability(folder):

@@ -24,7 +24,7 @@ module gable_biquad_model #(
     real grid_lo, grid_inv_step;
     real curve_slope;
 
-    // state: hp (X1), bpi, lpi and the two follower outputs
+    // state: hp (X1), bpi, C2 (lpi behind Rz) and the two follower outputs
     real hp, bpi, lpi, bp_out, lp_out;
 
     // values of the present codes
@@ -149,20 +149,25 @@ module gable_biquad_model #(
     // each as a static part and a part on the rate of change of the square.
     // Those rates come from d_bpi and d_lpi, so the TA is taken first.
     task derivatives;
-        real iz, ita, swing, across, drive;
+        real iz, ita, swing, across, drive, lpi_node;
         swing = s_lpi - s_vcm;
-        ita = share_tail * (ta_current(ta_scale * (s_bpi - s_vcm)) * (1 + ta_k1_per_v * swing)
+        ita = share_tail * (ta_current(ta_scale * (s_bp - s_vcm)) * (1 + ta_k1_per_v * swing)
                             + ta_tail * ta_k2_per_v2 * swing * swing);
         if (ita > ita_high) ita = ita_high;
         if (ita < ita_low) ita = ita_low;
-        d_lpi = (ita - go_s * (s_lpi - s_vcm)) / c2_f;
+
+        // lpi is the state of C2, and the node leads it by Rz times its current
+        ita = (ita - go_s * (s_lpi - s_vcm)) / (1 + go_s * rz_ohm);
+        d_lpi = ita / c2_f;
+        lpi_node = s_lpi + rz_ohm * ita;
+        swing = lpi_node - s_vcm;
 
         // X follower, its error on the common mode that lpi puts on pair B,
         // and pair A clipped once it is fully steered
         drive = x_gain * (s_in - s_bpi);
         if (drive > x_span_v) drive = x_span_v;
         else if (drive < -x_span_v) drive = -x_span_v;
-        d_hp = w_core * (s_vcm + drive + x_gain * (s_lpi - s_vcm)
+        d_hp = w_core * (s_vcm + drive + x_gain * (lpi_node - s_vcm)
                          + swing * (x_k2 * swing + 2 * x_d2 * d_lpi) - s_hp);
 
         // R1 and the Z copy
@@ -176,8 +181,8 @@ module gable_biquad_model #(
         // output followers
         swing = s_bpi - s_vcm;
         d_bp = w_out * (s_bpi + swing * (k2_per_v * swing + 2 * d2_s_per_v * d_bpi) - s_bp);
-        swing = s_lpi - s_vcm;
-        d_lp = w_out * (s_lpi + swing * (k2_per_v * swing + 2 * d2_s_per_v * d_lpi) - s_lp);
+        swing = lpi_node - s_vcm;
+        d_lp = w_out * (lpi_node + swing * (k2_per_v * swing + 2 * d2_s_per_v * d_lpi) - s_lp);
     endtask
 
     // One step of RK4 over substeps. A testbench that drives in half a step

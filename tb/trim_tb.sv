@@ -86,7 +86,7 @@ module trim_tb;
     function automatic real response(input real f, input int r1, input int gm1, input real peak,
                                      input bit want_phase);
         real h_re, h_im, w, gm, scale, z_re, z_im, p_re, p_im, o_re, o_im, t_re, t_im, d_re, d_im, n_re, n_im;
-        real den, l_re, l_im, bpi_mag;
+        real den, l_re, l_im, bpi_mag, b_re, b_im, c_re, c_im, q_re, q_im;
         w = 2 * PI * f;
         gm = model.gm1_s[gm1];
         scale = model.gm1_s[gm1] / (model.tail_a[gm1] * $abs(model.curve_slope));
@@ -103,11 +103,23 @@ module trim_tb;
         t_re = z_re * p_re - z_im * p_im;
         t_im = z_re * p_im + z_im * p_re;
 
+        // lpi node per TA current: (Rz + 1/sC2) in parallel with 1/go
+        b_re = model.rz_ohm;
+        b_im = -1 / (w * model.c2_f);
+        d_re = 1 + model.go_s * b_re;
+        d_im = model.go_s * b_im;
+        den = d_re * d_re + d_im * d_im;
+        c_re = (b_re * d_re + b_im * d_im) / den;
+        c_im = (b_im * d_re - b_re * d_im) / den;
+
+        // the TA senses bp, after the follower
+        q_re = c_re * o_re - c_im * o_im;
+        q_im = c_re * o_im + c_im * o_re;
+
         repeat (4) begin
-            // 1 + gm/(s C2 + go)
-            den = model.go_s ** 2 + (w * model.c2_f) ** 2;
-            l_re = 1 + gm * model.go_s / den;
-            l_im = -gm * w * model.c2_f / den;
+            // 1 + gm o Zc
+            l_re = 1 + gm * q_re;
+            l_im = gm * q_im;
             // bpi/in = t/(s C1 + gz + t l)
             d_re = model.gz_s + t_re * l_re - t_im * l_im;
             d_im = w * model.c1_f + t_re * l_im + t_im * l_re;

@@ -266,3 +266,46 @@ def test_unordered_sweep_fails():
     freq = [1e6, 2e6, 1.5e6]
     with pytest.raises(measure.MeasureError):
         measure.phase_zero(freq, [bandpass(f, 1.6e6, 1) for f in freq])
+
+
+# stopband floor
+
+def test_floor_of_ideal_bandpass_is_minus_40_db_a_decade_below_f0_over_10():
+    freq = sweep(100, 1e8)
+    h = [2 * bandpass(f, 1.6e6, 1) for f in freq]
+    # |H(16 kHz)| = 1/sqrt(1 + (0.01 - 100)^2) of the peak
+    assert measure.floor_db(freq, h, 16e3) == pytest.approx(-39.999, abs=0.01)
+
+
+def test_floor_reads_a_flat_leak_and_doubles_with_it():
+    freq = sweep(100, 1e8)
+    one = [bandpass(f, 1.6e6, 1) + 0.02 for f in freq]
+    two = [bandpass(f, 1.6e6, 1) + 0.04 for f in freq]
+    a, b = measure.floor_db(freq, one, 16e3), measure.floor_db(freq, two, 16e3)
+    assert a < 0 and b < 0
+    assert a == pytest.approx(20 * math.log10(abs(bandpass(16e3, 1.6e6, 1) + 0.02) / 1.02), abs=0.05)
+    # twice the leak lifts the floor by nearly 6 dB
+    assert b - a == pytest.approx(5.5, abs=0.6)
+
+
+def test_floor_takes_the_peak_wherever_it_lies():
+    freq = sweep(100, 1e8)
+    centred = [bandpass(f, 1.6e6, 1) for f in freq]
+    early = [bandpass(f, 1e3, 1) for f in freq]
+    # the peak at 1.6 MHz in one, at 1 kHz in the other: the floor is always below it
+    assert measure.floor_db(freq, centred, 16e3) == pytest.approx(-40.0, abs=0.01)
+    assert measure.floor_db(freq, early, 16e3) == pytest.approx(-20 * math.log10(math.hypot(1, 16 - 1 / 16)), abs=0.01)
+
+
+def test_floor_fails_outside_the_sweep_or_on_garbled_values():
+    freq = sweep(1e5, 1e8)
+    h = [bandpass(f, 1.6e6, 1) for f in freq]
+    with pytest.raises(measure.MeasureError):
+        measure.floor_db(freq, h, 16e3)
+    freq = sweep(100, 1e8)
+    h = [bandpass(f, 1.6e6, 1) for f in freq]
+    h[10] = complex(float("nan"), 0)
+    with pytest.raises(measure.MeasureError):
+        measure.floor_db(freq, h, 16e3)
+    with pytest.raises(measure.MeasureError):
+        measure.floor_db(freq, h[:-1], 16e3)

@@ -45,6 +45,27 @@ def test_integrator_loads_fail_without_capacitors():
         params.integrator_loads(TOP.replace("w=10 l=12", "w=10"))
 
 
+def test_capacitors_behind_a_series_resistor_count_for_their_node():
+    top = TOP.replace("XC2_00 lpi", "XRz lpi lpc vss sky130_fd_pr__res_high_po_1p41 l=3\nXC2_00 lpc")
+    loads = params.integrator_loads(top)
+    assert loads["lpi"]["units"] == [(10.0, 12.0)]
+    assert loads["lpi"]["series"] == ("sky130_fd_pr__res_high_po_1p41", 3.0)
+    assert loads["bpi"]["series"] is None
+    # the resistor written either way round, or as a plain value
+    loads = params.integrator_loads(TOP.replace("XC2_00 lpi", "Rz lpc lpi 0.9k\nXC2_00 lpc"))
+    assert loads["lpi"]["series"] == pytest.approx(900.0)
+    assert loads["lpi"]["units"] == [(10.0, 12.0)]
+
+
+def test_series_resistors_that_cannot_be_read_are_refused():
+    with pytest.raises(MeasureError):
+        params.integrator_loads(TOP.replace("XC2_00 lpi", "XRz lpi lpc vss sky130_fd_pr__res_high_po_1p41\nXC2_00 lpc"))
+    with pytest.raises(MeasureError):
+        params.integrator_loads(TOP.replace("XC2_00 lpi", "Rz lpi lpc\nXC2_00 lpc"))
+    with pytest.raises(MeasureError):
+        params.integrator_loads(TOP.replace("XC2_00 lpi", "Ra lpi lpc 1k\nRb lpi lpd 1k\nXC2_00 lpc"))
+
+
 # distortion fits
 
 F = params.TARGET_HZ

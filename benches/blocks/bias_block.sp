@@ -4,8 +4,7 @@ bias block bench
 vdd vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 
 * reference current
-iref 0 iref dc 10u
-rref iref 0 10meg
+.include benches/reference.inc
 
 * pd and code drivers
 vpd pd_drive 0 dc 0 pwl(0 {vdd} 200n {vdd} 201n 0)

@@ -15,7 +15,7 @@ itail tail 0 14u
 * conveyor: y1 driven, X loaded by 10 kOhm to vcm, Z held at vcm
 vy1 y1_src 0 dc {vcm} ac 1
 ry1 y1_src y1 1k
-xconv vdd 0 pdb y1 vcm vcm xa xa za oa vcm tail nbias ddccta
+xconv vdd 0 pdb y1 vcm vcm xa xa za za oa vcm tail nbias ddccta
 rxa xa xl 10k
 vxl xl vcm 0
 vza za vcm 0

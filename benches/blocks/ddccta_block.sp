@@ -4,8 +4,7 @@ ddccta block bench
 vdd vdd 0 {vdd}
 vcm vcm_src 0 {vcm}
 rcm vcm_src vcm 50
-iref 0 iref 10u
-rref iref 0 10meg
+.include benches/reference.inc
 vpd pd_src 0 0
 rpd pd_src pd 1k
 
@@ -22,7 +21,7 @@ cnbias nbias 0 150f
 * conveyor: y1 driven, X loaded by 10 kOhm to vcm, Z held at vcm
 vy1 y1_src 0 dc {vcm} ac 1
 ry1 y1_src y1 1k
-xconv vdd 0 pdb y1 vcm vcm xa xa za oa vcm tail2 nbias ddccta
+xconv vdd 0 pdb y1 vcm vcm xa xa za za oa vcm tail2 nbias ddccta
 rxa xa xl 10k
 vxl xl vcm 0
 vza za vcm 0
@@ -30,7 +29,7 @@ voa oa vcm 0
 
 * TA: z driven, o held at vcm
 vz zb_src 0 dc {vcm} ac 1
-xta vdd 0 pdb vcm vcm vcm xb xb zb ob vcm tail1 nbias ddccta
+xta vdd 0 pdb vcm vcm vcm xb xb zb zb ob vcm tail1 nbias ddccta
 rxb xb vcm 10k
 vzb zb_src zb 0
 vob ob vcm_ta 0
