@@ -1,4 +1,4 @@
-gable-biquad X-loop stability of the gm1 core and of an output follower
+gable-biquad X-loop stability of the gm1 core at r1 codes 8, 0 and 15 and of an output follower
 Vvdd vdd 0 {vdd}
 Vvcm vcm_src 0 {vcm}
 Rvcm vcm_src vcm 50
@@ -32,6 +32,34 @@ Lbreak1 hp hp_fb 1g
 Cinj1 hp_fb inj1 1
 Vinj1 inj1 0 dc 0 ac 1
 
+* the same core loop at both ends of the ladder, where the trim can land
+* Each copy has a vcm source of its own, because through a shared 50 Ohm the
+* three X loops feed each other. An ideal sink stands in for the TA tail,
+* which only loads z.
+Vvcm_lo vcm_lo_src 0 {vcm}
+Rvcm_lo vcm_lo_src vcm_lo 50
+Rin_lo vcm_lo in_lo 1k
+XU1lo vdd 0 pdb in_lo vcm_lo vcm_lo hp_lo hp_lo_fb z1lo z1lo z1lo vcm_lo tail_lo nbias ddccta
+XR1lo vdd 0 hp_lo vcm_lo 0 0 0 0 r1_ladder
+Itail_lo tail_lo 0 9u
+Cw_hp_lo hp_lo 0 40f
+C1lo z1lo 0 10p
+Lbreak_lo hp_lo hp_lo_fb 1g
+Cinj_lo hp_lo_fb inj_lo 1
+Vinj_lo inj_lo 0 dc 0 ac 0
+
+Vvcm_hi vcm_hi_src 0 {vcm}
+Rvcm_hi vcm_hi_src vcm_hi 50
+Rin_hi vcm_hi in_hi 1k
+XU1hi vdd 0 pdb in_hi vcm_hi vcm_hi hp_hi hp_hi_fb z1hi z1hi z1hi vcm_hi tail_hi nbias ddccta
+XR1hi vdd 0 hp_hi vcm_hi vdd vdd vdd vdd r1_ladder
+Itail_hi tail_hi 0 9u
+Cw_hp_hi hp_hi 0 40f
+C1hi z1hi 0 10p
+Lbreak_hi hp_hi hp_hi_fb 1g
+Cinj_hi hp_hi_fb inj_hi 1
+Vinj_hi inj_hi 0 dc 0 ac 0
+
 * output follower, loop broken
 Rbp vcm ybp 1k
 XU2 vdd 0 pdb ybp bp_fb bp_fb bp bp_fb z2 z2 z2 vcm tail2 nbias ddccta
@@ -59,10 +87,20 @@ alter @vinj2[acmag]=0
 alter @vfol[acmag]=1
 ac dec 40 10 1g
 let follow = v(lp)/v(ylp)
+alter @vfol[acmag]=0
+alter @vinj_lo[acmag]=1
+ac dec 40 10 1g
+let tcore_r0 = -v(hp_lo)/v(hp_lo_fb)
+alter @vinj_lo[acmag]=0
+alter @vinj_hi[acmag]=1
+ac dec 40 10 1g
+let tcore_r15 = -v(hp_hi)/v(hp_hi_fb)
 let tcore = ac1.tcore
 let tout = ac2.tout
+let follow = ac3.follow
+let tcore_r0 = ac4.tcore_r0
 set wr_singlescale
 set wr_vecnames
-wrdata stability.txt real(tcore) imag(tcore) real(tout) imag(tout) real(follow) imag(follow)
+wrdata stability.txt real(tcore) imag(tcore) real(tout) imag(tout) real(follow) imag(follow) real(tcore_r0) imag(tcore_r0) real(tcore_r15) imag(tcore_r15)
 .endc
 .end

@@ -12,6 +12,8 @@ meas tran idd_on avg i(vvdd) from=10u to=20u
 meas tran idd_off avg i(vvdd) from=50u to=60u
 meas tran ivcm_off avg i(vvcm) from=50u to=60u
 meas tran iref_off avg i(vref_sense) from=50u to=60u
+meas tran bp_off find v(bp) at=60u
+meas tran lp_off find v(lp) at=60u
 let awake = -idd_on*1e6
 let sleep = -idd_off*1e6
 let sleep_vcm = -ivcm_off*1e6
@@ -20,5 +22,7 @@ echo "awake_ua = $&awake"
 echo "sleep_ua = $&sleep"
 echo "sleep_vcm_ua = $&sleep_vcm"
 echo "sleep_iref_ua = $&sleep_iref"
+echo "sleep_bp_v = $&bp_off"
+echo "sleep_lp_v = $&lp_off"
 .endc
 .end

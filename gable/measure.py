@@ -212,6 +212,29 @@ def settle_time(time, values, start, tolerance, hold=None):
     return settled - start
 
 
+def peak_excursion(time, values, start):
+    """Largest overshoot of the signal past its final value after start, signed.
+
+    The final value is the last sample. The approach from where the signal
+    stood at start does not count: only what comes after its first crossing
+    of the final value. A signal that never crosses reads zero.
+    """
+    _check_pair(time, values, "peak_excursion")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError("peak_excursion: start lies outside the record")
+    final = values[-1]
+    after = [v - final for t, v in zip(time, values) if t >= start]
+    side = None
+    for index, error in enumerate(after):
+        if error == 0:
+            continue
+        if side is None:
+            side = error > 0
+        elif (error > 0) != side:
+            return max(after[index:], key=abs)
+    return 0.0
+
+
 _FOURIER_HEAD = re.compile(r"^Fourier analysis for (\S+):", re.M)
 _THD = re.compile(r"THD:\s*([-+0-9.eE]+)\s*%")
 _ROW = re.compile(r"^\s*(\d+)\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s*$")

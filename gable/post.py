@@ -29,12 +29,23 @@ def ac(folder):
     print(f"floor_db = {measure.floor_db(freq, h, FLOOR_HZ):.3f}")
 
 
+# the core loop at mid codes and at both ends of the ladder
+CORE_LOOPS = {"tcore": 8, "tcore_r0": 0, "tcore_r15": 15}
+
+
 def stability(folder):
     data = table(folder, "stability.txt")
     freq = data["frequency"]
-    print(f"pm_core_deg = {measure.phase_margin(freq, complex_column(data, 'tcore')):.2f}")
+    phase, gain = {}, {}
+    for name, code in CORE_LOOPS.items():
+        loop = complex_column(data, name)
+        phase[code] = measure.phase_margin(freq, loop)
+        gain[code] = measure.gain_margin_db(freq, loop)
+        print(f"pm_core_r{code}_deg = {phase[code]:.2f}")
+        print(f"gm_core_r{code}_db = {gain[code]:.2f}")
+    print(f"pm_core_deg = {min(phase.values()):.2f}")
     print(f"pm_out_deg = {measure.phase_margin(freq, complex_column(data, 'tout')):.2f}")
-    print(f"gm_core_db = {measure.gain_margin_db(freq, complex_column(data, 'tcore')):.2f}")
+    print(f"gm_core_db = {min(gain.values()):.2f}")
     print(f"gm_out_db = {measure.gain_margin_db(freq, complex_column(data, 'tout')):.2f}")
     lag = -measure.phase_at_deg(freq, complex_column(data, "follow"), TARGET_HZ)
     print(f"out_lag_deg = {lag:.3f}")

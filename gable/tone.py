@@ -9,6 +9,8 @@ from .spice import complex_column, read_table, run
 from .trim import TRIM_TEMP, model_codes
 
 TONE_PEAK_MV = 100
+# headroom of U1's pair tails and output stacks, judged by its own row
+HEADROOM_PEAK_MV = 200
 SWEEP = "dec 100 500k 5meg"
 TONE_BENCH = "tb/tone_tb.sv"
 TESTER = "tb/gable_tester.sv"
@@ -140,7 +142,8 @@ def main(environ=os.environ):
 
     f0, q = centre(corner, r1_code, gm1_code, corner.temp)
     print(f"f0_mhz = {f0 / 1e6:.5f}")
-    transistors = {peak: transistor_tone(corner, r1_code, gm1_code, corner.temp, f0, peak) for peak in peaks}
+    transistors = {peak: transistor_tone(corner, r1_code, gm1_code, corner.temp, f0, peak)
+                   for peak in sorted(set(peaks) | {HEADROOM_PEAK_MV})}
 
     parameters = model_parameters(corner, os.path.join(corner.folder, "model"))
     model_f0, model = model_tones(parameters, os.path.join(corner.folder, "model_tone"), r1_code, gm1_code, peaks)
@@ -150,6 +153,7 @@ def main(environ=os.environ):
         if peak == TONE_PEAK_MV:
             tone = transistors[peak]
             print(f"thd_pct = {tone['bp']:.4f}")
+            print(f"lp_thd_pct = {tone['lp']:.4f}")
             print(f"tone_shift_pct = {measure.centre_shift_pct(tone['lead_deg'], q):.3f}")
             print(f"model_thd_pct = {model[peak]['bp']:.4f}")
             print(f"model_thd_error_pct = {error_pct(model[peak]['bp'], tone['bp']):.2f}")
@@ -157,6 +161,9 @@ def main(environ=os.environ):
             for output in ("bp", "lp"):
                 print(f"thd_{output}_{peak}mv_pct = {transistors[peak][output]:.4f}")
                 print(f"model_thd_{output}_{peak}mv_pct = {model[peak][output]:.4f}")
+    headroom = transistors[HEADROOM_PEAK_MV]
+    print(f"thd_200_pct = {headroom['bp']:.4f}")
+    print(f"lp_thd_200_pct = {headroom['lp']:.4f}")
     return 0
 
 

@@ -3,7 +3,8 @@
 The filter sleeps with bpi and lpi at a rail (all four combinations, as a
 long sleep at 125 C can leave them), pd is released with a 1 ns edge, and
 the slowest time until lp stays within 2 mV of its final value is printed,
-for the transistors and for the model from the same four states.
+for the transistors and for the model from the same four states. bp's
+settling and its largest overshoot after the release are printed beside it.
 """
 import itertools
 import os
@@ -28,7 +29,7 @@ def wake_deck(corner, r1_code, gm1_code, bpi, lpi):
 tran 5n {RELEASE + RECORD} 0 20n
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt v(lp) v(xdut.bpi) v(xdut.lpi)
+wrdata wake.txt v(lp) v(bp) v(xdut.bpi) v(xdut.lpi)
 """
     return filter_deck(corner, f"gable-biquad wake from bpi {bpi} V, lpi {lpi} V",
                        corner.temp, r1_code, gm1_code, sources, control)
@@ -92,17 +93,28 @@ def main():
     rails = {0.0: "low", corner.vdd: "high"}
     starts = []
     settles = []
+    bp_settles = []
+    bp_peaks = []
     for number, (bpi, lpi) in enumerate(itertools.product(rails, repeat=2)):
         name = f"wake{number}"
         folder = os.path.join(corner.folder, name)
         run(wake_deck(corner, r1_code, gm1_code, bpi, lpi), folder, name)
         data = read_table(os.path.join(folder, "wake.txt"))
+        start = f"{rails[bpi]}_{rails[lpi]}"
         settle = measure.settle_time(data["time"], data["v(lp)"], RELEASE, BAND)
-        print(f"wake_{rails[bpi]}_{rails[lpi]}_us = {settle * 1e6:.4f}")
+        bp_settle = measure.settle_time(data["time"], data["v(bp)"], RELEASE, BAND)
+        bp_peak = measure.peak_excursion(data["time"], data["v(bp)"], RELEASE)
+        print(f"wake_{start}_us = {settle * 1e6:.4f}")
+        print(f"wake_bp_{start}_us = {bp_settle * 1e6:.4f}")
+        print(f"bp_peak_{start}_mv = {bp_peak * 1e3:.2f}")
         settles.append(settle)
-        starts.append((f"{rails[bpi]}_{rails[lpi]}", bpi, lpi))
+        bp_settles.append(bp_settle)
+        bp_peaks.append(bp_peak)
+        starts.append((start, bpi, lpi))
     worst = slowest(settles)
     print(f"wake_us = {worst * 1e6:.4f}")
+    print(f"wake_bp_us = {slowest(bp_settles) * 1e6:.4f}")
+    print(f"bp_peak_mv = {max(bp_peaks, key=abs) * 1e3:.2f}")
 
     model = model_wake(corner, r1_code, gm1_code, starts)
     for name, settle in model.items():

@@ -133,10 +133,11 @@ def test_bad_parameter_file_stops_the_run(tmp_path, old, new):
 
 
 # The one run of the controller on the model, about 11 s in Icarus. The
-# transfer function of the typical set puts f0 at 1.59337 MHz at these codes,
-# and its -3 dB edges at 1.0858 and 2.7404 MHz, so Q is 0.9634.
+# transfer function of the typical set, with the TA sensing bp after the
+# follower and Rz before C2, puts f0 at 1.59120 MHz at these codes, and its
+# -3 dB edges at 1.0833 and 2.7391 MHz, so Q is 0.9610.
 def test_trim_run_on_the_typical_part(tmp_path):
     found = logic.trim_run(os.path.join(CASES, "model_params_tt.txt"), str(tmp_path))
     assert (found["r1_code"], found["gm1_code"]) == (6, 17)
-    assert found["model_f0_hz"] == pytest.approx(1.59337e6, rel=1e-4)
-    assert found["model_q"] == pytest.approx(0.9634, rel=2e-3)
+    assert found["model_f0_hz"] == pytest.approx(1.59120e6, rel=1e-4)
+    assert found["model_q"] == pytest.approx(0.9610, rel=2e-3)

@@ -309,3 +309,40 @@ def test_floor_fails_outside_the_sweep_or_on_garbled_values():
         measure.floor_db(freq, h, 16e3)
     with pytest.raises(measure.MeasureError):
         measure.floor_db(freq, h[:-1], 16e3)
+
+
+# excursion after release
+
+def test_peak_excursion_known_answer_and_sign():
+    time = [k * 1e-8 for k in range(101)]
+    # from 0 V at a release at 0.2 us, a jump to 1.93 V 20 ns later, settling at 1.0 V
+    up = [0.0 if t < 0.205e-6 else (1.93 if abs(t - 0.22e-6) < 1e-9 else 1.0) for t in time]
+    assert measure.peak_excursion(time, up, 0.2e-6) == pytest.approx(0.93)
+    # from 1.8 V, a dip to 0.5 V, settling at 1.0 V
+    down = [1.8 if t < 0.205e-6 else (0.5 if abs(t - 0.22e-6) < 1e-9 else 1.0) for t in time]
+    assert measure.peak_excursion(time, down, 0.2e-6) == pytest.approx(-0.5)
+    # a plain approach from below has no overshoot
+    ramp = [min(1.0, 0.05 * k) for k in range(101)]
+    assert measure.peak_excursion(time, ramp, 0.0) == 0.0
+
+
+def test_peak_excursion_takes_the_larger_side_in_either_order():
+    time = [k * 1e-8 for k in range(101)]
+    first = [0.0] * 10 + [1.0 + (0.3 if k == 30 else 0) - (0.1 if k == 60 else 0) for k in range(10, 101)]
+    second = [0.0] * 10 + [1.0 - (0.1 if k == 30 else 0) + (0.3 if k == 60 else 0) for k in range(10, 101)]
+    assert measure.peak_excursion(time, first, 0.0) == pytest.approx(0.3)
+    assert measure.peak_excursion(time, second, 0.0) == pytest.approx(0.3)
+    # what happened before the start does not count
+    assert measure.peak_excursion(time, first, 0.4e-6) == 0.0
+
+
+def test_peak_excursion_fails_on_garbled_records():
+    time = [k * 1e-8 for k in range(101)]
+    values = [1.0] * 101
+    with pytest.raises(measure.MeasureError):
+        measure.peak_excursion(time, values, 2e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.peak_excursion(time, values[:-1], 0.0)
+    values[5] = float("nan")
+    with pytest.raises(measure.MeasureError):
+        measure.peak_excursion(time, values, 0.0)
