@@ -18,6 +18,13 @@ TA_POINTS = 25
 CURVE_CODE = 16
 PIN_LOAD = 2.05e-12
 
+# U1's TA input hangs on bp beside the pin load, so the follower decks carry
+# it too, as a DDCCTA whose tin is the follower's output.
+TA_INPUT_LOAD = """Xta_in vdd 0 pdb vcm vcm vcm xq xq zq bpf oq vcm tail1 nbias ddccta
+Vzq zq vcm 0
+Voq oq vcm 0
+"""
+
 
 def header(corner, title, temp):
     return f"{title}\n.include {corner.header}\n.temp {temp}\n.include {corner.netlist}\n"
@@ -104,7 +111,7 @@ Voc oc vcm 0
 Vf yf 0 dc {{vcm}} ac 0
 Xfo vdd 0 pdb yf bpf bpf bpf bpf zf zf zf vcm tail3 nbias ddccta
 Cf bpf 0 {PIN_LOAD}
-"""
+{TA_INPUT_LOAD}"""
     f = TARGET_HZ
     w = 2 * math.pi * f
     # X and Z at every R1 code, each R1 loading X as it does in U1
@@ -198,7 +205,7 @@ def follower_tone_deck(corner, temp, offset):
 Vf yf 0 sin({corner.vcm + offset:.6f} {FIT_PEAK} {TARGET_HZ})
 Xfo vdd 0 pdb yf bpf bpf bpf bpf zf zf zf vcm tail3 nbias ddccta
 Cf bpf 0 {PIN_LOAD}
-"""
+{TA_INPUT_LOAD}"""
     control = (f"set wr_singlescale\nset wr_vecnames\n{fit_tran()}\n"
                "linearize v(yf) v(bpf)\nwrdata follower_tone.txt v(yf) v(bpf)\n")
     return deck + ".control\n" + control + ".endc\n.end\n"

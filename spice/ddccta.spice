@@ -76,11 +76,13 @@ XMnz zs_n nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=
 * Its inverting input is a pin of its own, so that U1's TA can sense bp after
 * the U2 follower and hold bp at vcm within its own offset. Its DC gain sets
 * the bandpass floor below f0/10 (1/A): long pairs and a cascoded load give
-* about 170 at mid codes at fs_hot_low, where l=1 devices gave 45.
-XMt1a td ref tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ W/L 1.5 as before, so gm1 and its trim codes stay put
-XMt1b td ref tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMt2a o tin tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMt2b o tin tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* about 120 at fs_hot_low, where l=1 devices gave 45. At w=12 l=8 it reached
+* 170, but the model's f0 then left the transistors' by 2.2 to 2.9%, over its
+* 2% row, for a cause not yet found (Design failures, Review repairs).
+XMt1a td ref tail vss sky130_fd_pr__nfet_01v8_lvt w=9 l=6 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ W/L 1.5 as before, so gm1 and its trim codes stay put
+XMt1b td ref tail vss sky130_fd_pr__nfet_01v8_lvt w=9 l=6 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMt2a o tin tail vss sky130_fd_pr__nfet_01v8_lvt w=9 l=6 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMt2b o tin tail vss sky130_fd_pr__nfet_01v8_lvt w=9 l=6 ad=2.61 as=2.61 pd=18.58 ps=18.58
 * The load has the W/L of Mpx's density at l=1.5, for a 1.5 mV Vth sigma;
 * the cascodes on pcas are wide, so the load keeps its Vdsat at 200 mV peak.
 XMtpd tdm td vddi vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1.5 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
