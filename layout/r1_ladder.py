@@ -27,8 +27,15 @@ WELL_OVER_TAP = 0.2
 WELL_MARGIN = RING_GAP + TAP_WIDTH + WELL_OVER_TAP
 WELL_MARGIN_BELOW = RING_GAP_BELOW + TAP_WIDTH + WELL_OVER_TAP
 TRACK_WIDTH = 0.3
-TRACK_PITCH = 0.6
+TRACK_SPACE = 0.3
 WIRE = 0.29
+
+# Bit 0's eight switches give only 29 ohm, so the wiring in series with them
+# is wide: a 2.5 um foot and riser from the array to a 4 um t0 track, a 2 um
+# b track, and a column of vias on every strip. From the array's t0 foot to
+# the bit-0 switches it adds about 3 ohm; 0.3 um tracks added about 28.
+T0_WIRE = 2.5
+TRACK_WIDTHS = {"b": 2.0, "t0": 4.0}
 
 
 def string_columns():
@@ -149,7 +156,7 @@ def draw(cell):
 
     # Switch row, centred on the array
     gap_wire = array_right + kit.RES_TO_TAP + 0.6
-    well_left = gap_wire + WIRE + 0.6
+    well_left = gap_wire + T0_WIRE + 0.6
     x0 = well_left + WELL_MARGIN
     y0 = snap(top / 2 - (FINGER_WIDTH + WELL_MARGIN - WELL_MARGIN_BELOW) / 2)
     straps = []
@@ -196,11 +203,25 @@ def draw(cell):
     kit.label(cell, kit.MET1, "vss", ring_left, -head, ring_left + TAP_WIDTH, top + head)
 
     # Met2 tracks
-    track_y = {net: ring_top + 0.4 + TRACK_PITCH * index + TRACK_WIDTH / 2 for index, net in enumerate(TRACKS)}
+    track_y, width = {}, {}
+    y = ring_top + 0.4
+    for net in TRACKS:
+        width[net] = TRACK_WIDTHS.get(net, TRACK_WIDTH)
+        track_y[net] = y + width[net] / 2
+        y += width[net] + TRACK_SPACE
+
+    def cuts_across(net):
+        """Via centres down the width of a track."""
+        pitch = kit.VIA1_SIZE + 0.17
+        count = int((width[net] - 0.26) / pitch + 1e-6) + 1
+        first = track_y[net] - (count - 1) * pitch / 2
+        return [snap(first + index * pitch) for index in range(count)]
 
     def drop(x, y, net):
-        rect(cell, kit.MET1, x - WIRE / 2, y, x + WIRE / 2, track_y[net] + 0.16)
-        kit.via1_at(cell, x, track_y[net])
+        centres = cuts_across(net)
+        rect(cell, kit.MET1, x - WIRE / 2, y, x + WIRE / 2, centres[-1] + 0.16)
+        for yc in centres:
+            kit.via1_at(cell, x, yc)
 
     # Array taps up to their tracks
     track_left = {}
@@ -211,11 +232,15 @@ def draw(cell):
 
     # t0 leaves the array at the bottom and comes up in the gap to the switch row
     t0_x = taps[("t0", 0)]
-    low = ring_bottom - 0.45 - WIRE
-    rect(cell, kit.MET1, t0_x - WIRE / 2, low, t0_x + WIRE / 2, -head + 0.06)
-    rect(cell, kit.MET1, t0_x - WIRE / 2, low, gap_wire + WIRE, low + WIRE)
-    drop(gap_wire + WIRE / 2, low, "t0")
-    track_left["t0"] = gap_wire + WIRE / 2
+    low = ring_bottom - 0.45 - T0_WIRE
+    foot = (kit.RES_SPACE + 0.2) / 2
+    rect(cell, kit.MET1, t0_x - foot, low, t0_x + foot, -head + 0.06)
+    rect(cell, kit.MET1, t0_x - foot, low, gap_wire + T0_WIRE, low + T0_WIRE)
+    y1, y2 = track_y["t0"] - width["t0"] / 2, track_y["t0"] + width["t0"] / 2
+    rect(cell, kit.MET1, gap_wire, low, gap_wire + T0_WIRE, y2)
+    kit.cuts(cell, kit.VIA1, gap_wire + 0.085, y1 + 0.085, gap_wire + T0_WIRE - 0.085, y2 - 0.085,
+             kit.VIA1_SIZE, 0.17)
+    track_left["t0"] = gap_wire + 0.2
 
     # Switch strips and the well ring up to their tracks
     for xs, net in straps:
@@ -225,11 +250,11 @@ def draw(cell):
         drop(x, row_top + RING_GAP, "b")
 
     for net, y in track_y.items():
-        rect(cell, kit.MET2, track_left[net] - 0.2, y - TRACK_WIDTH / 2, row_right + ring + 0.2, y + TRACK_WIDTH / 2)
+        rect(cell, kit.MET2, track_left[net] - 0.2, y - width[net] / 2, row_right + ring + 0.2, y + width[net] / 2)
 
     # Ports
     y = track_y["b"]
-    kit.label(cell, kit.MET2, "b", row_right - 1, y - TRACK_WIDTH / 2, row_right, y + TRACK_WIDTH / 2)
+    kit.label(cell, kit.MET2, "b", row_right - 1, y - width["b"] / 2, row_right, y + width["b"] / 2)
     x = column_x(1)
     y = -head if COLUMNS[1][0] == "a" else top
     kit.label(cell, kit.MET1, "a", x + 0.1, y + 0.1, x + RES_WIDTH - 0.1, y + head - 0.1)
