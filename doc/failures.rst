@@ -249,3 +249,84 @@ Linearity run broken by a change under it
    testbench were being edited while the run compiled them. Its output was not
    kept. ``make linearity`` was run again on commit 3fa6d00 with nothing
    changing, and the linearity record holds that run.
+
+Review repairs
+--------------
+
+These were met while findings 16 to 21 of the design review were mended.
+Unless a note names another run, the figures come from exploratory
+``signoff sim`` runs of the named bench on schematic variants of the DDCCTA
+(``--schematic``), whose run folders are not kept, so they cannot be traced
+further. The figures of the circuit that stands come from ``signoff sim``
+runs of the trim and tone benches at the five corners on commit 76d98a7,
+with the DDCCTA and ladder extracted.
+
+Offset of the U2 follower
+   The bp offset was U2's own, and most of it came from its mirror: a
+   millivolt of Vth between Mpd and Mpn moved bp by 4.6 mV. A second pair in
+   each follower halved the offset but left the follower's loop gain flat at
+   the ratio of the pairs' gm to the buffer's, and its gain margin fell to
+   5 dB. A longer mirror (L = 2 and 4 um) gave a +5 mV systematic offset
+   and a loop phase of -180 degrees at DC in the stability bench at tt and
+   ss_cold. What stands is U1's TA sensing bp behind U2 on a pin of its own,
+   so that U2's offset sits inside the TA's loop. The follower's lag inside
+   that loop raised Q by 15 to 30%, and a 0.9 kOhm poly resistor Rz in series
+   with C2 gives the lead that cancels it.
+
+TA gain against the model's f0
+   With the TA pair at w = 12 um and L = 8 um its DC gain reached about 170
+   and the stopband floor held 1.5 dB of margin at fs_hot_low, but the
+   model's f0 then differed from the transistors' by 2.2 to 2.9% at the
+   corners, over the 2% of row model_f0. The TA's phase at f0 (2.2 degrees
+   of lag), its mirror pole and its gate load on bp, added to the follower
+   decks, did not account for it. The pair is w = 9 um and L = 6 um, where
+   the model's f0 agrees within 1.1 to 1.5% and the floor reads -37.07 dB at
+   fs_hot_low, 0.07 dB inside its row (``signoff sim`` of the ac bench at
+   fs_hot_low on commit 76d98a7, extracted DDCCTA and ladder). The review
+   asked for a DC gain of 300; the TA's is about 120.
+
+THD at 200 mV above 1% at 1.62 V and 125 C
+   Three attempts, none of which brings ff_hot_low and fs_hot_low under 1%:
+
+   1. U1's pair halves widened from 1 to 4 um. The tails came back into
+      saturation and fs_hot_low fell from 2.1% to about 1.2%.
+   2. The TA load and cascodes widened (cascodes w = 92 um, load L = 0.75 um)
+      and the replica Mr2 widened, so that every device of U1 kept at least
+      7 mV of Vds above Vdsat at the tone's peak. THD did not move.
+   3. U1 alone given 0.18 V more supply read 0.77 to 0.82% at those corners,
+      which places the cause in the headroom of U1's PMOS stacks at 1.62 V.
+      Cutting the X and Z class-A current to 60 uA to gain that headroom gave
+      1.04% at ff_hot_low and 1.50% at fs_hot_low.
+
+   The circuit that stands reads 1.15% at ff_hot_low and 1.24% at
+   fs_hot_low, 0.71 to 0.97% at the other corners, and the row stays on the
+   pending list.
+
+Model THD 40% low at ff_hot
+   After the repairs the model's bp THD at 100 mV reads 0.185% at ff_hot
+   against 0.310% on the transistors, outside the 30% of row model_thd, and
+   within 12.3% at the other corners. Three attempts:
+
+   1. U1's TA input hangs on bp, so the follower decks now carry it. The
+      error moved from -42.3% to -40.2%.
+   2. A probe on U1's TA output in the filter showed a second harmonic of
+      1.3% of its current, where the model's static curve with its
+      output-swing terms gave 0.3%. The one-sided drive of the pair moves its
+      tail node and gate charge at the tone, and the ``ta_tone`` deck with its
+      output held shows the same 0.7% (static curve 0.002%). A term fitted
+      from that deck brought the model's TA current within 20% of the probe,
+      but its second harmonic cancels part of the Z copy's in bp, and the
+      model's bp THD fell to 0.135% at ff_hot and 0.244% at ff_hot_low
+      (-56% and -38%). It is not adopted.
+   3. A probe on U1's Z and X currents in the filter gave a Z copy residue of
+      the fitted size but of another phase: z_k1 = -0.021 /V and
+      z_k2 = +0.65 uA/V^2 in the filter, against -0.024 /V and -2.2 uA/V^2
+      from the ``conveyor_tone`` deck at 1.6 MHz, where the filter runs at
+      1.43 MHz. With both the filter's Z terms and the term of attempt 2 the
+      model read 0.221% at ff_hot (-29%).
+
+   The probes were scratch ngspice copies of the tone bench's deck on commit
+   76d98a7 with current probes on U1's Z, X and TA outputs, and the model
+   runs scratch compiles of the tone bench's model; none is kept. The fits at
+   the filter's own f0, with harmonics in the decks' inputs, are what remain
+   to be tried, and the row stays on the pending list.

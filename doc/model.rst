@@ -15,9 +15,10 @@ Awake, the model holds five nodes, integrated by RK4 at a fixed step:
 
 .. code-block:: text
 
-   ul       = lpi - vcm,  uh = hp - vcm,  ub = bpi - vcm,  d = bpi - hp
-   ita      = tail(gm1_code) [g(s ub) (1 + ta_k1 ul) + ta_k2 ul^2]
-   C2 d lpi/dt = ita - go ul
+   uc       = vc - vcm,  ub = bpi - vcm,  uo = bp - vcm
+   ita      = (tail(gm1_code) [g(s uo) (1 + ta_k1 uc) + ta_k2 uc^2] - go uc) / (1 + go Rz)
+   C2 d vc/dt = ita
+   lpi      = vc + Rz ita,  ul = lpi - vcm,  uh = hp - vcm,  d = bpi - hp
    d hp/dt  = 2 pi f_core (vcm + span(x_gain_dc (in - bpi)) + x_gain_dc ul + x_k2 ul^2 + x_d2 d(ul^2)/dt - hp)
    ix       = (uh (1 + r1_k2 uh) + (d hp/dt) / (2 pi f_zlead)) / R1(r1_code)
    iz       = alpha ix (1 + z_k1 d) + z_k2 d^2
@@ -26,8 +27,11 @@ Awake, the model holds five nodes, integrated by RK4 at a fixed step:
    d lp/dt  = 2 pi f_out (lpi + k2 ul^2 + d2 d(ul^2)/dt - lp)
 
 hp is U1's X node behind its loop pole, and the Z copy of its current
-charges C1. The TA charges C2 with g, its DC transfer curve normalised to the
-tail current, interpolated by a natural cubic spline. The curve was swept at
+charges C1. U1's TA senses bp, behind the U2 follower, and charges C2 through
+Rz: vc is C2's own voltage and lpi, the TA's output and pair B's y3, leads it
+by Rz times the TA current. Rz (``rz_ohm``) is measured on its own in a deck
+of the resistor. The TA's current is g, its DC transfer curve normalised to
+the tail current, interpolated by a natural cubic spline. The curve was swept at
 one code, so at every code its input axis is scaled by s, chosen so that the
 slope at zero equals that code's gm1_s. This keeps the square-law shape of the
 pair as the tail moves, and the small-signal gm is exactly gm1_s. bp and lp
@@ -45,7 +49,8 @@ The small-signal response is therefore
 
 .. code-block:: text
 
-   bp/in = Po Z P / (s C1 + gz + Z P (1 + gm1/(s C2 + go)))
+   bp/in = Po Z P / (s C1 + gz + Z P (1 + gm1 Po Zc))
+   Zc = (Rz + 1/(s C2)) in parallel with 1/go
    Z = alpha (1 + s/wz) / R1,  P = x_gain_dc / (1 + s/wc),  Po = 1 / (1 + s/wo)
 
 which the self-checking bench uses as its reference. alpha, wz, x_gain_dc and
@@ -103,10 +108,10 @@ hands the bench, at the bench's temperature:
      - the ladder at every code with +100 mV and -100 mV across it
      - r1_k2 at each code
    * - ``ta_tone``
-     - U1's TA with bpi on z, o first held and then swinging as lpi does
+     - U1's TA with the tone on its input (tin, which bp drives in the filter), o first held and then swinging as lpi does
      - ta_k1, ta_k2
    * - ``follower_tone``
-     - a follower into the pin load, 100 mV peak at 1.6 MHz
+     - a follower into the pin load and U1's TA input, 100 mV peak at 1.6 MHz
      - k2, d2
 
 In the filter bpi and lpi settle at the TA's input offset from vcm, where
@@ -159,13 +164,16 @@ before it runs the model.
      - U1's TA tail current at each code
    * - ``ta_curve_v[0..N-1]``
      - V
-     - TA input, v(bpi) - v(vcm), rising, spanning zero, at least 4 points
+     - TA input, v(bp) - v(vcm), rising, spanning zero, at least 4 points
    * - ``ta_curve_i[0..N-1]``
      -
      - TA output current into C2 over its tail current, falling through zero
    * - ``c1_f``, ``c2_f``
      - F
      - C1 and C2 with every load on bpi and lpi
+   * - ``rz_ohm``
+     - Ohm
+     - Rz, in series with C2 between lpi and C2's units
    * - ``alpha[0..15]``
      -
      - Z over X current gain of U1, at each R1 code

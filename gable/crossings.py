@@ -17,8 +17,8 @@ CORES = int(os.environ.get("CROSSINGS_CORES", "2"))
 
 FIGURES = {
     "trim": ["r1_code", "gm1_code", "f0_mhz", "q", "drift_pct"],
-    "tone": ["r1_code", "gm1_code", "f0_mhz", "thd_pct", "model_thd_error_pct"],
-    "wake": ["r1_code", "gm1_code", "wake_us"],
+    "tone": ["r1_code", "gm1_code", "f0_mhz", "thd_pct", "thd_200_pct", "model_thd_error_pct"],
+    "wake": ["r1_code", "gm1_code", "wake_us", "wake_bp_us", "bp_peak_mv"],
     "stability": ["pm_core_deg", "pm_out_deg", "gm_core_db", "gm_out_db", "out_lag_deg"],
 }
 
