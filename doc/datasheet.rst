@@ -30,9 +30,12 @@ Block diagram
 The filter is the DDCCTA universal biquad. U1 is a differential-difference
 current conveyor with a transconductance amplifier (DDCCTA). It forms
 hp = in - bpi + lpi on its X terminal across the grounded resistor R1, its Z
-current integrates on C1 to give bpi, and its TA integrates -gm1 (bpi - vcm)
-on C2 to give lpi. U2 and U3 are the same cell wired as unity followers, and
-they drive the pins from bpi and lpi.
+current integrates on C1 to give bpi, and its TA integrates -gm1 (bp - vcm)
+on C2, through Rz, to give lpi. U2 and U3 are the same cell wired as unity
+followers, and they drive the pins from bpi and lpi. U1's TA senses bp, behind
+U2, so that U2's offset sits inside the TA's loop and bp rests at vcm within
+the TA's own offset; Rz (0.9 kOhm of poly) in series with C2 gives the lead
+that cancels U2's lag in that loop.
 
 ::
 
@@ -41,7 +44,7 @@ they drive the pins from bpi and lpi.
     bpi -------->| y2   U1   |      |   r1_code[3:0]
     lpi -------->| y3        |<-----+ xs
     vcm -------->| ref       | Z: Iz = Ix ---------- bpi ---[ C1 ]--- vss
-                 |        TA | O: -gm1 (bpi - vcm) -- lpi ---[ C2 ]--- vss
+     bp -------->| tin    TA | O: -gm1 (bp - vcm) -- lpi --[ Rz ]--[ C2 ]--- vss
                  +-----------+
                    tail1 <-- bias, gm1 DAC, gm1_code[4:0]
 
@@ -129,8 +132,9 @@ mismatch samples) Typ is their mean, and where it is judged at another corner
 alone Typ is left blank. "Extracted cells" means the DDCCTA and the R1 ladder
 from their extracted netlists with the rest on the schematic, as described
 above. The limits are the specification's, except for the two gain-margin
-rows, the register-to-register slack and the model's wake-up and THD rows,
-which the project added. Stretch rows gate nothing.
+rows, the register-to-register slack, the model's wake-up and THD rows, and
+the rows for the current into iref asleep, THD at 200 mV, the bp offset and
+the stopband floor, which the project added. Stretch rows gate nothing.
 
 .. include:: plots/electrical.rst
 
@@ -274,14 +278,24 @@ Power-down
 While ``pd`` is high the bias and the supply header of every DDCCTA are off,
 and the supply current is the one in the "Supply current in power-down" row.
 bp and lp do not float. The sleeping followers pull each pin to where their
-output current is zero, about 1.2 V at tt, 1.0 V at ss_cold, 1.15 V at
-fs_hot_low and 0.05 to 0.07 V at ff_hot and ff_hot_low (``signoff sim`` of the
-``wake`` bench at each corner on commit b5f5d5a, extracted DDCCTA). A receiver
-that reads bp or lp asleep must allow for that level. After ``pd`` falls, lp is within 2 mV of its final value in
+output current is zero: bp rests at 1.23 V at tt, 1.20 V at ss_cold, 1.44 V
+at ff_hot, 1.26 V at ff_hot_low and 1.29 V at fs_hot_low, and lp 10 to 30 mV
+below bp (``sleep_bp_v`` and ``sleep_lp_v`` of the ``supply`` bench, 10 us
+into the sleep, ``signoff sim`` at the five corners on commit 76d98a7). A
+receiver that reads bp or lp asleep must allow for that level. Asleep the
+macro opens its reference path, so the chip's reference sees an open pin: at
+most 0.6 pA flows into iref (row "Current into or out of iref asleep").
+
+After ``pd`` falls, lp is within 2 mV of its final value in
 the time of the "Power-down release" row. That bench releases ``pd`` with a
 1 ns edge after a sleep that has left bpi and lpi at either rail, tries all
 four combinations and reports the slowest, so the row covers a long sleep at
-125 C. The plot shows the four starts at tt.
+125 C. bp settles after lp in most starts, within 1.53 to 2.08 us
+(``wake_bp_us``). Right after release bp swings up to 0.95 V away from its
+final level (``bp_peak_mv``, same run): below it at four corners, where the
+filter rings from bpi and lpi at the rails, and 0.94 V above it at ff_hot,
+to about 1.94 V, because U2's output stage comes up before its sink. A receiver should ignore bp for
+the first 2 us after release. The plot shows the four starts at tt.
 
 .. image:: plots/wake.png
 
@@ -318,12 +332,19 @@ THD at bp with a 100 mV peak tone at f0 is in the electrical table, at every
 corner and over the mismatch samples. The plot below gives bp and lp THD over
 the input amplitude at f0 and 27 C. The lines come from the |model run|, and
 the points from the transistors at the same codes, with the DDCCTA and R1
-ladder extracted, in the |linearity run|. lp carries about 0.5% THD at 100 mV
-and 1.6 to 2.3% at 200 mV.
+ladder extracted, in the |linearity run|, on the circuits before the review
+repairs. After them, at each corner's own f0 and temperature, bp's THD at
+200 mV is 0.71% at tt, 0.97% at ss_cold, 0.81% at ff_hot, 1.15% at ff_hot_low
+and 1.24% at fs_hot_low, so the row "Bandpass THD at f0, 200 mV peak" is not
+met at 1.62 V and 125 C. lp carries 0.49 to 0.89% THD at 100 mV and 1.47 to
+2.76% at 200 mV (``lp_thd_pct`` and ``lp_thd_200_pct`` of the ``tone`` bench,
+``signoff sim`` at the five corners on commit 76d98a7).
 
 The model carries a second-order term for each block (see the model notes,
-Distortion). In the |run| it reads between 17% below and 3% above the
-transistors at 100 mV at the five corners (row model_thd). In the
+Distortion). In the |run| it reads between 12% below and 2% above the
+transistors at 100 mV at four corners, and 40% below at ff_hot, where the
+row model_thd is not met: the second harmonic of U1's TA, driven on one
+side, is not in the model (design failures notes, Review repairs). In the
 |linearity run| it stays within 4% at 200 mV at tt and follows lp up to
 400 mV. At 400 mV the transistors' bp THD grows faster than the square law,
 because U1's pairs and their tails leave their square-law region, and the
@@ -347,22 +368,30 @@ macro's outline and pin placement are not fixed.
      - Outline
      - Area
    * - ddccta (U1, U2, U3)
-     - 57.0 x 68.4 um
-     - 3898 um2
+     - 69.3 x 79.0 um
+     - 5470 um2
    * - r1_ladder
-     - 109.9 x 19.0 um
-     - 2083 um2
+     - 112.1 x 26.6 um
+     - 2978 um2
 
 The DDCCTA has its supply header and compensation MIM at the top, then the
 output and mirror PMOS row, the cascode row, the NMOS cascodes and buffers,
-and at the bottom the common-centroid row of both input pairs with the TA
-pair. The X and Z branches are interleaved finger by finger in every row that
-they share.
+and at the bottom the common-centroid rows of both input pairs inside a p-tap
+guard ring, with their tails, and the TA pair with its load. The X and Z
+branches are interleaved finger by finger in every row that they share, and
+the A and D buffer stacks are interleaved. Every matched array ends in two
+dummy fingers on its own diffusion, because the kit's length-of-diffusion
+stress, which extraction does not show, moves a finger at a diffusion end by
+several millivolts. A substrate ring on vss and a well ring on vdd carry the
+supplies, with via arrays at both ends of every supply track sized for twice
+the cell's current at the via ratings of the kit's technology LEF.
 
 .. image:: layout_ddccta.png
 
 The ladder's 16 res_high_po units sit in one row with a dummy at each end, and
-the lvt PMOS bypass switches sit at the vcm end in one n-well.
+the lvt PMOS bypass switches sit at the vcm end in one n-well. The t0 and b
+tracks are wide: by the layout script's estimate the wiring in series with
+bit 0's switches adds about 3 ohm to their 29 ohm.
 
 .. image:: layout_r1_ladder.png
 
@@ -371,3 +400,12 @@ Open items
 
 * The top-level layout. Until it is drawn, the bias cell, C1, C2 and the
   wiring are simulated from the schematic with estimated wire loads.
+* bp THD at 200 mV is above 1% at ff_hot_low and fs_hot_low (see
+  Distortion).
+* The model's bp THD reads 40% low at ff_hot, outside its 30% row.
+* bp's swing to about 1.94 V right after release at ff_hot (see Power-down).
+* Over the mismatch samples the model's f0 is that of a typical part, up to
+  6.9% from the sample's own, so the codes it finds are not the sample's.
+* lp's offset from vcm, which no row judges, spans -6.2 to +39.4 mV over the
+  ten tt samples (``lp_offset_mv`` of the ``ac`` bench, ``signoff sim`` with
+  ten samples on commit 76d98a7); bp's spans -2.2 to +3.7 mV.

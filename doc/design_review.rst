@@ -199,14 +199,18 @@ Once every configuration ended SIGNOFF PASS with the DDCCTA and the R1 ladder
 extracted, a third review read the netlists, the layout scripts, the model,
 the controller and the datasheet, and ran operating points, tones, wake and
 sleep transients, mismatch samples, model benches and the flow. Its findings
-passed every row, because no row measured them. Findings 22 to 24 (the model
-and the controller) are mended below, each with a row or bench that now
-measures it. Findings 16 to 21 and 25 are not mended yet. Each has a row
-in signoff/pending under the key given in its last column, and no row or run
-measures it yet. The figures in the failing cases come from the review's own
-runs on commit fc68afb, and those in the last column from the CI sign-off run
-of commit a6b304a, both with the DDCCTA and the R1 ladder extracted and the
-bias cell and top level schematic.
+passed every row, because no row measured them. Each finding that is mended
+below has a row or bench that now measures it. Finding 25 is not mended
+yet, and the rows of findings 17 and 23 are not met after the repairs; each
+has a row in signoff/pending under the key in its last column. The
+figures in the failing cases come from the review's own runs on commit
+fc68afb. Those in the last column of findings 16 to 21 come from
+``signoff sim`` runs on commit 76d98a7 (the trim and tone benches at the five
+corners, and the ac, stability, wake and supply benches at the five corners
+and the ac bench's ten tt samples), those of findings 22 to 25 from the CI
+sign-off run of commit a6b304a. All have the DDCCTA and the R1 ladder
+extracted and the bias cell and top level schematic. The failures met while
+mending them are in the design failures notes, under Review repairs.
 
 .. list-table::
    :header-rows: 1
@@ -223,39 +227,72 @@ bias cell and top level schematic.
        The benches feed iref from an ideal source and measure only vdd and
        vcm.
      - serious
-     - Not mended yet.
-     - None yet. Pending: review_iref_asleep.
+     - Asleep a PMOS switch opens the reference path instead of shorting
+       iref to vss, and every bench and block deck feeds iref from a kit PMOS
+       mirror on vdd whose diode is fed apart, so that the benches see the
+       compliance of the chip's reference.
+     - ``supply`` bench prints ``sleep_iref_ua``, own row sleep_iref within
+       ±0.05 uA at the five corners: 6.0e-7 uA at worst (fs_hot_low). Row
+       wake_up still met: 1.69 to 2.00 us.
    * - 17
      - U1's pair tails leave saturation first, so bp THD reaches 1% near
        160 mV at fs_hot_low (0.75% at 200 mV at tt, 1.40% at fs_hot_low).
      - serious
-     - Not mended yet.
-     - None yet. Pending: review_thd_headroom.
+     - U1's pair halves widened from 1 to 4 um and its TA load cascoded
+       on pcas. Every device of U1 was checked at the 200 mV peak. THD at
+       200 mV stays above 1% at 1.62 V and 125 C after three attempts, because
+       U1's PMOS stacks run out of headroom there.
+     - ``tone`` bench prints ``thd_200_pct``, own row thd_200 at most 1% at
+       every corner: 0.71% at tt, 0.97% at ss_cold, 0.81% at ff_hot, 1.15% at
+       ff_hot_low and 1.24% at fs_hot_low, so the row is unmet and on the
+       pending list (gable_biquad:spec:thd_200). At 100 mV, row thd_bp:
+       0.28 to 0.47%.
    * - 18
      - The bp offset spans -21.2 to +12.9 mV over the ten tt samples, mostly
        U2's own, which moves a zero-crossing receiver's edges by up to 20 ns.
      - serious
-     - Not mended yet.
-     - None yet. Pending: review_bp_offset.
+     - U1's TA senses bp behind U2 on a pin of its own (``tin``), so U2's
+       offset sits inside the TA's loop. Rz (0.9 kOhm) in series with C2
+       cancels the lag that the follower adds to that loop.
+     - ``ac`` bench prints ``bp_offset_mv`` and ``lp_offset_mv``, own row
+       bp_offset within ±10 mV over the ten tt samples: -2.18 to +3.68 mV
+       (sigma 1.9 mV), and -1.1 to +4.0 mV at the five corners. lp's offset,
+       judged by no row, spans -6.2 to +39.4 mV over the samples.
    * - 19
      - The bandpass response is flat at -33 dB below 16 kHz (-29.5 dB at
        fs_hot_low), because the TA's DC gain is about 45.
      - serious
-     - Not mended yet.
-     - None yet. Pending: review_stopband_floor.
+     - TA pair at w = 9 um and L = 6 um with a load cascoded on pcas: a DC
+       gain of about 120, short of the 300 the review asked for (at L = 8 um
+       the model's f0 left its 2% row).
+     - ``ac`` bench prints ``floor_db``, own row stopband_floor at most
+       -37 dB at every corner: -39.1 dB at tt, -37.07 dB at fs_hot_low, the
+       worst, 0.07 dB inside the row.
    * - 20
      - In the drawn DDCCTA every matched array ends 0.29 um from a diffusion
        end, with its dummies on their own islands. The kit's length-of-diffusion
        stress, which Magic does not extract, moves Q at mid codes by 3.5%.
      - serious
-     - Not mended yet.
-     - None yet. Pending: review_layout_matching.
+     - Two dummy fingers on the same diffusion at each end of every matched
+       array, the A and D buffer stacks interleaved, and the mirror row ending
+       in dummies. layout/ddccta.py states the rule, because extraction cannot
+       show the stress.
+     - No row can measure the stress. The dummies are in layout/ddccta.py
+       and its picture; the drawn cell's own configuration ends SIGNOFF PASS
+       (DRC clean, LVS matched, Iz/Ix met on the extracted netlist), and the
+       pair-drain fault is still caught by LVS.
    * - 21
      - The DDCCTA's whole supply current reaches its vdd pin through one via1
        cut, rated 0.29 mA at 90 C.
      - serious
-     - Not mended yet.
-     - None yet. Pending: review_supply_vias.
+     - Supply rings with via arrays at both ends of every supply track,
+       sized for twice the cell's current at the kit's via1 and via2 ratings
+       (3 via1 or 2 via2 cuts at least), straps from the rows to the rings,
+       and the vdd and vss pins on the rings. A p-tap guard ring surrounds the
+       input pairs, and the ladder's t0 and b tracks are widened for bit 0.
+     - No row measures via current. The arrays are sized in
+       layout/ddccta.py from the ratings it names; both drawn cells'
+       configurations end SIGNOFF PASS.
    * - 22
      - The model's wake-up was a held state plus a fixed gate delay, so its lp
        was within 2 mV at once after release, against 1.68 to 1.80 us on the
@@ -269,7 +306,8 @@ bias cell and top level schematic.
        each side measured apart, and the loop settles from there.
      - ``wake`` bench: ``model_wake_us`` from the four start states of the
        transistors, own row model_wake within 20% at the five corners:
-       -2.9 to +1.1%.
+       -2.9 to +1.1%; after the review repairs -5.4 to +11.1% (``signoff
+       sim`` of the wake bench on commit 76d98a7).
    * - 23
      - The model had no second harmonic and took its parameters at 27 C, so
        its bp THD at 100 mV was 0.18% against 0.28% on the transistors at tt
@@ -281,7 +319,11 @@ bias cell and top level schematic.
        also runs the model.
      - ``tone`` bench: ``model_thd_error_pct``, own row model_thd within 30%
        at the five corners: -16.9 to +2.7%. ``make linearity`` on commit 3fa6d00
-       compares 50 to 400 mV at tt and fs_hot_low.
+       compares 50 to 400 mV at tt and fs_hot_low. After the review repairs
+       the row reads -40.2% at ff_hot and -12.3 to +1.7% elsewhere
+       (``signoff sim`` of the tone bench on commit 76d98a7), so it is on the
+       pending list (gable_biquad:spec:model_thd) with three attempts in the
+       design failures notes.
    * - 24
      - The logic bench ran one well-behaved tester. No bench tried a short low
        glitch on ``flag_valid`` (one answer then decides two bits), a stuck
@@ -300,7 +342,8 @@ bias cell and top level schematic.
      - Over the ten tt samples the model's f0 differs from the transistors' by
        up to 3.0%, because the block decks draw their own mismatch, not that of
        the filter's cells. In the CI run of commit a6b304a it reads 0.52 to
-       3.16%.
+       3.16%, and after the review repairs 0.18 to 6.89% (``signoff sim`` of
+       the trim bench with ten samples on commit 76d98a7).
      - serious
      - Not mended yet.
      - None yet (``model_error_pct`` is printed over the samples, and no row

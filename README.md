@@ -7,9 +7,11 @@ drives 2 pF on each of its bandpass and lowpass pins, and runs from 1.62 to
 1.98 V over -40 to 125 C. Between bursts the meter pulls `pd` high, the macro
 draws nanoamps, and it is back within 2 mV of its lp level less than 2 us
 after release (see Results). Asleep the followers do not float their pins but
-pull them to where their output current is zero, about 1.2 V at tt and
-0.05 V at ff_hot (transistors, extracted DDCCTA and ladder, bias schematic:
-`signoff sim` of the wake bench on commit b5f5d5a).
+pull them to where their output current is zero: bp rests at 1.20 to 1.44 V
+and lp 10 to 30 mV below it over the five corners, and the reference path is
+open, so at most 0.6 pA flows into iref (transistors, extracted DDCCTA and
+ladder, bias schematic: `signoff sim` of the supply bench at the five corners
+on commit 76d98a7).
 
 The filter is the DDCCTA universal biquad: three differential-difference
 current conveyors with transconductance amplifiers (DDCCTA), a grounded
@@ -25,7 +27,7 @@ in the signal path is transistor-level SPICE on the kit's devices.
   bpi -------->| y2   U1   |      |   r1_code[3:0]
   lpi -------->| y3        |<-----+ xs
   vcm -------->| ref       | z: Iz = Ix ------+---- bpi ---[ C1 ]--- vss
-               |        TA | o: -gm1 (bpi - vcm) ---- lpi ---[ C2 ]--- vss
+   bp -------->| tin    TA | o: -gm1 (bp - vcm) ---- lpi --[ Rz ]--[ C2 ]--- vss
                +-----------+
                  tail1 <-- gm1 DAC, gm1_code[4:0]
 
@@ -37,16 +39,19 @@ in the signal path is transistor-level SPICE on the kit's devices.
 ```
 
 With X1 = in - bpi + lpi, the Z current (X1 - vcm)/R1 integrates on C1, and
-the TA integrates -gm1 (bpi - vcm) on C2. So w0 = sqrt(gm1/(R1 C1 C2)),
+the TA integrates -gm1 (bp - vcm) on C2. The TA senses bp behind the U2
+follower, so that U2's offset sits inside the TA's loop and bp rests at vcm
+within the TA's own offset, and Rz (0.9 kOhm of poly) in series with C2
+cancels the lag that U2 adds to that loop. So w0 = sqrt(gm1/(R1 C1 C2)),
 BW = 1/(R1 C1) and Q = sqrt(gm1 R1 C1/C2). f0 is the frequency at which
 v(bp)/v(in) crosses 0 degrees at the pins.
 
 | Block | File | Contents |
 |---|---|---|
-| `ddccta` | spice/ddccta.spice | two nfet_01v8_lvt pairs, PMOS mirror, current-buffer compensation, class-A X and Z outputs with replica-biased cascodes, five-transistor TA, supply header |
-| `bias` | spice/bias.spice | low-voltage cascode mirror, 5-bit tail DAC, follower tails, pd inverter, power-down switches, fast charge |
+| `ddccta` | spice/ddccta.spice | two nfet_01v8_lvt pairs, PMOS mirror, current-buffer compensation, class-A X and Z outputs with replica-biased cascodes, TA with long pairs, a cascoded load and its own inverting input pin, supply header |
+| `bias` | spice/bias.spice | low-voltage cascode mirror, 5-bit tail DAC, follower tails, pd inverter, power-down switches that open the reference path, fast charge |
 | `r1_ladder` | spice/r1_ladder.spice | 16 res_high_po units, lvt PMOS bypass switches at the vcm end |
-| `gable_biquad` | spice/gable_biquad.spice | U1 to U3, ladder, C1 and C2 (16 MIM units each), bias, wire loads |
+| `gable_biquad` | spice/gable_biquad.spice | U1 to U3, ladder, Rz, C1 and C2 (16 MIM units each), bias, wire loads |
 | `trim_ctrl` | rtl/trim_ctrl.sv | successive approximation of r1_code and gm1_code on the tester's flags, four-phase handshake with a minimum low time of flag_valid, a time-out and a range-end status |
 | `gable_biquad_model` | model/gable_biquad_model.sv | real-number model with the trim pins, sleep and wake, and second-order distortion, parameters from block decks |
 
@@ -57,11 +62,11 @@ v(bp)/v(in) crosses 0 degrees at the pins.
 | vdd, vss | supply | 1.62 to 1.98 V |
 | in | input | signal, 1.0 V common mode, driven through 1 kOhm |
 | vcm | input | 1.0 V reference, sinks and sources up to 20 uA of R1 current |
-| iref | input | 10 uA sunk by the macro, constant over temperature |
+| iref | input | 10 uA sunk by the macro, constant over temperature; open asleep |
 | pd | input | high for power-down |
 | r1_code0..3 | input | R1 trim, about 6.48 + 0.579 code kOhm at tt (signoff sim run of ladder_block at tt on commit 8e30af0, extracted ladder) |
 | gm1_code0..4 | input | gm1 tail, about 8.45 + 0.735 code uA at tt (signoff sim run of bias_block at tt on commit 8e30af0, schematic bias cell) |
-| bp, lp | output | bandpass and lowpass, 2 pF each; pulled by the sleeping followers asleep |
+| bp, lp | output | bandpass and lowpass, 2 pF each; asleep the followers hold them at 1.2 to 1.45 V |
 
 The trim codes come from the tester through the trim controller, whose rules
 (four-phase handshake, flag polarity, a tone of at most 20 mV peak) are in
@@ -169,13 +174,21 @@ build/layout) and pictured by `make pictures`.
 
 The DDCCTA has its supply header and MIM Cc at the top, then the output and
 mirror PMOS row, the cascode row, the NMOS cascodes and buffers, and at the
-bottom the common-centroid row of both input pairs with the TA pair. The X and
-Z branches are interleaved finger by finger in every row they use.
+bottom the common-centroid rows of both input pairs inside a p-tap guard ring,
+their tails, and the TA pair with its cascoded load. The X and Z branches are
+interleaved finger by finger in every row they use, and the A and D buffer
+stacks are interleaved. Every matched array ends in two dummy fingers on its
+own diffusion, because extraction does not show the kit's length-of-diffusion
+stress. A substrate ring and a well ring carry the supplies, with via arrays
+at both ends of every supply track sized for twice the cell's current at the
+via ratings of the kit's technology LEF.
 
 ![R1 ladder](doc/layout_r1_ladder.png)
 
 The ladder's 16 res_high_po units sit in one row with a dummy at each end, and
-the lvt bypass switches sit at the b end in one n-well tied to b.
+the lvt bypass switches sit at the b end in one n-well tied to b. Its t0 and b
+tracks are wide, so that little wiring resistance adds to bit 0's 29 ohm
+switches.
 
 ## Running it
 
@@ -252,10 +265,12 @@ makes the target exit non-zero once the other cases are done.
 signoff/pending lists what is not met or not built yet. The top level is not
 drawn, so the bias cell, C1, C2 and the wiring between the cells are still
 simulated from the schematic with estimated wire loads. The review of the
-signed-off filter found faults that no row measures yet, each on the list: the
-reference current sunk asleep, THD headroom at 200 mV, the bp offset over
-mismatch, the stopband floor, the drawn DDCCTA's matching and supply vias, and
-the model's parameters over the mismatch samples. doc/datasheet.rst is
+signed-off filter found faults that are now mended, each with a row that
+measures it (doc/design_review.rst), except these, which are on the list: bp
+THD at 200 mV stays above 1% at 1.62 V and 125 C after three attempts, the
+model's THD reads 40% low at ff_hot after the repairs, bp swings to about
+1.94 V right after release at ff_hot, and the model takes typical parameters
+over the mismatch samples. doc/datasheet.rst is
 the datasheet, doc/design_review.rst keeps the reviews of the plan, of the
 first cut and of the signed-off filter with the run that covers each finding,
 and doc/failures.rst the
