@@ -330,3 +330,18 @@ Model THD 40% low at ff_hot
    runs scratch compiles of the tone bench's model; none is kept. The fits at
    the filter's own f0, with harmonics in the decks' inputs, are what remain
    to be tried, and the row stays on the pending list.
+
+Fault patch left behind by the open reference path
+   When the reference path was opened asleep, the pull-down's drain in the
+   bias schematic became ``iref_in``, but the context line of the nbias fault
+   patch still read ``iref``. The clean-clone CI of commit 1f00102 could not
+   apply it and ended SIGNOFF FAIL on the faults check. The patch now carries
+   the schematic's line as it stands.
+
+CI over 30 minutes
+   The same run took 35 min 52 s. The spec rows took 22 min 47 s and the
+   faults 11 min 52 s, of which the DAC MSB fault took about 10 minutes: it
+   reran the trim bench at both supply ends of every corner, two runs at a
+   time. That fault now fails the untrimmed f0 of the ac bench at tt instead
+   (1.19 MHz against 1.44 to 1.76 MHz, where the clean design reads 1.56),
+   which takes seconds. The nbias fault fails the same row (0.003 MHz).
