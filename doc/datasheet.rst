@@ -4,9 +4,9 @@ gable-biquad datasheet
 .. make datasheet reads these names for the plot footnotes, so change them
    together with the RUN and NOISE_RUN folders it is given.
 
-.. |run| replace:: CI sign-off run of commit a6b304a
-.. |noise run| replace:: CI sign-off run of commit a6b304a
-.. |model run| replace:: real-number model on the tt parameters and codes of the tone bench in the CI sign-off run of commit a6b304a
+.. |run| replace:: CI sign-off run of commit e90d1a0
+.. |noise run| replace:: CI sign-off run of commit e90d1a0
+.. |model run| replace:: real-number model on the tt parameters and codes of the tone bench in the CI sign-off run of commit e90d1a0
 .. |linearity run| replace:: make linearity run of commit 3fa6d00 (linearity record)
 
 gable-biquad is a second-order bandpass filter for the receive path of an
@@ -151,8 +151,8 @@ supply, is shown below. The corners differ mainly above 5 MHz.
 
 .. image:: plots/response.png
 
-At a fixed trim, f0 rises by about 10 to 11% at -40 C and falls by 11 to 13%
-at 125 C. The drift meets the 15% limit but not the 8% stretch goal.
+At a fixed trim, f0 rises by 11 to 12% at -40 C and falls by 12 to 14% at
+125 C. The drift meets the 15% limit but not the 8% stretch goal.
 
 .. image:: plots/f0_temperature.png
 
@@ -279,9 +279,9 @@ While ``pd`` is high the bias and the supply header of every DDCCTA are off,
 and the supply current is the one in the "Supply current in power-down" row.
 bp and lp do not float. The sleeping followers pull each pin to where their
 output current is zero: bp rests at 1.23 V at tt, 1.20 V at ss_cold, 1.44 V
-at ff_hot, 1.26 V at ff_hot_low and 1.29 V at fs_hot_low, and lp 10 to 30 mV
+at ff_hot, 1.26 V at ff_hot_low and 1.29 V at fs_hot_low, and lp 5 to 29 mV
 below bp (``sleep_bp_v`` and ``sleep_lp_v`` of the ``supply`` bench, 10 us
-into the sleep, ``signoff sim`` at the five corners on commit 76d98a7). A
+into the sleep, in the |run|). A
 receiver that reads bp or lp asleep must allow for that level. Asleep the
 macro opens its reference path, so the chip's reference sees an open pin: at
 most 0.6 pA flows into iref (row "Current into or out of iref asleep").
@@ -290,9 +290,10 @@ After ``pd`` falls, lp is within 2 mV of its final value in
 the time of the "Power-down release" row. That bench releases ``pd`` with a
 1 ns edge after a sleep that has left bpi and lpi at either rail, tries all
 four combinations and reports the slowest, so the row covers a long sleep at
-125 C. bp settles after lp in most starts, within 1.53 to 2.08 us
-(``wake_bp_us``). Right after release bp swings up to 0.95 V away from its
-final level (``bp_peak_mv``, same run): below it at four corners, where the
+125 C. In the slowest start bp settles within 1.76 to 2.08 us, after lp at
+four corners (``wake_bp_us`` of the |run|). Right after release bp swings up
+to 0.95 V away from its final level (``bp_peak_mv``, same run): below it at
+four corners, where the
 filter rings from bpi and lpi at the rails, and 0.94 V above it at ff_hot,
 to about 1.94 V, because U2's output stage comes up before its sink. A receiver should ignore bp for
 the first 2 us after release. The plot shows the four starts at tt.

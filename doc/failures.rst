@@ -343,5 +343,6 @@ CI over 30 minutes
    faults 11 min 52 s, of which the DAC MSB fault took about 10 minutes: it
    reran the trim bench at both supply ends of every corner, two runs at a
    time. That fault now fails the untrimmed f0 of the ac bench at tt instead
-   (1.19 MHz against 1.44 to 1.76 MHz, where the clean design reads 1.56),
-   which takes seconds. The nbias fault fails the same row (0.003 MHz).
+   (1.19 MHz against 1.44 to 1.76 MHz, where the clean design reads 1.57 MHz
+   in the CI run of commit e90d1a0), which takes seconds. The nbias fault
+   fails the same row (0.003 MHz). That run took 20 min 47 s.

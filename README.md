@@ -8,10 +8,10 @@ drives 2 pF on each of its bandpass and lowpass pins, and runs from 1.62 to
 draws nanoamps, and it is back within 2 mV of its lp level less than 2 us
 after release (see Results). Asleep the followers do not float their pins but
 pull them to where their output current is zero: bp rests at 1.20 to 1.44 V
-and lp 10 to 30 mV below it over the five corners, and the reference path is
+and lp 5 to 29 mV below it over the five corners, and the reference path is
 open, so at most 0.6 pA flows into iref (transistors, extracted DDCCTA and
-ladder, bias schematic: `signoff sim` of the supply bench at the five corners
-on commit 76d98a7).
+ladder, bias schematic: the supply bench in the CI sign-off run of commit
+e90d1a0).
 
 The filter is the DDCCTA universal biquad: three differential-difference
 current conveyors with transconductance amplifiers (DDCCTA), a grounded
@@ -75,95 +75,102 @@ doc/trim_controller.rst.
 ## Results
 
 The figures below are the spec table of the `signoff run` that CI made on commit
-a6b304a (2026-12-25) in a clean clone, which ended SIGNOFF PASS for all three
-configurations in 17 min 16 s on an otherwise idle 8-core machine. The
-three DDCCTA cells and the R1 ladder are simulated from the netlists that
-Magic extracted from their drawn layouts (capacitance only). The bias cell, C1,
-C2 and the wiring between the cells are still schematic, with the estimated
-wire loads of the top level, which is why signoff labels those rows "on the
-schematic". The logic and flow rows come from Icarus and the OpenROAD flow.
-The trim controller found these codes (r1, gm1) on the real-number model at
-27 C, and the transistor figures are taken at them:
+e90d1a0 (2026-12-25) in a clean clone, which took 20 min 47 s on an 8-core
+machine. The models configuration ended SIGNOFF OPEN, because two own rows
+are missed and stay on the pending list (bp THD at 200 mV at 1.62 V and
+125 C, and the model's THD at ff_hot), and the two drawn cells ended SIGNOFF
+PASS. The three DDCCTA cells and the R1 ladder are simulated from the
+netlists that Magic extracted from their drawn layouts (capacitance only).
+The bias cell, C1, C2 and the wiring between the cells are still schematic,
+with the estimated wire loads of the top level, which is why signoff labels
+those rows "on the schematic". The logic and flow rows come from Icarus and
+the OpenROAD flow. The trim controller found these codes (r1, gm1) on the
+real-number model at 27 C, and the transistor figures are taken at them:
 
 | Corner | Process, vdd, temperature, R and C | 1.62 V | 1.98 V |
 |---|---|---|---|
-| tt | tt, 1.8 V, 27 C | 6, 14 | 6, 13 |
-| ss_cold | ss, 1.62 V, -40 C, high | 2, 23 | 2, 21 |
-| ff_hot | ff, 1.98 V, 125 C, low | 13, 10 | 13, 9 |
-| ff_hot_low | ff, 1.62 V, 125 C, low | 13, 10 | 13, 9 |
-| fs_hot_low | fs, 1.62 V, 125 C, high | 2, 20 | 2, 18 |
+| tt | tt, 1.8 V, 27 C | 6, 15 | 6, 13 |
+| ss_cold | ss, 1.62 V, -40 C, high | 2, 21 | 2, 19 |
+| ff_hot | ff, 1.98 V, 125 C, low | 12, 9 | 12, 9 |
+| ff_hot_low | ff, 1.62 V, 125 C, low | 12, 9 | 12, 9 |
+| fs_hot_low | fs, 1.62 V, 125 C, high | 3, 24 | 3, 22 |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| f0 after trim, at 27 C, both supply ends | at least 1.536, at most 1.664 | 1.5821 | MHz | tt temp=27 vdd=1.62 | 1.5821 | 1.5957 | met on the schematic |
-| Q after trim, at 27 C, both supply ends | at least 0.85, at most 1.15 | 0.9451 |  | fs_hot_low temp=27 vdd=1.62 | 0.9451 | 1.0083 | met on the schematic |
-| Q after trim, at 27 C, fixed-seed mismatch | at least 0.85, at most 1.15 | 0.9601 |  | tt sample 10 | 0.9601 | 0.9951 | met on the schematic |
-| f0 drift from -40 to 125 C at the 27 C trim | at most 15 | 13.179 | % | fs_hot_low | 11.131 | 13.179 | met on the schematic |
-| f0 drift from -40 to 125 C, stretch | at most 8 | 13.179 | % | fs_hot_low | 11.131 | 13.179 | missed on the schematic (stretch) |
-| Bandpass THD at f0, 100 mV peak input | at most 2 | 0.5371 | % | fs_hot_low | 0.2819 | 0.5371 | met on the schematic |
-| Bandpass THD at f0, 100 mV peak input, fixed-seed mismatch | at most 2 | 0.309 | % | tt sample 1 | 0.2473 | 0.309 | met on the schematic |
-| Bandpass THD at f0, stretch | at most 1 | 0.5371 | % | fs_hot_low | 0.2819 | 0.5371 | met on the schematic (stretch) |
-| Power-down release until lowpass DC is within 2 mV of final | at most 5 | 1.7964 | us | ff_hot | 1.6708 | 1.7964 | met on the schematic |
-| Supply current awake | at most 1000 | 761.47 | uA | tt | 761.47 | 761.47 | met on the schematic |
-| Supply current in power-down | at most 2 | 0.022462 | uA | ff_hot | 0.022462 | 0.022462 | met on the schematic |
-| Bandpass f0 at mid trim codes, typical corner | at least 1.44, at most 1.76 | 1.5531 | MHz | tt | 1.5531 | 1.5531 | met on the schematic |
-| Bandpass gain at f0 over the larger of the gains at f0/10 and 10 f0, mid trim codes | at least 14 | 19.296 | dB | ff_hot_low | 19.296 | 20.51 | met on the schematic |
-| Phase margin of the gm1 DDCCTA X follower, loaded by R1 | at least 60 | 88.3 | deg | ff_hot_low | 88.3 | 92.4 | met on the schematic |
-| Phase margin of an output DDCCTA X follower, loaded by 2 pF | at least 60 | 65.88 | deg | ff_hot_low | 65.88 | 78.76 | met on the schematic |
-| Supply ramp end until lowpass DC is within 2 mV of final, power-down low | at most 10 | 1.8823 | us | ss_cold | 0.7573 | 1.8823 | met on the schematic |
-| Model f0 against the transistors, at the codes that the model found | at most 2 | 0.363 | % | ss_cold temp=27 | 0.158 | 0.363 | met on the schematic |
+| f0 after trim, at 27 C, both supply ends | at least 1.536, at most 1.664 | 1.6253 | MHz | ff_hot temp=27 vdd=1.98 | 1.6054 | 1.6253 | met on the schematic |
+| Q after trim, at 27 C, both supply ends | at least 0.85, at most 1.15 | 0.9492 |  | ss_cold temp=27 vdd=1.62 | 0.9492 | 1.0175 | met on the schematic |
+| Q after trim, at 27 C, fixed-seed mismatch | at least 0.85, at most 1.15 | 1.0244 |  | tt sample 2 | 0.9816 | 1.0244 | met on the schematic |
+| f0 drift from -40 to 125 C at the 27 C trim | at most 15 | 13.757 | % | fs_hot_low | 11.852 | 13.757 | met on the schematic |
+| f0 drift from -40 to 125 C, stretch | at most 8 | 13.757 | % | fs_hot_low | 11.852 | 13.757 | missed on the schematic (stretch) |
+| Bandpass THD at f0, 100 mV peak input | at most 2 | 0.4655 | % | fs_hot_low | 0.2793 | 0.4655 | met on the schematic |
+| Bandpass THD at f0, 100 mV peak input, fixed-seed mismatch | at most 2 | 0.3345 | % | tt sample 6 | 0.2254 | 0.3345 | met on the schematic |
+| Bandpass THD at f0, stretch | at most 1 | 0.4655 | % | fs_hot_low | 0.2793 | 0.4655 | met on the schematic (stretch) |
+| Power-down release until lowpass DC is within 2 mV of final | at most 5 | 1.9955 | us | ff_hot | 1.6892 | 1.9955 | met on the schematic |
+| Supply current awake | at most 1000 | 815.71 | uA | tt | 815.71 | 815.71 | met on the schematic |
+| Supply current in power-down | at most 2 | 0.032123 | uA | ff_hot | 0.032123 | 0.032123 | met on the schematic |
+| Bandpass f0 at mid trim codes, typical corner | at least 1.44, at most 1.76 | 1.575 | MHz | tt | 1.575 | 1.575 | met on the schematic |
+| Bandpass gain at f0 over the larger of the gains at f0/10 and 10 f0, mid trim codes | at least 14 | 17.278 | dB | ss_cold | 17.278 | 18.518 | met on the schematic |
+| Phase margin of the gm1 DDCCTA X follower, loaded by R1 | at least 60 | 87.82 | deg | ff_hot_low | 87.82 | 93.67 | met on the schematic |
+| Phase margin of an output DDCCTA X follower, loaded by 2 pF | at least 60 | 69.42 | deg | ff_hot_low | 69.42 | 81.59 | met on the schematic |
+| Supply ramp end until lowpass DC is within 2 mV of final, power-down low | at most 10 | 1.8248 | us | ss_cold | 0.766 | 1.8248 | met on the schematic |
+| Model f0 against the transistors, at the codes that the model found | at most 2 | 1.536 | % | ff_hot temp=27 | 1.114 | 1.536 | met on the schematic |
 | Self-checking trim controller bench, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Reset test in Icarus, outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Trim controller through the stock flow, routing and DRC violations | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Trim controller worst setup slack, slow and fast corners, 5% derate | at least 0 | 9.3926 | ns | tt | 9.3926 | 9.3926 | met |
 | Trim controller worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1544 | ns | tt | 0.1544 | 0.1544 | met |
-| Gain margin of the gm1 DDCCTA X follower, loaded by R1 | at least 10 | 16.74 | dB | ff_hot | 16.74 | 17.37 | met on the schematic |
-| Gain margin of an output DDCCTA X follower, loaded by 2 pF | at least 10 | 15.63 | dB | ff_hot | 15.63 | 17.39 | met on the schematic |
-| Output noise density at bp, 1.6 MHz, mid trim codes | no limit | 186.47 | nV/rtHz | tt | 173.12 | 199.33 | measured on the schematic (stretch) |
-| Output noise at bp from 0.8 to 3.2 MHz, mid trim codes | no limit | 240.84 | uV rms | tt | 219.95 | 272.15 | measured on the schematic (stretch) |
+| Gain margin of the gm1 DDCCTA X follower, loaded by R1 | at least 10 | 12.64 | dB | ff_hot_low | 12.64 | 13.1 | met on the schematic |
+| Gain margin of an output DDCCTA X follower, loaded by 2 pF | at least 10 | 11.36 | dB | ff_hot | 11.36 | 12.32 | met on the schematic |
+| Output noise density at bp, 1.6 MHz, mid trim codes | no limit | 170.64 | nV/rtHz | tt | 155.24 | 188.5 | measured on the schematic (stretch) |
+| Output noise at bp from 0.8 to 3.2 MHz, mid trim codes | no limit | 213.7 | uV rms | tt | 192.5 | 246.69 | measured on the schematic (stretch) |
 | Trim controller worst register-to-register setup slack, slow and fast corners, 5% derate | at least 0 | 44.09 | ns | tt | 44.09 | 44.09 | met |
-| Model wake-up time against the transistors | at least -20, at most 20 | -2.863 | % | ff_hot_low | -2.863 | 1.11 | met on the schematic |
-| Model bandpass THD against the transistors, 100 mV peak at f0 | at least -30, at most 30 | -16.94 | % | ff_hot | -16.94 | 2.67 | met on the schematic |
+| Model wake-up time against the transistors | at least -20, at most 20 | 11.143 | % | ss_cold | -5.426 | 11.143 | met on the schematic |
+| Model bandpass THD against the transistors, 100 mV peak at f0 | at least -30, at most 30 | -40.18 | % | ff_hot | -40.18 | 1.7 | missed on the schematic |
+| Current into or out of iref asleep, fed from a kit PMOS mirror on vdd | at least -0.05, at most 0.05 | 6.0286e-07 | uA | fs_hot_low | -3.4462e-11 | 6.0286e-07 | met on the schematic |
+| Bandpass THD at f0, 200 mV peak, trimmed codes | at most 1 | 1.2423 | % | fs_hot_low | 0.7071 | 1.2423 | missed on the schematic |
+| Bandpass output offset from vcm, fixed-seed mismatch | at least -10, at most 10 | 3.685 | mV | tt sample 1 | -2.177 | 3.685 | met on the schematic |
+| Bandpass gain at 16 kHz over the peak, mid trim codes | at most -37 | -37.071 | dB | fs_hot_low | -39.669 | -37.071 | met on the schematic |
 
-The model rows are judged at the five corners: f0 within 0.16 to 0.36%, bp
-THD at 100 mV 17% below to 3% above the transistors, and the wake-up time
-within 2.9%. Over the ten tt mismatch samples the model's f0 differs from the
-transistors' by 0.52 to 3.16%, because the block decks that give the model its
-parameters draw their own mismatch, not that of the filter's cells; no row
-judges that yet (see Open items). The noise rows have no limit and gate
-nothing.
+The model rows are judged at the five corners: f0 within 1.11 to 1.54%, bp
+THD at 100 mV 12% below to 2% above the transistors at four corners and 40%
+below at ff_hot (pending), and the wake-up time within -5.4 to +11.1%. Over
+the ten tt mismatch samples the model's f0 differs from the transistors' by
+0.18 to 6.89%, because the block decks that give the model its parameters
+draw their own mismatch, not that of the filter's cells, so f0 after trim
+spreads from 1.572 to 1.703 MHz there. No row judges that yet (see Open
+items). The noise rows have no limit and gate nothing.
 
 The own rows hold the gain margin of each X loop at 10 dB or more, the trim
-controller's register-to-register setup slack at zero or more, and the
-model's wake-up time and THD within 20% and 30% of the transistors'. The two
-drawn cells pass their own sign-off in the same CI run (SIGNOFF PASS):
+controller's register-to-register setup slack at zero or more, the model's
+wake-up time and THD within 20% and 30% of the transistors', and the four
+rows that the review of the signed-off filter asked for: the current into
+iref asleep (at most 0.6 pA against 0.05 uA), bp THD at 200 mV (0.71 to
+1.24% against 1%, missed at ff_hot_low and fs_hot_low), the bp offset over
+the ten tt samples (-2.18 to +3.68 mV against 10 mV) and the stopband floor
+(-37.1 dB at worst against -37 dB). The two drawn cells pass their own
+sign-off in the same CI run:
 
 | Cell | Size | DRC (Magic, KLayout) | LVS | Row on the extracted netlist, five corners |
 |---|---|---|---|---|
-| ddccta | 57.0 x 68.4 um | clean | match | Iz/Ix at 1.6 MHz 1.016 to 1.034 (limit 0.95 to 1.06) |
-| r1_ladder | 109.9 x 19.0 um | clean | match | code 15 over code 0, 2.33 to 2.37 (at least 1.67) |
+| ddccta | 69.3 x 79.0 um | clean | match | Iz/Ix at 1.6 MHz 1.020 to 1.040 (limit 0.95 to 1.06) |
+| r1_ladder | 112.1 x 26.6 um | clean | match | code 15 over code 0, 2.33 to 2.37 (at least 1.67) |
 
 The planted faults are caught in that run: the nbias pull-down driven from
-`pdb` (bandpass_tt reads 0.0033 MHz), the gm1 DAC MSB drained to vss (the
-model's gm1 at code 16 falls from 106 to 62 uA/V at ss_cold, gm1_code runs to
-31 and f0 after trim comes out at 1.484 MHz there), two pair drains swapped
-in the layout script (LVS) and the trim controller's flag sense inverted
-(798 failed checks in the logic bench).
-
-With the tones in the trim bench, the same CI on a clean clone of commit
-fc68afb took 20 min 57 s. With the tones moved but the model's new decks in
-every extraction, commit 7cc3ebb took 23 min 5 s. The code search of every
-bench now takes its model parameters without the sleep decks, which it never
-uses. Commits 03efd6e and 0701d4f, which change only documents, the pending
-list and a generated datasheet table after a6b304a, took 18 min 5 s and
-19 min 20 s with the same spec table.
+`pdb` (bandpass_tt reads 0.0029 MHz), the gm1 DAC MSB drained to vss
+(bandpass_tt reads 1.195 MHz, because the mid code 16 then gives the tail of
+code 0), two pair drains swapped in the layout script (LVS) and the trim
+controller's flag sense inverted (797 failed checks in the logic bench). The
+faults took 54 s of the run. The DAC fault used to be caught by f0 after trim,
+which reran the trim bench at both supply ends of every corner and took
+12 minutes, so commit 1f00102 took 35 min 52 s.
 
 The crossings that the five corners leave out, and the mismatch samples at
-ff_hot_low and fs_hot_low, are recorded in doc/crossings.rst (a run of commit
-2499dab, which searched the codes on the transistors and took THD from the
-trim bench; the circuits are the same). Every row there holds except the 8%
-drift stretch goal. `make crossings` has not been run since THD moved to the
-tone bench and the model gained its sleep, wake and distortion.
+ff_hot_low and fs_hot_low, are recorded in doc/crossings.rst (a `make
+crossings` run of commit 1f00102, whose circuits are those of the run
+above). Every locked row there holds except the 8% drift stretch goal. bp THD
+at 200 mV reads above 1% at ss_cold_rc_low (1.007%) and over the samples at
+ff_hot_low and fs_hot_low, and f0 after trim over the samples spreads as at
+tt, for the reason given above.
 
 ## Layout
 
