@@ -40,7 +40,7 @@ crossings: venv
 	CROSSINGS_CORES=$(CROSSINGS_CORES) PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PYTHON) -m gable.crossings
 
 # drawn cells, each built by its own klayout.db script, e.g. make layout LAYOUT_CELLS=r1_ladder
-LAYOUT_CELLS := r1_ladder ddccta
+LAYOUT_CELLS := r1_ladder ddccta cap_array
 PYTHON_EXE ?= python3
 
 .PHONY: layout pictures

@@ -113,3 +113,38 @@ def label(cell, metal, text, x1, y1, x2, y2):
     box = db.DBox(x1, y1, x2, y2)
     cell.shapes(pin).insert(box)
     cell.shapes(pin).insert(db.DText(text, db.DTrans(box.center().x, box.center().y)))
+
+
+# Upper metals and the MIM capacitor
+
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
+PIN[MET3] = (70, 16)
+PIN[MET4] = (71, 16)
+
+VIA2_SIZE = 0.2
+VIA2_SPACE = 0.2
+VIA3_SIZE = 0.2
+VIA3_SPACE = 0.2
+MET2_ENCLOSE_VIA2 = 0.04
+MET2_ENCLOSE_VIA2_END = 0.085
+MET3_ENCLOSE_VIA2 = 0.065
+MET3_ENCLOSE_VIA3 = 0.06
+MET3_ENCLOSE_VIA3_END = 0.09
+MET4_ENCLOSE_VIA3 = 0.065
+MET3_WIDTH = 0.3
+MET4_WIDTH = 0.3
+MET3_SPACE = 0.3
+MET4_SPACE = 0.3
+WIDE_METAL_SPACE = 0.4          # met3 and met4 beside a shape over 3 um wide
+
+CAPM_WIDTH = 1.0
+CAPM_SPACE = 0.84
+MET3_ENCLOSE_CAPM = 0.14
+CAPM_ENCLOSE_VIA3 = 0.14
+CAPM_TO_VIA3 = 0.14             # a via3 that lands on met3 outside the capm
+CAPM_TO_VIA2 = 0.14
+BOTTOM_PLATE_SPACE = 1.2        # bottom plates apart, unless one met3 joins them
