@@ -424,6 +424,30 @@ def capacitor_deck(corner, temp, units):
     return deck + ".endc\n.end\n"
 
 
+def array_deck(corner, temp, arrays):
+    """One copy of each drawn array per measured port, that port driven and the others held."""
+    deck = header(corner, "gable-biquad model: capacitor arrays", temp)
+    for number, (cell, nodes, port) in enumerate(arrays):
+        pins = []
+        for index, name in enumerate(nodes):
+            if name in GROUNDS:
+                pins.append("0")
+                continue
+            pin = f"a{number}_{index}"
+            level = "ac 1" if index == port else "ac 0"
+            deck += f"Va{number}_{index} {pin} 0 dc {corner.vcm} {level}\n"
+            pins.append(pin)
+        deck += f"Xa{number} {' '.join(pins)} {cell}\n"
+    deck += f".control\nac lin 1 {TARGET_HZ} {TARGET_HZ}\n"
+    for number, (cell, nodes, port) in enumerate(arrays):
+        deck += (f"let c{number} = imag(-i(va{number}_{port})) / {2 * math.pi * TARGET_HZ}\n"
+                 f"echo \"array_f[{number}] = $&c{number}\"\n")
+    return deck + ".endc\n.end\n"
+
+
+GROUNDS = ("vss", "0")
+
+
 # sleep and wake
 
 NODE_POINTS = 17
@@ -732,12 +756,16 @@ def wake_parameters(corner, temp, folder, codes=None, sleep=True):
     return values
 
 
+# drawn capacitor arrays, measured whole from their own netlist
+ARRAY_CELLS = ("cap_array",)
+
+
 def integrator_loads(netlist_text):
-    """MIM units and wire loads on bpi and lpi in the gable_biquad subcircuit."""
+    """MIM units, drawn arrays and wire loads on bpi and lpi in the gable_biquad subcircuit."""
     body = re.search(r"^\.subckt gable_biquad\b.*?^\.ends", netlist_text, re.M | re.S | re.I)
     if not body:
         raise MeasureError("no gable_biquad subcircuit in the netlist")
-    loads = {"bpi": {"units": [], "wire": 0.0, "series": None}, "lpi": {"units": [], "wire": 0.0, "series": None}}
+    loads = {node: {"units": [], "arrays": [], "wire": 0.0, "series": None} for node in ("bpi", "lpi")}
     lines = [line.split() for line in body.group(0).splitlines()]
     lines = [words for words in lines if len(words) >= 3 and not words[0].startswith("*")]
 
@@ -756,6 +784,12 @@ def integrator_loads(netlist_text):
                 behind[far] = node
 
     for words in lines:
+        if words[0].upper().startswith("X") and words[-1].lower() in ARRAY_CELLS:
+            nodes = tuple(word.lower() for word in words[1:-1])
+            for port, name in enumerate(nodes):
+                if behind.get(name, name) in loads:
+                    loads[behind.get(name, name)]["arrays"].append((words[-1].lower(), nodes, port))
+            continue
         line = " ".join(words)
         node = words[1].lower()
         node = behind.get(node, node)
@@ -770,7 +804,7 @@ def integrator_loads(netlist_text):
         elif words[0].upper().startswith("C") and words[2] in ("vss", "0"):
             loads[node]["wire"] += parse_value(words[3])
     for node, load in loads.items():
-        if not load["units"]:
+        if not (load["units"] or load["arrays"]):
             raise MeasureError(f"no MIM units found on {node}")
     return loads
 
@@ -873,12 +907,21 @@ def extract(corner, temp, folder, codes=None, sleep=True):
         with open(top) as handle:
             text += handle.read()
     loads = integrator_loads(text)
+    value = {}
     units = sorted({u for load in loads.values() for u in load["units"]})
-    log = run(capacitor_deck(corner, temp, units), os.path.join(folder, "mim"), "mim")
-    unit_f = echoed(log)
-    value = {u: unit_f[f"unit_f[{n}]"] for n, u in enumerate(units)}
-    params["c1_f"] = sum(value[u] for u in loads["bpi"]["units"]) + loads["bpi"]["wire"] + figures["cz_f"]
-    params["c2_f"] = sum(value[u] for u in loads["lpi"]["units"]) + loads["lpi"]["wire"] + figures["co_f"]
+    if units:
+        unit_f = echoed(run(capacitor_deck(corner, temp, units), os.path.join(folder, "mim"), "mim"))
+        value.update({u: unit_f[f"unit_f[{n}]"] for n, u in enumerate(units)})
+    arrays = sorted({a for load in loads.values() for a in load["arrays"]})
+    if arrays:
+        array_f = echoed(run(array_deck(corner, temp, arrays), os.path.join(folder, "arrays"), "arrays"))
+        missing = [n for n in range(len(arrays)) if f"array_f[{n}]" not in array_f]
+        if missing:
+            raise MeasureError(f"the capacitor array deck printed no value for copies {missing}")
+        value.update({a: array_f[f"array_f[{n}]"] for n, a in enumerate(arrays)})
+    for name, node, cell in (("c1_f", "bpi", "cz_f"), ("c2_f", "lpi", "co_f")):
+        load = loads[node]
+        params[name] = sum(value[u] for u in load["units"] + load["arrays"]) + load["wire"] + figures[cell]
     if loads["bpi"]["series"] is not None:
         raise MeasureError("the model has no resistor in series with C1")
     series = loads["lpi"]["series"]

@@ -20,45 +20,12 @@ XR1 vdd vss hp vcm r1_code0 r1_code1 r1_code2 r1_code3 r1_ladder
 XBIAS vdd vss iref pd gm1_code0 gm1_code1 gm1_code2 gm1_code3 gm1_code4
 + pdb nbias ncas tail1 tail2 tail3 bias
 
-* C1, 16 x 0.61 pF, top plate on bpi
-XC1_00 bpi vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
-XC1_01 bpi vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
-XC1_02 bpi vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
-XC1_03 bpi vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
-XC1_04 bpi vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
-XC1_05 bpi vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
-XC1_06 bpi vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
-XC1_07 bpi vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
-XC1_08 bpi vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
-XC1_09 bpi vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
-XC1_10 bpi vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
-XC1_11 bpi vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
-XC1_12 bpi vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
-XC1_13 bpi vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
-XC1_14 bpi vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
-XC1_15 bpi vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
-
 XRz lpi lpc vss sky130_fd_pr__res_high_po_1p41 l=3 $ about 0.9 kOhm, 5 degrees of lead at f0
 
-* C2, 16 x 0.61 pF, top plate on lpc behind Rz
-XC2_00 lpc vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
-XC2_01 lpc vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
-XC2_02 lpc vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
-XC2_03 lpc vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
-XC2_04 lpc vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
-XC2_05 lpc vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
-XC2_06 lpc vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
-XC2_07 lpc vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
-XC2_08 lpc vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
-XC2_09 lpc vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
-XC2_10 lpc vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
-XC2_11 lpc vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
-XC2_12 lpc vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
-XC2_13 lpc vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
-XC2_14 lpc vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
-XC2_15 lpc vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
+* C1 on bpi and C2 behind Rz, 16 MIM units each in one common-centroid array
+XC bpi lpc vss cap_array
 
-* estimated wire loads
+* estimated wiring between the cells, until the top level is drawn
 Cw_hp hp vss 40f
 Cw_bpi bpi vss 60f
 Cw_lpi lpi vss 60f

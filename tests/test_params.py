@@ -57,6 +57,43 @@ def test_capacitors_behind_a_series_resistor_count_for_their_node():
     assert loads["lpi"]["units"] == [(10.0, 12.0)]
 
 
+ARRAY_TOP = """.subckt gable_biquad vdd vss in vcm bp lp
+XRz lpi lpc vss sky130_fd_pr__res_high_po_1p41 l=3
+XC bpi lpc vss cap_array
+Cw_bpi bpi vss 60f
+.ends gable_biquad
+"""
+
+
+def test_a_drawn_array_counts_for_each_integrating_node():
+    loads = params.integrator_loads(ARRAY_TOP)
+    assert loads["bpi"]["arrays"] == [("cap_array", ("bpi", "lpc", "vss"), 0)]
+    assert loads["lpi"]["arrays"] == [("cap_array", ("bpi", "lpc", "vss"), 1)]
+    assert loads["bpi"]["units"] == [] and loads["lpi"]["units"] == []
+    assert loads["lpi"]["series"] == ("sky130_fd_pr__res_high_po_1p41", 3.0)
+    assert loads["bpi"]["wire"] == pytest.approx(60e-15)
+    # an array on bpi alone leaves lpi without capacitance
+    with pytest.raises(MeasureError):
+        params.integrator_loads(ARRAY_TOP.replace("XC bpi lpc vss", "XC bpi hp vss"))
+
+
+class Corner:
+    header = "header.lib"
+    netlist = "cells.spice"
+    vcm = 1.0
+
+
+def test_array_deck_drives_one_port_per_copy():
+    loads = params.integrator_loads(ARRAY_TOP)
+    arrays = loads["bpi"]["arrays"] + loads["lpi"]["arrays"]
+    deck = params.array_deck(Corner, 27, arrays)
+    assert "Xa0 a0_0 a0_1 0 cap_array" in deck
+    assert "Xa1 a1_0 a1_1 0 cap_array" in deck
+    assert "Va0_0 a0_0 0 dc 1.0 ac 1" in deck and "Va0_1 a0_1 0 dc 1.0 ac 0" in deck
+    assert "Va1_0 a1_0 0 dc 1.0 ac 0" in deck and "Va1_1 a1_1 0 dc 1.0 ac 1" in deck
+    assert "imag(-i(va0_0))" in deck and "imag(-i(va1_1))" in deck
+
+
 def test_series_resistors_that_cannot_be_read_are_refused():
     with pytest.raises(MeasureError):
         params.integrator_loads(TOP.replace("XC2_00 lpi", "XRz lpi lpc vss sky130_fd_pr__res_high_po_1p41\nXC2_00 lpc"))
