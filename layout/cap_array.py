@@ -21,27 +21,47 @@ NETS = {"A": "bpi", "B": "lpc"}
 COLUMNS = len(PATTERN) + 2
 RINGED_ROWS = ROWS + 2
 
-PLATE_INSET = 0.3
-VIA_MARGIN = 0.5
-VIA_PITCH = 1.0
-FEED = 2.0
+# Magic books met4 over a capm plate as wiring to the met3 below it, although
+# the plate screens that met3 in silicon, so every met4 over a unit is kept to
+# one narrow strap down its middle.
+STRAP = 2.0
+FEED = 1.0
+SHIELD = 1.0
 BUS = 2.0
 BUS_GAP = 2.0
 EDGE = 1.0
-
-# Signal met4 keeps this far from the vss met4 that fills the rest of the
-# cell, so every gap between columns carries a 1 um vss shield.
-CLEAR = 0.8
+STRAP_INSET = 0.3
+VIA_MARGIN = 0.5
+VIA_PITCH = 0.8
 
 WIDTH = COLUMNS * UNIT + (COLUMNS - 1) * GAP
 HEIGHT = RINGED_ROWS * UNIT + (RINGED_ROWS - 1) * GAP
-FRAME = db.DBox(-EDGE, -BUS_GAP - BUS, WIDTH + EDGE, HEIGHT + BUS_GAP + BUS)
+PLATE = db.DBox(-EDGE, -EDGE, WIDTH + EDGE, HEIGHT + EDGE)
+FRAME = db.DBox(-EDGE, -EDGE - BUS_GAP - BUS, WIDTH + EDGE, HEIGHT + EDGE + BUS_GAP + BUS)
 
 
 def unit_box(column, row):
     x = column * PITCH
     y = row * PITCH
     return db.DBox(x, y, x + UNIT, y + UNIT)
+
+
+def column_centre(column):
+    return column * PITCH + UNIT / 2
+
+
+def gap_centre(column):
+    """Centre of the gap on the left of a column."""
+    return column * PITCH - GAP / 2
+
+
+def row_gap_centre(row):
+    """Centre of the gap below a row, or of the margin for row 0."""
+    if row == 0:
+        return -EDGE / 2
+    if row == RINGED_ROWS:
+        return HEIGHT + EDGE / 2
+    return row * PITCH - GAP / 2
 
 
 def region(boxes):
@@ -51,41 +71,73 @@ def region(boxes):
     return result.merged()
 
 
-def via_grid(box, pitch, margin):
-    """Via3 boxes on a square grid centred in a box."""
+def line(low, high, pitch, margin):
+    """Via3 centres, pitch apart and centred between low and high."""
     size = kit.VIA3_SIZE
-    count = int((box.width() - 2 * margin - size) / pitch + 1e-6) + 1
-    offset = kit.snap((box.width() - (count - 1) * pitch - size) / 2)
-    return [db.DBox(box.left + offset + i * pitch, box.bottom + offset + j * pitch,
-                    box.left + offset + i * pitch + size, box.bottom + offset + j * pitch + size)
-            for i in range(count) for j in range(count)]
+    count = int((high - low - 2 * margin - size) / pitch + 1e-6) + 1
+    offset = kit.snap((high - low - (count - 1) * pitch) / 2)
+    return [low + offset + i * pitch for i in range(count)]
 
 
-def signal_shapes(letter):
-    """Top plates of one capacitor, their feeds through the dummy row and the bus."""
-    bottom = letter == "A"
-    shapes = []
-    for index, name in enumerate(PATTERN):
-        if name != letter:
-            continue
+def via(x, y):
+    half = kit.VIA3_SIZE / 2
+    return db.DBox(x - half, y - half, x + half, y + half)
+
+
+def strap_vias(column, row):
+    """Via3 grid under a strap, inside one unit's capm."""
+    centre = column_centre(column)
+    box = unit_box(column, row)
+    margin = kit.MET4_ENCLOSE_VIA3 + 0.1
+    return [via(x, y)
+            for x in line(centre - STRAP / 2, centre + STRAP / 2, VIA_PITCH, margin)
+            for y in line(box.bottom, box.top, VIA_PITCH, VIA_MARGIN)]
+
+
+def exits():
+    """Gap that each column feeds out through, next to a column of its own net or else next to the dummies."""
+    result = {}
+    for index, letter in enumerate(PATTERN):
         column = index + 1
-        low = unit_box(column, 1)
-        high = unit_box(column, ROWS)
-        shapes.append(db.DBox(low.left + PLATE_INSET, low.bottom + PLATE_INSET,
-                              high.right - PLATE_INSET, high.top - PLATE_INSET))
-        centre = low.center().x
-        if bottom:
-            shapes.append(db.DBox(centre - FEED / 2, -BUS_GAP, centre + FEED / 2, low.bottom + PLATE_INSET))
+        left = PATTERN[index - 1] if index > 0 else None
+        right = PATTERN[index + 1] if index + 1 < len(PATTERN) else None
+        if right == letter or (left != letter and right is None):
+            result[column] = column + 1
         else:
-            shapes.append(db.DBox(centre - FEED / 2, high.top - PLATE_INSET, centre + FEED / 2, HEIGHT + BUS_GAP))
+            result[column] = column
+    return result
 
-    # Both buses span the same columns, so that their wiring loads match
-    left = unit_box(1, 0).left + PLATE_INSET
-    right = unit_box(len(PATTERN), 0).right - PLATE_INSET
+
+def signal_shapes(letter, span):
+    """Straps over one capacitor's units, the jogs and feeds out of the array and the bus."""
+    bottom = letter == "A"
+    low = unit_box(1, 1).bottom + STRAP_INSET
+    high = unit_box(1, ROWS).top - STRAP_INSET
+    y = low if bottom else high - FEED
+    shapes = []
+    feeds = set()
+    for column, gap in exits().items():
+        if PATTERN[column - 1] != letter:
+            continue
+        centre = column_centre(column)
+        shapes.append(db.DBox(centre - STRAP / 2, low, centre + STRAP / 2, high))
+
+        # Jog over the end unit of the column to its feed gap
+        x = gap_centre(gap)
+        shapes.append(db.DBox(min(centre, x - FEED / 2), y, max(centre, x + FEED / 2), y + FEED))
+        feeds.add(x)
+
+    # Feeds down (or up) the gaps between the dummies, then the bus. The bus
+    # lies beyond the met3 plate, where it loads its net least.
+    for x in feeds:
+        if bottom:
+            shapes.append(db.DBox(x - FEED / 2, FRAME.bottom + BUS, x + FEED / 2, y + FEED))
+        else:
+            shapes.append(db.DBox(x - FEED / 2, y, x + FEED / 2, FRAME.top - BUS))
     if bottom:
-        shapes.append(db.DBox(left, -BUS_GAP - BUS, right, -BUS_GAP))
+        shapes.append(db.DBox(span[0], FRAME.bottom, span[1], FRAME.bottom + BUS))
     else:
-        shapes.append(db.DBox(left, HEIGHT + BUS_GAP, right, HEIGHT + BUS_GAP + BUS))
+        shapes.append(db.DBox(span[0], FRAME.top - BUS, span[1], FRAME.top))
     return shapes
 
 
@@ -97,51 +149,60 @@ def draw(cell):
 
     # Units, dummies included, on one met3 bottom plate
     units = [(column, row) for column in range(COLUMNS) for row in range(RINGED_ROWS)]
-    capm = region(unit_box(column, row) for column, row in units)
-    put(kit.CAPM, capm)
-    put(kit.MET3, region([FRAME]))
+    put(kit.CAPM, region(unit_box(column, row) for column, row in units))
+    put(kit.MET3, region([PLATE]))
 
-    # Top plates and their via3 arrays. Magic books every met4 plate over the
-    # met3 under its capm as 23 fF of wiring (84 aF/um2), which the capm top
-    # plate screens in silicon, so extracted C1 and C2 read about 4% high.
-    signals = {}
-    for letter, net in NETS.items():
-        signals[net] = signal_shapes(letter)
-        put(kit.MET4, region(signals[net]))
-    active = set()
-    for index, name in enumerate(PATTERN):
+    # Signal straps, one via3 grid on every unit of C1 and C2. Both buses
+    # span the same gaps, so that their wiring loads match.
+    gaps = [gap_centre(gap) for gap in exits().values()]
+    span = (min(gaps) - FEED / 2, max(gaps) + FEED / 2)
+    for letter in NETS:
+        put(kit.MET4, region(signal_shapes(letter, span)))
+    for index in range(len(PATTERN)):
         for row in range(1, ROWS + 1):
-            active.add((index + 1, row))
-            put(kit.VIA3, region(via_grid(unit_box(index + 1, row), VIA_PITCH, VIA_MARGIN)))
+            put(kit.VIA3, region(strap_vias(index + 1, row)))
 
-    # vss met4 fills what the signals leave, over the dummies and every gap
-    keep_out = region(box.enlarged(db.DVector(CLEAR, CLEAR)) for shapes in signals.values() for box in shapes)
-    vss = region([FRAME]) - keep_out
-    put(kit.MET4, vss)
-    inner = vss.sized(-round(kit.MET4_ENCLOSE_VIA3 / DBU))
+    # Dummy straps, out past the ring onto the plate margin
+    vss = []
+    vias = []
+    reach = EDGE / 2 + kit.VIA3_SIZE / 2 + kit.MET4_ENCLOSE_VIA3 + 0.1
+    for column in range(COLUMNS):
+        centre = column_centre(column)
+        last = RINGED_ROWS - 1
+        spans = [(0, last)] if column in (0, COLUMNS - 1) else [(0, 0), (last, last)]
+        for low, high in spans:
+            for row in range(low, high + 1):
+                vias += strap_vias(column, row)
+            bottom = unit_box(column, low).bottom + STRAP_INSET
+            top = unit_box(column, high).top - STRAP_INSET
+            if low == 0:
+                bottom = -reach
+                vias.append(via(centre, row_gap_centre(0)))
+            if high == last:
+                top = HEIGHT + reach
+                vias.append(via(centre, row_gap_centre(RINGED_ROWS)))
+            vias += [via(centre, row_gap_centre(row)) for row in range(low + 1, high + 1)]
+            vss.append(db.DBox(centre - STRAP / 2, bottom, centre + STRAP / 2, top))
 
-    # vss via3 onto the dummy top plates, then down to met3 along every gap
-    dummies = [unit for unit in units if unit not in active]
-    on_dummies = region(box for column, row in dummies
-                        for box in via_grid(unit_box(column, row), VIA_PITCH, VIA_MARGIN))
-    put(kit.VIA3, on_dummies.inside(inner))
-    clear_of_capm = capm.sized(round((kit.CAPM_TO_VIA3 + 0.05) / DBU))
-    half = kit.VIA3_SIZE / 2
-    lines = [-EDGE / 2] + [column * PITCH + UNIT + GAP / 2 for column in range(COLUMNS - 1)] + [WIDTH + EDGE / 2]
-    steps = int(FRAME.height() / VIA_PITCH)
-    in_gaps = []
-    for x in lines:
-        for step in range(steps):
-            y = FRAME.bottom + (step + 0.5) * VIA_PITCH
-            in_gaps.append(db.DBox(x - half, y - half, x + half, y + half))
-    put(kit.VIA3, region(in_gaps).inside(inner).not_interacting(clear_of_capm))
+    # vss shields in the gaps between C1 and C2 columns, tied to the plate
+    for index in range(len(PATTERN) - 1):
+        if PATTERN[index] == PATTERN[index + 1]:
+            continue
+        x = gap_centre(index + 2)
+        vss.append(db.DBox(x - SHIELD / 2, PLATE.bottom, x + SHIELD / 2, PLATE.top))
+        vias += [via(x, y) for y in line(PLATE.bottom, PLATE.top, VIA_PITCH * 2, 0.2)]
+
+    # vss port tab from the left dummy strap to the cell's edge
+    middle = row_gap_centre(RINGED_ROWS // 2)
+    vss.append(db.DBox(PLATE.left, middle - 1, column_centre(0), middle + 1))
+    put(kit.MET4, region(vss))
+    put(kit.VIA3, region(vias))
 
     # Ports on met4 at the cell's edges
     centre = WIDTH / 2
     kit.label(cell, kit.MET4, "bpi", centre - 1, FRAME.bottom, centre + 1, FRAME.bottom + BUS)
     kit.label(cell, kit.MET4, "lpc", centre - 1, FRAME.top - BUS, centre + 1, FRAME.top)
-    middle = HEIGHT / 2
-    kit.label(cell, kit.MET4, "vss", FRAME.left, middle - 1, FRAME.left + EDGE, middle + 1)
+    kit.label(cell, kit.MET4, "vss", PLATE.left, middle - 1, PLATE.left + EDGE, middle + 1)
 
     kit.rect(cell, kit.BOUNDARY, FRAME.left, FRAME.bottom, FRAME.right, FRAME.top)
 
