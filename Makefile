@@ -40,7 +40,7 @@ crossings: venv
 	CROSSINGS_CORES=$(CROSSINGS_CORES) PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PYTHON) -m gable.crossings
 
 # drawn cells, each built by its own klayout.db script, e.g. make layout LAYOUT_CELLS=r1_ladder
-LAYOUT_CELLS := r1_ladder ddccta
+LAYOUT_CELLS := r1_ladder ddccta bias
 PYTHON_EXE ?= python3
 
 .PHONY: layout pictures
@@ -49,6 +49,9 @@ layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.py layout/kit.py
 	$(PYTHON_EXE) $< $@
+
+# the bias cell draws with the DDCCTA's row helpers
+build/layout/bias.gds: layout/ddccta.py
 
 pictures: $(LAYOUT_CELLS:%=doc/layout_%.png)
 
