@@ -330,3 +330,35 @@ Model THD 40% low at ff_hot
    runs scratch compiles of the tone bench's model; none is kept. The fits at
    the filter's own f0, with harmonics in the decks' inputs, are what remain
    to be tried, and the row stays on the pending list.
+
+Bias cell and capacitor array
+-----------------------------
+
+These were met while the bias cell and the C1 and C2 array were drawn. The
+runs that showed them were ``signoff run`` of each cell's own configuration
+on work in progress, which is not kept.
+
+Capacitor array over 5% high
+   The first array had wide met4 plates over whole columns, and its feeds
+   crossed the dummy row. Magic counts met4 over capm as wiring to the met3
+   below, and the feeds really did lie over other units, so C1 extracted at
+   10.264 pF against 9.688 pF in the schematic. Each unit now carries a 2 um
+   met4 strap over its own plate with via3 along it, the feeds run in the
+   gaps between the dummies, and the buses lie beyond the met3 plate. C1
+   extracts at 9.827 pF and C2 at 9.821 pF (+1.4%). Straps of 3 and 4 um gave
+   +1.7% and +1.9%.
+
+DAC rows out of latch-up reach
+   The gm1 DAC rows are 77 um long and had substrate taps only on the ring,
+   so Magic's LU.2 rule failed on every row. Each row now has an li-only
+   p-tap strip under it, 0.25 um clear of its gate contacts.
+
+Supply tracks too close to their neighbours
+   The DDCCTA's row helpers draw the vss and vdd tracks 0.6 um wide, and at a
+   0.6 um track pitch the next track came under the met2 spacing. The bias
+   cell's track levels now leave the extra width beside each supply track.
+
+RPM narrower than its rule
+   Each resistor had its own RPM box, under the 1.27 um minimum width and
+   closer than 0.84 um to the other. One 1.27 um RPM and PSDM box now covers
+   both Rref and Rncas.

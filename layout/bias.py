@@ -1,23 +1,4 @@
 # Bias cell with the gm1 tail DAC (spice/bias.spice)
-#
-# The gm1 DAC units sit in one common-centroid array of seven rows, and every
-# row ends in a dummy finger on the same diffusion. Magic extracts no
-# length-of-diffusion stress, so a unit next to a diffusion end would simulate
-# like any other once extracted, while in silicon it runs a different Vth; a
-# dummy on an island of its own would not change that. In the kit's model a
-# unit at 0.37 uA runs about 3% low 0.29 um from the diffusion end, 1% low
-# behind one 4 um dummy and 0.5% behind two, against a unit in the middle of a
-# row. One dummy is drawn, and the row ends hold diode and fixed units only,
-# whose error moves every code alike and leaves the steps alone.
-#
-# A dummy repeats the net of the row's end strip and has its gate tied to that
-# strip, so it is off and LVS drops it as shorted. The two mirrors end in two
-# dummies each, the cascodes, switches and power-down devices in none.
-#
-# Wiring: met1 strips rise from each diffusion strip to its net's met2 track
-# above the row, gates are joined by met1 bars below it, and met3 risers join
-# the rows. Every net has a track level of its own in a row, so tracks of
-# different nets never meet.
 
 import os
 import sys
@@ -45,6 +26,15 @@ SUPPLY_CURRENT = 0.1
 VIA1_RATING = 0.29
 VIA2_RATING = 0.48
 
+# Every DAC row ends in a dummy finger on the same diffusion. Magic extracts no
+# length-of-diffusion stress, so an end unit simulates like any other once
+# extracted, while in silicon it runs about 3% low 0.29 um from the diffusion
+# end (1% behind one 4 um dummy, in the kit's model at 0.37 uA). A dummy on an
+# island of its own would not help. The row ends hold diode and fixed units
+# only, whose residual error moves every code alike and leaves the steps alone.
+# A dummy takes the net of the row's end strip on its gate, so it is off and
+# LVS drops it as shorted.
+#
 # gm1 DAC: units of w=0.5 l=4, seven rows, bottom row first. Letters of a
 # pair of units around one drain: 0 to 4 for the bits, D for diodes and F for
 # the fixed part; d and f are the single diode and fixed units at the ends of
