@@ -29,7 +29,7 @@ def pyplot():
 
 def netlists(cells):
     if cells == runs.DRAWN_CELLS:
-        return "DDCCTA and R1 ladder extracted, bias cell and top level schematic"
+        return "DDCCTA, R1 ladder, bias cell and capacitor array extracted, top level schematic"
     if not cells:
         return "schematic"
     return f"{', '.join(sorted(cells))} extracted, the rest schematic"
@@ -248,8 +248,8 @@ def steps_text(params_path, corner="tt"):
     return (f"At {corner}, R1 is about {steps['r1_kohm']:.2f} + {steps['r1_step_kohm']:.3f} x r1_code "
             f"kOhm and the U1 TA tail about {steps['tail_ua']:.2f} + {steps['tail_step_ua']:.3f} x "
             "gm1_code uA, from the block decks that gave the trim bench its model parameters "
-            "at 27 C (R1 on the extracted ladder, the tail through the bias schematic and the "
-            "extracted DDCCTA).\n")
+            "at 27 C (R1 on the extracted ladder, the tail through the extracted bias cell and "
+            "DDCCTA).\n")
 
 
 def noise_table(values, corners):

@@ -45,7 +45,8 @@ def data_text(results):
 
 def netlist_words(cells):
     if cells == runs.DRAWN_CELLS:
-        return "the DDCCTA and the R1 ladder extracted from their layouts, the bias cell and top level from the schematic"
+        return ("the DDCCTA, the R1 ladder, the bias cell and the capacitor array extracted from their "
+                "layouts, the top level from the schematic")
     if not cells:
         return "every cell from the schematic"
     return f"{', '.join(sorted(cells))} extracted, the rest from the schematic"

@@ -21,7 +21,7 @@ TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", 
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 THD_COLUMNS = ["amplitude_mv", "thd_bp_pct", "thd_lp_pct"]
 LINEARITY_COLUMNS = ["corner", "amplitude_mv", "thd_bp_pct", "thd_lp_pct", "model_thd_bp_pct", "model_thd_lp_pct"]
-DRAWN_CELLS = {"ddccta", "r1_ladder"}
+DRAWN_CELLS = {"ddccta", "r1_ladder", "bias", "cap_array"}
 
 
 class RunError(Exception):

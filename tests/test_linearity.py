@@ -9,7 +9,8 @@ for number, peak in enumerate(linearity.PEAKS_MV, start=1):
     FIGURES[f"thd_lp_{peak}mv_pct"] = 0.2 * number
     FIGURES[f"model_thd_lp_{peak}mv_pct"] = 0.19 * number
 
-CELLS = "* The cells of bench tone\n* ddccta, extracted by Magic\n* r1_ladder, extracted by Magic\n"
+CELLS = ("* The cells of bench tone\n* ddccta, extracted by Magic\n* r1_ladder, extracted by Magic\n"
+         "* bias, extracted by Magic\n* cap_array, extracted by Magic\n")
 
 
 def place(run, corner, figures, cells=CELLS):

@@ -117,7 +117,7 @@ def test_wake_without_table_fails(run_copy):
 # netlists of a run
 
 def test_extracted_cells():
-    assert runs.extracted_cells(os.path.join(RUN, "spec", "trim", "tt")) == {"ddccta", "r1_ladder"}
+    assert runs.extracted_cells(os.path.join(RUN, "spec", "trim", "tt")) == {"ddccta", "r1_ladder", "bias", "cap_array"}
 
 
 # spec table and values

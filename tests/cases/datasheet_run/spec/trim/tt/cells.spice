@@ -5,6 +5,9 @@
 * r1_ladder, extracted by Magic
 .subckt r1_ladder a b
 .ends
-* bias
+* bias, extracted by Magic
 .subckt bias a b
+.ends
+* cap_array, extracted by Magic
+.subckt cap_array a b
 .ends
