@@ -364,6 +364,18 @@ Capacitor array over 5% high
    extracts at 9.827 pF and C2 at 9.821 pF (+1.4%). Straps of 3 and 4 um gave
    +1.7% and +1.9%.
 
+Stopband floor missed once both cells were extracted
+   With the bias cell and the array extracted, the clean-clone CI of commit
+   bac95e9 read the stopband floor at -36.91 dB at fs_hot_low against
+   -37 dB (it was -37.07 dB on the schematic cells). At mid codes f0 is only
+   1.14 MHz there, and an ideal bandpass of that f0 and Q is already at
+   -37.5 dB at 16 kHz, so every percent of f0 counts. The array's wiring had
+   put C1 and C2 1.4% above their design value. The units are now 17.13 um
+   instead of 17.25 um, so the extracted C1 and C2 come to 9.69 pF, and the
+   floor reads -37.02 dB at fs_hot_low (``signoff sim`` of the ac bench on
+   that work). The margin is small, and a larger TA DC gain is what would
+   widen it.
+
 DAC rows out of latch-up reach
    The gm1 DAC rows are 77 um long and had substrate taps only on the ring,
    so Magic's LU.2 rule failed on every row. Each row now has an li-only

@@ -8,7 +8,7 @@ import klayout.db as db
 import kit
 
 DBU = 0.001
-UNIT = 17.25
+UNIT = 17.13
 GAP = 2.0
 PITCH = UNIT + GAP
 
