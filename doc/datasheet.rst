@@ -4,23 +4,22 @@ gable-biquad datasheet
 .. make datasheet reads these names for the plot footnotes, so change them
    together with the RUN and NOISE_RUN folders it is given.
 
-.. |run| replace:: CI sign-off run of commit e90d1a0
-.. |noise run| replace:: CI sign-off run of commit e90d1a0
-.. |model run| replace:: real-number model on the tt parameters and codes of the tone bench in the CI sign-off run of commit e90d1a0
+.. |run| replace:: CI sign-off run of commit c05a567
+.. |noise run| replace:: CI sign-off run of commit c05a567
+.. |model run| replace:: real-number model on the tt parameters and codes of the tone bench in the CI sign-off run of commit c05a567
 .. |linearity run| replace:: make linearity run of commit 3fa6d00 (linearity record)
 
 gable-biquad is a second-order bandpass filter for the receive path of an
 ultrasonic flow meter, made as a hard macro for SKY130. It is centred at 1.6 MHz with a Q of
 1, and each part is trimmed to its centre frequency through two static code
 words. Between bursts the meter raises ``pd``, the macro draws a few tens of
-nanoamps, and it is back in band less than 2 us after ``pd`` falls.
+nanoamps, and it is back in band about 2 us after ``pd`` falls.
 
 Unless a section names another source, every figure, plot and table below
-comes from the |run|. In that run the three DDCCTA cells and the R1 ladder are
-simulated from the netlists that Magic extracted from their layouts
-(capacitance only). The bias cell, C1, C2 and the wiring of the top level are
-still schematic, with estimated wire loads, which is why sign-off labels these
-rows "on the schematic". The tables and plots are generated from the run's
+comes from the |run|. In that run the three DDCCTA cells, the R1 ladder, the
+bias cell and the C1 and C2 array are simulated from the netlists that Magic
+extracted from their layouts (capacitance only). Only the wiring between the
+cells is still an estimated wire load of the top-level schematic. The tables and plots are generated from the run's
 folders by ``make datasheet`` (gable/datasheet.py), and each plot names its run
 in its footnote.
 
@@ -58,7 +57,7 @@ The transfer functions follow from the two integrators:
 * BW = 1 / (R1 C1)
 * Q = sqrt(gm1 R1 C1 / C2)
 
-C1 and C2 are 16 MIM units of 0.61 pF each. Because BW depends on R1 alone,
+C1 and C2 are 16 MIM units each, 9.69 pF with their wiring. Because BW depends on R1 alone,
 the trim sets R1 first and then gm1. f0 is defined as the frequency at
 which v(bp)/v(in) crosses 0 degrees at the pins, so the lag of the output
 follower is part of it.
@@ -129,9 +128,9 @@ Min and Max are taken over the five corners, and also over both supply ends
 or the ten fixed-seed mismatch samples at tt where a row has them. Typ is the
 tt figure. Where a row has several tt figures (both supply ends, or the
 mismatch samples) Typ is their mean, and where it is judged at another corner
-alone Typ is left blank. "Extracted cells" means the DDCCTA and the R1 ladder
-from their extracted netlists with the rest on the schematic, as described
-above. The limits are the specification's, except for the two gain-margin
+alone Typ is left blank. "Extracted cells" means the DDCCTA, the R1 ladder,
+the bias cell and the capacitor array from their extracted netlists, with the
+top level on the schematic, as described above. The limits are the specification's, except for the two gain-margin
 rows, the register-to-register slack, the model's wake-up and THD rows, and
 the rows for the current into iref asleep, THD at 200 mV, the bp offset and
 the stopband floor, which the project added. Stretch rows gate nothing.
@@ -151,7 +150,7 @@ supply, is shown below. The corners differ mainly above 5 MHz.
 
 .. image:: plots/response.png
 
-At a fixed trim, f0 rises by 11 to 12% at -40 C and falls by 12 to 14% at
+At a fixed trim, f0 rises by 12 to 13% at -40 C and falls by 12 to 14% at
 125 C. The drift meets the 15% limit but not the 8% stretch goal.
 
 .. image:: plots/f0_temperature.png
@@ -278,24 +277,24 @@ Power-down
 While ``pd`` is high the bias and the supply header of every DDCCTA are off,
 and the supply current is the one in the "Supply current in power-down" row.
 bp and lp do not float. The sleeping followers pull each pin to where their
-output current is zero: bp rests at 1.23 V at tt, 1.20 V at ss_cold, 1.44 V
-at ff_hot, 1.26 V at ff_hot_low and 1.29 V at fs_hot_low, and lp 5 to 29 mV
+output current is zero: bp rests at 1.23 V at tt, 1.22 V at ss_cold, 1.44 V
+at ff_hot, 1.26 V at ff_hot_low and 1.29 V at fs_hot_low, and lp 4 to 28 mV
 below bp (``sleep_bp_v`` and ``sleep_lp_v`` of the ``supply`` bench, 10 us
 into the sleep, in the |run|). A
 receiver that reads bp or lp asleep must allow for that level. Asleep the
 macro opens its reference path, so the chip's reference sees an open pin: at
-most 0.6 pA flows into iref (row "Current into or out of iref asleep").
+most 1.2 pA flows into iref (row "Current into or out of iref asleep").
 
 After ``pd`` falls, lp is within 2 mV of its final value in
 the time of the "Power-down release" row. That bench releases ``pd`` with a
 1 ns edge after a sleep that has left bpi and lpi at either rail, tries all
 four combinations and reports the slowest, so the row covers a long sleep at
-125 C. In the slowest start bp settles within 1.76 to 2.08 us, after lp at
+125 C. In the slowest start bp settles within 1.60 to 2.10 us, after lp at
 four corners (``wake_bp_us`` of the |run|). Right after release bp swings up
-to 0.95 V away from its final level (``bp_peak_mv``, same run): below it at
+to 0.96 V away from its final level (``bp_peak_mv``, same run): below it at
 four corners, where the
-filter rings from bpi and lpi at the rails, and 0.94 V above it at ff_hot,
-to about 1.94 V, because U2's output stage comes up before its sink. A receiver should ignore bp for
+filter rings from bpi and lpi at the rails, and 0.96 V above it at ff_hot,
+to about 1.96 V, because U2's output stage comes up before its sink. A receiver should ignore bp for
 the first 2 us after release. The plot shows the four starts at tt.
 
 .. image:: plots/wake.png
@@ -311,8 +310,8 @@ Output noise is taken from an ngspice .noise analysis of bp against the in
 source, at mid trim codes (r1 8, gm1 16) with the 1 kOhm source resistor in
 the circuit (the noise bench, rows "Output noise density at bp" and "Output
 noise at bp from 0.8 to 3.2 MHz", printed only). The figures in this section
-come from the |noise run|, with the DDCCTA cells and the R1 ladder extracted
-and the bias cell and top level on the schematic. The specification sets no
+come from the |noise run|, with every cell extracted and the top level on the
+schematic. The specification sets no
 noise limit.
 
 .. include:: plots/noise.rst
@@ -335,15 +334,15 @@ the input amplitude at f0 and 27 C. The lines come from the |model run|, and
 the points from the transistors at the same codes, with the DDCCTA and R1
 ladder extracted, in the |linearity run|, on the circuits before the review
 repairs. After them, at each corner's own f0 and temperature, bp's THD at
-200 mV is 0.71% at tt, 0.97% at ss_cold, 0.81% at ff_hot, 1.15% at ff_hot_low
-and 1.24% at fs_hot_low, so the row "Bandpass THD at f0, 200 mV peak" is not
-met at 1.62 V and 125 C. lp carries 0.49 to 0.89% THD at 100 mV and 1.47 to
-2.76% at 200 mV (``lp_thd_pct`` and ``lp_thd_200_pct`` of the ``tone`` bench,
-``signoff sim`` at the five corners on commit 76d98a7).
+200 mV is 0.65% at tt, 0.84% at ss_cold, 0.81% at ff_hot, 1.14% at ff_hot_low
+and 1.29% at fs_hot_low (in the |run|), so the row "Bandpass THD at f0, 200 mV peak" is not
+met at 1.62 V and 125 C. lp carries 0.47 to 0.82% THD at 100 mV and 1.52 to
+2.60% at 200 mV (``lp_thd_pct`` and ``lp_thd_200_pct`` of the ``tone`` bench,
+same run).
 
 The model carries a second-order term for each block (see the model notes,
-Distortion). In the |run| it reads between 12% below and 2% above the
-transistors at 100 mV at four corners, and 40% below at ff_hot, where the
+Distortion). In the |run| it reads between 16% and 2% below the
+transistors at 100 mV at four corners, and 39% below at ff_hot, where the
 row model_thd is not met: the second harmonic of U1's TA, driven on one
 side, is not in the model (design failures notes, Review repairs). In the
 |linearity run| it stays within 4% at 200 mV at tt and follows lp up to
@@ -357,10 +356,10 @@ at fs_hot_low).
 Layout
 ------
 
-The DDCCTA and the R1 ladder are drawn. In their own sign-off configurations
-of the same CI run both are clean in Magic and KLayout DRC and match their
-schematics in Netgen LVS. The top level is not drawn yet, so the
-macro's outline and pin placement are not fixed.
+The DDCCTA, the R1 ladder, the bias cell and the C1 and C2 array are drawn. In
+their own sign-off configurations of the same CI run every one is clean in
+Magic and KLayout DRC and matches its schematic in Netgen LVS. The top level
+is not drawn yet, so the macro's outline and pin placement are not fixed.
 
 .. list-table::
    :header-rows: 1
@@ -374,6 +373,12 @@ macro's outline and pin placement are not fixed.
    * - r1_ladder
      - 112.1 x 26.6 um
      - 2978 um2
+   * - bias
+     - 87.1 x 61.1 um
+     - 5319 um2
+   * - cap_array (C1 and C2)
+     - 191.3 x 122.8 um
+     - 23488 um2
 
 The DDCCTA has its supply header and compensation MIM at the top, then the
 output and mirror PMOS row, the cascode row, the NMOS cascodes and buffers,
@@ -396,17 +401,39 @@ bit 0's switches adds about 3 ohm to their 29 ohm.
 
 .. image:: layout_r1_ladder.png
 
+The bias cell places the gm1 DAC's 112 units (w=0.5, l=4) in one array of
+seven rows of 16, with each bit's units point-symmetric about the array's
+centre and the diode units spread over every row. Every row ends in a dummy
+finger on the same diffusion, and only diode and fixed units sit at the row
+ends, so the residual end effect moves every code alike and leaves the steps
+alone. Its own sign-off row, the DAC step farthest from the mean step over
+the mean step, reads 0.9988 to 0.9995 over the five corners on the extracted cell
+(limit 0.5 to 1.5).
+
+.. image:: layout_bias.png
+
+C1 and C2 take whole columns of a 4 x 8 array of MIM units (A B B A A B B A)
+inside a ring of dummies, so that both centroids fall on the array's centre.
+The bottom plates form one met3 plate on vss, and each unit's top plate is
+reached through via3 by a 2 um met4 strap over that unit alone. Magic counts
+met4 over a MIM as wiring to its bottom plate, so the straps are narrow, and
+the units are 17.13 um square, so that C1 and C2 extract at 9.69 pF with the
+array's own wiring. C1 over C2 reads 1.0005 to 1.0007 over the five corners (limit 0.99 to 1.01), and the coupling from bpi
+to lpc is below 0.001 fF (limit 5 fF).
+
+.. image:: layout_cap_array.png
+
 Open items
 ----------
 
-* The top-level layout. Until it is drawn, the bias cell, C1, C2 and the
-  wiring are simulated from the schematic with estimated wire loads.
+* The top-level layout. Until it is drawn, the wiring between the cells is an
+  estimated wire load of the top-level schematic.
 * bp THD at 200 mV is above 1% at ff_hot_low and fs_hot_low (see
   Distortion).
 * The model's bp THD reads 40% low at ff_hot, outside its 30% row.
 * bp's swing to about 1.94 V right after release at ff_hot (see Power-down).
 * Over the mismatch samples the model's f0 is that of a typical part, up to
   6.9% from the sample's own, so the codes it finds are not the sample's.
-* lp's offset from vcm, which no row judges, spans -6.2 to +39.4 mV over the
-  ten tt samples (``lp_offset_mv`` of the ``ac`` bench, ``signoff sim`` with
-  ten samples on commit 76d98a7); bp's spans -2.2 to +3.7 mV.
+* lp's offset from vcm, which no row judges, spans -8.1 to +42.3 mV over the
+  ten tt samples (``lp_offset_mv`` of the ``ac`` bench in the |run|); bp's
+  spans -2.3 to +3.7 mV.

@@ -5,13 +5,13 @@ an ultrasonic flow meter, built as a hard macro on SKY130. It is centred at
 1.6 MHz with a Q of 1, takes its input through 1 kOhm at a 1.0 V common mode,
 drives 2 pF on each of its bandpass and lowpass pins, and runs from 1.62 to
 1.98 V over -40 to 125 C. Between bursts the meter pulls `pd` high, the macro
-draws nanoamps, and it is back within 2 mV of its lp level less than 2 us
+draws nanoamps, and it is back within 2 mV of its lp level about 2 us
 after release (see Results). Asleep the followers do not float their pins but
-pull them to where their output current is zero: bp rests at 1.20 to 1.44 V
-and lp 5 to 29 mV below it over the five corners, and the reference path is
-open, so at most 0.6 pA flows into iref (transistors, extracted DDCCTA and
-ladder, bias schematic: the supply bench in the CI sign-off run of commit
-e90d1a0).
+pull them to where their output current is zero: bp rests at 1.22 to 1.44 V
+and lp 4 to 28 mV below it over the five corners, and the reference path is
+open, so at most 1.2 pA flows into iref (transistors, extracted DDCCTA and
+ladder, bias cell and capacitor array: the supply bench in the CI sign-off
+run of commit c05a567).
 
 The filter is the DDCCTA universal biquad: three differential-difference
 current conveyors with transconductance amplifiers (DDCCTA), a grounded
@@ -51,7 +51,8 @@ v(bp)/v(in) crosses 0 degrees at the pins.
 | `ddccta` | spice/ddccta.spice | two nfet_01v8_lvt pairs, PMOS mirror, current-buffer compensation, class-A X and Z outputs with replica-biased cascodes, TA with long pairs, a cascoded load and its own inverting input pin, supply header |
 | `bias` | spice/bias.spice | low-voltage cascode mirror, 5-bit tail DAC, follower tails, pd inverter, power-down switches that open the reference path, fast charge |
 | `r1_ladder` | spice/r1_ladder.spice | 16 res_high_po units, lvt PMOS bypass switches at the vcm end |
-| `gable_biquad` | spice/gable_biquad.spice | U1 to U3, ladder, Rz, C1 and C2 (16 MIM units each), bias, wire loads |
+| `cap_array` | spice/cap_array.spice | C1 and C2, 16 MIM units of 17.13 x 17.13 um each, in one common-centroid array |
+| `gable_biquad` | spice/gable_biquad.spice | U1 to U3, ladder, Rz, the capacitor array, bias, wire loads |
 | `trim_ctrl` | rtl/trim_ctrl.sv | successive approximation of r1_code and gm1_code on the tester's flags, four-phase handshake with a minimum low time of flag_valid, a time-out and a range-end status |
 | `gable_biquad_model` | model/gable_biquad_model.sv | real-number model with the trim pins, sleep and wake, and second-order distortion, parameters from block decks |
 
@@ -75,106 +76,108 @@ doc/trim_controller.rst.
 ## Results
 
 The figures below are the spec table of the `signoff run` that CI made on commit
-e90d1a0 (2026-12-25) in a clean clone, which took 20 min 47 s on an 8-core
+c05a567 (2026-12-25) in a clean clone, which took 20 min 45 s on an 8-core
 machine. The models configuration ended SIGNOFF OPEN, because two own rows
 are missed and stay on the pending list (bp THD at 200 mV at 1.62 V and
-125 C, and the model's THD at ff_hot), and the two drawn cells ended SIGNOFF
-PASS. The three DDCCTA cells and the R1 ladder are simulated from the
-netlists that Magic extracted from their drawn layouts (capacitance only).
-The bias cell, C1, C2 and the wiring between the cells are still schematic,
-with the estimated wire loads of the top level, which is why signoff labels
-those rows "on the schematic". The logic and flow rows come from Icarus and
-the OpenROAD flow. The trim controller found these codes (r1, gm1) on the
-real-number model at 27 C, and the transistor figures are taken at them:
+125 C, and the model's THD at ff_hot), and the four drawn cells ended SIGNOFF
+PASS. The three DDCCTA cells, the R1 ladder, the bias cell and the C1 and C2
+array are simulated from the netlists that Magic extracted from their drawn
+layouts (capacitance only). Only the wiring between the cells is still an
+estimated wire load of the top-level schematic. The logic and flow rows come
+from Icarus and the OpenROAD flow. The trim controller found these codes
+(r1, gm1) on the real-number model at 27 C, and the transistor figures are
+taken at them:
 
 | Corner | Process, vdd, temperature, R and C | 1.62 V | 1.98 V |
 |---|---|---|---|
-| tt | tt, 1.8 V, 27 C | 6, 15 | 6, 13 |
-| ss_cold | ss, 1.62 V, -40 C, high | 2, 21 | 2, 19 |
-| ff_hot | ff, 1.98 V, 125 C, low | 12, 9 | 12, 9 |
-| ff_hot_low | ff, 1.62 V, 125 C, low | 12, 9 | 12, 9 |
-| fs_hot_low | fs, 1.62 V, 125 C, high | 3, 24 | 3, 22 |
+| tt | tt, 1.8 V, 27 C | 7, 16 | 7, 15 |
+| ss_cold | ss, 1.62 V, -40 C, high | 3, 24 | 3, 22 |
+| ff_hot | ff, 1.98 V, 125 C, low | 13, 11 | 12, 9 |
+| ff_hot_low | ff, 1.62 V, 125 C, low | 13, 11 | 12, 9 |
+| fs_hot_low | fs, 1.62 V, 125 C, high | 3, 22 | 3, 21 |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| f0 after trim, at 27 C, both supply ends | at least 1.536, at most 1.664 | 1.6253 | MHz | ff_hot temp=27 vdd=1.98 | 1.6054 | 1.6253 | met on the schematic |
-| Q after trim, at 27 C, both supply ends | at least 0.85, at most 1.15 | 0.9492 |  | ss_cold temp=27 vdd=1.62 | 0.9492 | 1.0175 | met on the schematic |
-| Q after trim, at 27 C, fixed-seed mismatch | at least 0.85, at most 1.15 | 1.0244 |  | tt sample 2 | 0.9816 | 1.0244 | met on the schematic |
-| f0 drift from -40 to 125 C at the 27 C trim | at most 15 | 13.757 | % | fs_hot_low | 11.852 | 13.757 | met on the schematic |
-| f0 drift from -40 to 125 C, stretch | at most 8 | 13.757 | % | fs_hot_low | 11.852 | 13.757 | missed on the schematic (stretch) |
-| Bandpass THD at f0, 100 mV peak input | at most 2 | 0.4655 | % | fs_hot_low | 0.2793 | 0.4655 | met on the schematic |
-| Bandpass THD at f0, 100 mV peak input, fixed-seed mismatch | at most 2 | 0.3345 | % | tt sample 6 | 0.2254 | 0.3345 | met on the schematic |
-| Bandpass THD at f0, stretch | at most 1 | 0.4655 | % | fs_hot_low | 0.2793 | 0.4655 | met on the schematic (stretch) |
-| Power-down release until lowpass DC is within 2 mV of final | at most 5 | 1.9955 | us | ff_hot | 1.6892 | 1.9955 | met on the schematic |
-| Supply current awake | at most 1000 | 815.71 | uA | tt | 815.71 | 815.71 | met on the schematic |
-| Supply current in power-down | at most 2 | 0.032123 | uA | ff_hot | 0.032123 | 0.032123 | met on the schematic |
-| Bandpass f0 at mid trim codes, typical corner | at least 1.44, at most 1.76 | 1.575 | MHz | tt | 1.575 | 1.575 | met on the schematic |
-| Bandpass gain at f0 over the larger of the gains at f0/10 and 10 f0, mid trim codes | at least 14 | 17.278 | dB | ss_cold | 17.278 | 18.518 | met on the schematic |
-| Phase margin of the gm1 DDCCTA X follower, loaded by R1 | at least 60 | 87.82 | deg | ff_hot_low | 87.82 | 93.67 | met on the schematic |
-| Phase margin of an output DDCCTA X follower, loaded by 2 pF | at least 60 | 69.42 | deg | ff_hot_low | 69.42 | 81.59 | met on the schematic |
-| Supply ramp end until lowpass DC is within 2 mV of final, power-down low | at most 10 | 1.8248 | us | ss_cold | 0.766 | 1.8248 | met on the schematic |
-| Model f0 against the transistors, at the codes that the model found | at most 2 | 1.536 | % | ff_hot temp=27 | 1.114 | 1.536 | met on the schematic |
+| f0 after trim, at 27 C, both supply ends | at least 1.536, at most 1.664 | 1.6253 | MHz | ff_hot temp=27 vdd=1.98 | 1.6079 | 1.6253 | met |
+| Q after trim, at 27 C, both supply ends | at least 0.85, at most 1.15 | 1.0374 |  | ff_hot temp=27 vdd=1.62 | 0.9747 | 1.0374 | met |
+| Q after trim, at 27 C, fixed-seed mismatch | at least 0.85, at most 1.15 | 0.9678 |  | tt sample 9 | 0.9678 | 1.0262 | met |
+| f0 drift from -40 to 125 C at the 27 C trim | at most 15 | 13.838 | % | fs_hot_low | 12.239 | 13.838 | met |
+| f0 drift from -40 to 125 C, stretch | at most 8 | 13.838 | % | fs_hot_low | 12.239 | 13.838 | missed (stretch) |
+| Bandpass THD at f0, 100 mV peak input | at most 2 | 0.473 | % | fs_hot_low | 0.2625 | 0.473 | met |
+| Bandpass THD at f0, 100 mV peak input, fixed-seed mismatch | at most 2 | 0.3354 | % | tt sample 6 | 0.2231 | 0.3354 | met |
+| Bandpass THD at f0, stretch | at most 1 | 0.473 | % | fs_hot_low | 0.2625 | 0.473 | met (stretch) |
+| Power-down release until lowpass DC is within 2 mV of final | at most 5 | 2.0079 | us | ff_hot | 1.5705 | 2.0079 | met |
+| Supply current awake | at most 1000 | 936.07 | uA | tt | 936.07 | 936.07 | met |
+| Supply current in power-down | at most 2 | 0.038437 | uA | ff_hot | 0.038437 | 0.038437 | met |
+| Bandpass f0 at mid trim codes, typical corner | at least 1.44, at most 1.76 | 1.5829 | MHz | tt | 1.5829 | 1.5829 | met |
+| Bandpass gain at f0 over the larger of the gains at f0/10 and 10 f0, mid trim codes | at least 14 | 16.101 | dB | ss_cold | 16.101 | 18.077 | met |
+| Phase margin of the gm1 DDCCTA X follower, loaded by R1 | at least 60 | 88.03 | deg | ff_hot_low | 88.03 | 92.68 | met |
+| Phase margin of an output DDCCTA X follower, loaded by 2 pF | at least 60 | 69.75 | deg | ff_hot_low | 69.75 | 79.65 | met |
+| Supply ramp end until lowpass DC is within 2 mV of final, power-down low | at most 10 | 1.7604 | us | ss_cold | 0.7664 | 1.7604 | met |
+| Model f0 against the transistors, at the codes that the model found | at most 2 | 1.536 | % | ff_hot temp=27 | 1.144 | 1.536 | met |
 | Self-checking trim controller bench, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Reset test in Icarus, outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Trim controller through the stock flow, routing and DRC violations | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Trim controller worst setup slack, slow and fast corners, 5% derate | at least 0 | 9.3926 | ns | tt | 9.3926 | 9.3926 | met |
 | Trim controller worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1544 | ns | tt | 0.1544 | 0.1544 | met |
-| Gain margin of the gm1 DDCCTA X follower, loaded by R1 | at least 10 | 12.64 | dB | ff_hot_low | 12.64 | 13.1 | met on the schematic |
-| Gain margin of an output DDCCTA X follower, loaded by 2 pF | at least 10 | 11.36 | dB | ff_hot | 11.36 | 12.32 | met on the schematic |
-| Output noise density at bp, 1.6 MHz, mid trim codes | no limit | 170.64 | nV/rtHz | tt | 155.24 | 188.5 | measured on the schematic (stretch) |
-| Output noise at bp from 0.8 to 3.2 MHz, mid trim codes | no limit | 213.7 | uV rms | tt | 192.5 | 246.69 | measured on the schematic (stretch) |
+| Gain margin of the gm1 DDCCTA X follower, loaded by R1 | at least 10 | 12.58 | dB | tt | 12.58 | 12.98 | met |
+| Gain margin of an output DDCCTA X follower, loaded by 2 pF | at least 10 | 11.42 | dB | ff_hot | 11.42 | 12.23 | met |
+| Output noise density at bp, 1.6 MHz, mid trim codes | no limit | 172.12 | nV/rtHz | tt | 161.4 | 188.78 | measured (stretch) |
+| Output noise at bp from 0.8 to 3.2 MHz, mid trim codes | no limit | 215.54 | uV rms | tt | 200.39 | 247.04 | measured (stretch) |
 | Trim controller worst register-to-register setup slack, slow and fast corners, 5% derate | at least 0 | 44.09 | ns | tt | 44.09 | 44.09 | met |
-| Model wake-up time against the transistors | at least -20, at most 20 | 11.143 | % | ss_cold | -5.426 | 11.143 | met on the schematic |
-| Model bandpass THD against the transistors, 100 mV peak at f0 | at least -30, at most 30 | -40.18 | % | ff_hot | -40.18 | 1.7 | missed on the schematic |
-| Current into or out of iref asleep, fed from a kit PMOS mirror on vdd | at least -0.05, at most 0.05 | 6.0286e-07 | uA | fs_hot_low | -3.4462e-11 | 6.0286e-07 | met on the schematic |
-| Bandpass THD at f0, 200 mV peak, trimmed codes | at most 1 | 1.2423 | % | fs_hot_low | 0.7071 | 1.2423 | missed on the schematic |
-| Bandpass output offset from vcm, fixed-seed mismatch | at least -10, at most 10 | 3.685 | mV | tt sample 1 | -2.177 | 3.685 | met on the schematic |
-| Bandpass gain at 16 kHz over the peak, mid trim codes | at most -37 | -37.071 | dB | fs_hot_low | -39.669 | -37.071 | met on the schematic |
+| Model wake-up time against the transistors | at least -20, at most 20 | 10.058 | % | fs_hot_low | -4.462 | 10.058 | met |
+| Model bandpass THD against the transistors, 100 mV peak at f0 | at least -30, at most 30 | -38.59 | % | ff_hot | -38.59 | -1.52 | missed |
+| Current into or out of iref asleep, fed from a kit PMOS mirror on vdd | at least -0.05, at most 0.05 | 1.2092e-06 | uA | fs_hot_low | -1.3798e-10 | 1.2092e-06 | met |
+| Bandpass THD at f0, 200 mV peak, trimmed codes | at most 1 | 1.2906 | % | fs_hot_low | 0.6503 | 1.2906 | missed |
+| Bandpass output offset from vcm, fixed-seed mismatch | at least -10, at most 10 | 3.6651 | mV | tt sample 1 | -2.3329 | 3.6651 | met |
+| Bandpass gain at 16 kHz over the peak, mid trim codes | at most -37 | -37.015 | dB | fs_hot_low | -39.705 | -37.015 | met |
 
-The model rows are judged at the five corners: f0 within 1.11 to 1.54%, bp
-THD at 100 mV 12% below to 2% above the transistors at four corners and 40%
-below at ff_hot (pending), and the wake-up time within -5.4 to +11.1%. Over
-the ten tt mismatch samples the model's f0 differs from the transistors' by
-0.18 to 6.89%, because the block decks that give the model its parameters
-draw their own mismatch, not that of the filter's cells, so f0 after trim
-spreads from 1.572 to 1.703 MHz there. No row judges that yet (see Open
-items). The noise rows have no limit and gate nothing.
+The model rows are judged at the five corners: f0 within 1.14 to 1.54%, bp
+THD at 100 mV 16% to 2% below the transistors at four corners and 39% below
+at ff_hot (pending), and the wake-up time within -4.5 to +10.1%. Over the ten
+tt mismatch samples the model's f0 differs from the transistors' by 0.07 to
+4.66%, because the block decks that give the model its parameters draw their
+own mismatch, not that of the filter's cells, so f0 after trim spreads from
+1.554 to 1.667 MHz there. No row judges that yet (see Open items). The noise
+rows have no limit and gate nothing.
 
 The own rows hold the gain margin of each X loop at 10 dB or more, the trim
 controller's register-to-register setup slack at zero or more, the model's
 wake-up time and THD within 20% and 30% of the transistors', and the four
 rows that the review of the signed-off filter asked for: the current into
-iref asleep (at most 0.6 pA against 0.05 uA), bp THD at 200 mV (0.71 to
-1.24% against 1%, missed at ff_hot_low and fs_hot_low), the bp offset over
-the ten tt samples (-2.18 to +3.68 mV against 10 mV) and the stopband floor
-(-37.1 dB at worst against -37 dB). The two drawn cells pass their own
-sign-off in the same CI run:
+iref asleep (at most 1.2 pA against 0.05 uA), bp THD at 200 mV (0.65 to
+1.29% against 1%, missed at ff_hot_low and fs_hot_low), the bp offset over
+the ten tt samples (-2.33 to +3.67 mV against 10 mV) and the stopband floor
+(-37.02 dB at worst, at fs_hot_low, against -37 dB). The drawn cells pass
+their own sign-off in the same CI run:
 
 | Cell | Size | DRC (Magic, KLayout) | LVS | Row on the extracted netlist, five corners |
 |---|---|---|---|---|
 | ddccta | 69.3 x 79.0 um | clean | match | Iz/Ix at 1.6 MHz 1.020 to 1.040 (limit 0.95 to 1.06) |
 | r1_ladder | 112.1 x 26.6 um | clean | match | code 15 over code 0, 2.33 to 2.37 (at least 1.67) |
+| bias | 87.1 x 61.1 um | clean | match | worst gm1 DAC step over the mean step, 0.9988 to 0.9995 (0.5 to 1.5) |
+| cap_array | 191.3 x 122.8 um | clean | match | C1 over C2, 1.0005 to 1.0007 (0.99 to 1.01), bpi to lpc coupling under 0.001 fF (at most 5 fF) |
 
 The planted faults are caught in that run: the nbias pull-down driven from
-`pdb` (bandpass_tt reads 0.0029 MHz), the gm1 DAC MSB drained to vss
-(bandpass_tt reads 1.195 MHz, because the mid code 16 then gives the tail of
-code 0), two pair drains swapped in the layout script (LVS) and the trim
-controller's flag sense inverted (797 failed checks in the logic bench). The
-faults took 54 s of the run. The DAC fault used to be caught by f0 after trim,
-which reran the trim bench at both supply ends of every corner and took
-12 minutes, so commit 1f00102 took 35 min 52 s.
+`pdb` (bandpass_tt reads 0.0027 MHz) and the gm1 DAC MSB drained to vss
+(bandpass_tt reads 1.200 MHz, because the mid code 16 then gives the tail of
+code 0), both drawn into the bias cell as well as its schematic, two pair
+drains swapped in the DDCCTA's layout script (LVS) and the trim controller's
+flag sense inverted (797 failed checks in the logic bench).
 
 The crossings that the five corners leave out, and the mismatch samples at
 ff_hot_low and fs_hot_low, are recorded in doc/crossings.rst (a `make
-crossings` run of commit 1f00102, whose circuits are those of the run
-above). Every locked row there holds except the 8% drift stretch goal. bp THD
-at 200 mV reads above 1% at ss_cold_rc_low (1.007%) and over the samples at
-ff_hot_low and fs_hot_low, and f0 after trim over the samples spreads as at
-tt, for the reason given above.
+crossings` run of commit 1f00102, with the DDCCTA and ladder extracted and
+the bias cell and capacitors on the schematic). Every locked row there holds
+except the 8% drift stretch goal. bp THD at 200 mV reads above 1% at
+ss_cold_rc_low (1.007%) and over the samples at ff_hot_low and fs_hot_low,
+and f0 after trim over the samples spreads as at tt, for the reason given
+above. It has not been rerun since the bias cell and the capacitor array were
+drawn.
 
 ## Layout
 
-Both drawn cells are built by short klayout.db scripts (`make layout`, GDS in
+Every drawn cell is built by a short klayout.db script (`make layout`, GDS in
 build/layout) and pictured by `make pictures`.
 
 ![gm1 DDCCTA](doc/layout_ddccta.png)
@@ -196,6 +199,33 @@ The ladder's 16 res_high_po units sit in one row with a dummy at each end, and
 the lvt bypass switches sit at the b end in one n-well tied to b. Its t0 and b
 tracks are wide, so that little wiring resistance adds to bit 0's 29 ohm
 switches.
+
+![Bias cell](doc/layout_bias.png)
+
+The bias cell holds the gm1 DAC's 112 units (w=0.5, l=4) in one array of
+seven rows of 16. Each bit's units are placed point-symmetrically about the
+array's centre, with bit 0's pair on the centre itself, and the diode units
+are spread over every row. Every row ends in a dummy finger on the same
+diffusion, and only diode and fixed units sit at the row ends, so what is
+left of the end effect moves every code alike and not the steps. A p-tap
+strip runs under each row, because the rows are longer than the latch-up rule
+allows between taps. Above the array sit Rref and Rncas under one RPM box, the
+bit switches, the nbias mirror with the follower tails (AABBBBAA, two dummies
+at each end), the cascodes and the power-down devices, and at the top the
+n-well row with the lvt PMOS DAC feed (AABBBBAA), the reference switch, the pd
+inverter and the fast-charge load.
+
+![C1 and C2](doc/layout_cap_array.png)
+
+C1 and C2 take whole columns of a 4 x 8 array of MIM units in the order
+A B B A A B B A, so that both centroids fall on the array's centre, inside a
+ring of dummy units. The bottom plates form one met3 plate on vss. Each unit's
+top plate is contacted through via3 by a 2 um met4 strap over that unit alone,
+the feeds run in the gaps between the dummies to buses beyond the plate, and
+vss met4 shields run between the C1 and C2 columns. Magic counts met4 over a
+MIM as wiring to its bottom plate, so the straps are kept narrow. The array
+still adds about 140 fF to each capacitor, so the units are 17.13 um square
+and C1 and C2 extract at 9.69 pF.
 
 ## Running it
 
@@ -270,8 +300,8 @@ makes the target exit non-zero once the other cases are done.
 ## Open items
 
 signoff/pending lists what is not met or not built yet. The top level is not
-drawn, so the bias cell, C1, C2 and the wiring between the cells are still
-simulated from the schematic with estimated wire loads. The review of the
+drawn, so the wiring between the cells is still an estimated wire load of the
+top-level schematic. The review of the
 signed-off filter found faults that are now mended, each with a row that
 measures it (doc/design_review.rst), except these, which are on the list: bp
 THD at 200 mV stays above 1% at 1.62 V and 125 C after three attempts, the
