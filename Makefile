@@ -40,10 +40,11 @@ crossings: venv
 	CROSSINGS_CORES=$(CROSSINGS_CORES) PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PYTHON) -m gable.crossings
 
 # drawn cells, each built by its own klayout.db script, e.g. make layout LAYOUT_CELLS=r1_ladder
-LAYOUT_CELLS := r1_ladder ddccta bias cap_array
+MACRO_CELLS := r1_ladder ddccta bias cap_array
+LAYOUT_CELLS := $(MACRO_CELLS) gable_biquad
 PYTHON_EXE ?= python3
 
-.PHONY: layout pictures
+.PHONY: layout pictures lef
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
@@ -53,10 +54,24 @@ build/layout/%.gds: layout/%.py layout/kit.py
 # the bias cell draws with the DDCCTA's row helpers
 build/layout/bias.gds: layout/ddccta.py
 
+# the macro places the drawn cells as built
+build/layout/gable_biquad.gds: $(MACRO_CELLS:%=build/layout/%.gds)
+
 pictures: $(LAYOUT_CELLS:%=doc/layout_%.png)
 
 doc/layout_%.png: build/layout/%.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
+
+# LEF abstract of the macro, written by Magic from its GDS
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+lef: build/lef/gable_biquad.lef
+
+build/lef/%.lef: build/layout/%.gds layout/lef.tcl
+	mkdir -p $(@D)
+	rm -f $@
+	LEF_GDS=$< LEF_CELL=$* LEF_OUT=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl > $(@D)/$*.log 2>&1
+	test -s $@
 
 # bp and lp THD at 50 to 400 mV on the transistors and the model, at tt and
 # fs_hot_low, recorded in doc/linearity.rst; kept out of CI

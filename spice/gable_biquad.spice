@@ -25,15 +25,4 @@ XRz lpi lpc vss sky130_fd_pr__res_high_po_1p41 l=3 $ about 0.9 kOhm, 5 degrees o
 * C1 on bpi and C2 behind Rz, 16 MIM units each in one common-centroid array
 XC bpi lpc vss cap_array
 
-* estimated wiring between the cells, until the top level is drawn
-Cw_hp hp vss 40f
-Cw_bpi bpi vss 60f
-Cw_lpi lpi vss 60f
-Cw_bp bp vss 50f
-Cw_lp lp vss 50f
-Cw_in in vss 30f
-Cw_vcm vcm vss 150f
-Cw_nbias nbias vss 150f
-Cw_pdb pdb vss 60f
-Cw_tail1 tail1 vss 20f
 .ends gable_biquad

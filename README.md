@@ -51,7 +51,7 @@ v(bp)/v(in) crosses 0 degrees at the pins.
 | `ddccta` | spice/ddccta.spice | two nfet_01v8_lvt pairs, PMOS mirror, current-buffer compensation, class-A X and Z outputs with replica-biased cascodes, TA with long pairs, a cascoded load and its own inverting input pin, supply header |
 | `bias` | spice/bias.spice | low-voltage cascode mirror, 5-bit tail DAC, follower tails, pd inverter, power-down switches that open the reference path, fast charge |
 | `r1_ladder` | spice/r1_ladder.spice | 16 res_high_po units, lvt PMOS bypass switches at the vcm end |
-| `gable_biquad` | spice/gable_biquad.spice | U1 to U3, ladder, Rz, C1 and C2 (16 MIM units each), bias, wire loads |
+| `gable_biquad` | spice/gable_biquad.spice | U1 to U3, ladder, Rz, C1 and C2 (16 MIM units each), bias |
 | `trim_ctrl` | rtl/trim_ctrl.sv | successive approximation of r1_code and gm1_code on the tester's flags, four-phase handshake with a minimum low time of flag_valid, a time-out and a range-end status |
 | `gable_biquad_model` | model/gable_biquad_model.sv | real-number model with the trim pins, sleep and wake, and second-order distortion, parameters from block decks |
 
@@ -167,8 +167,8 @@ tone bench and the model gained its sleep, wake and distortion.
 
 ## Layout
 
-Both drawn cells are built by short klayout.db scripts (`make layout`, GDS in
-build/layout) and pictured by `make pictures`.
+The drawn cells and the macro are built by short klayout.db scripts (`make
+layout`, GDS in build/layout) and pictured by `make pictures`.
 
 ![gm1 DDCCTA](doc/layout_ddccta.png)
 
@@ -189,6 +189,31 @@ The ladder's 16 res_high_po units sit in one row with a dummy at each end, and
 the lvt bypass switches sit at the b end in one n-well tied to b. Its t0 and b
 tracks are wide, so that little wiring resistance adds to bit 0's 29 ohm
 switches.
+
+![gable-biquad macro](doc/layout_gable_biquad.png)
+
+The macro is 330.6 x 241.7 um. U2, U1 and U3 sit in a row at the top with the
+bias cell to their right, and the capacitor array and the R1 ladder sit below.
+The array is mirrored so that bpi faces up. Every wire between the cells runs
+in the channel between the two rows, one met3 track a net, and met4 stubs drop
+onto via stacks on the cells' own metal. bpi, lpi and hp stay in the channel
+under U1 with vcm between bpi and lpi, and the control lines leave by the
+other edges, so none runs beside an integrator. Rz stands in the gap between
+the array and the ladder, and lpc reaches it along a lane under the array. A
+met4 ring (vss outside, vdd inside, 3 um each) feeds every cell through
+straps whose widths and via arrays carry twice the cell's current at the
+ratings of the kit's technology LEF. signoff/macro.toml signs the macro off on
+its own, `make lef` writes its LEF abstract to build/lef, and
+xschem/gable_biquad.sym is its symbol.
+
+| Pins | Edge | Metal |
+|---|---|---|
+| vdd, vss | top | met3 tab, met4 ring |
+| in, vcm, bp | left | met3 |
+| lp | right | met3 |
+| pd, iref | top | met3 |
+| gm1_code0..4 | right | met1 |
+| r1_code0..3 | bottom | met2 |
 
 ## Running it
 
@@ -237,8 +262,8 @@ doc/trim_controller.rst.
 
 `make BENCH CORNER=C` runs any one bench (trim, tone, ac, wake, supply, startup,
 stability, ddccta_block, bias_block, ladder_block, noise) at any of the five corners,
-and `make signoff` runs the whole sign-off. CI (.ci/run) builds the layouts,
-runs the tests and then `signoff run` on each configuration in signoff/.
+and `make signoff` runs the whole sign-off. CI (.ci/run) builds the layouts
+and the macro's LEF, runs the tests and then `signoff run` on each configuration in signoff/.
 
 `make crossings` runs the trim, tone, wake and stability benches at the four
 crossings that the locked corners leave out, and the trim and tone benches' ten
@@ -262,9 +287,10 @@ makes the target exit non-zero once the other cases are done.
 
 ## Open items
 
-signoff/pending lists what is not met or not built yet. The top level is not
-drawn, so the bias cell, C1, C2 and the wiring between the cells are still
-simulated from the schematic with estimated wire loads. The review of the
+signoff/pending lists what is not met or not built yet. The top level is
+drawn and signs off on its own, but the models configuration does not list it
+yet, so its benches still simulate the top-level schematic, which has no
+wiring between the cells. The review of the
 signed-off filter found faults that are now mended, each with a row that
 measures it (doc/design_review.rst), except these, which are on the list: bp
 THD at 200 mV stays above 1% at 1.62 V and 125 C after three attempts, the
