@@ -1,5 +1,6 @@
 """Decks for the whole filter, built around the bench fixture."""
 import os
+import re
 
 FIXTURE = "benches/fixture.inc"
 TARGET_HZ = 1.6e6
@@ -32,6 +33,20 @@ def code_params(r1_code, gm1_code):
     return f".param {r1}\n.param {gm}\n"
 
 
+def fixture(netlist):
+    """The pin fixture, which brings the top-level schematic unless the cells hold the drawn macro."""
+    with open(netlist) as handle:
+        drawn = re.search(r"^\.subckt\s+gable_biquad\b", handle.read(), re.M | re.I)
+    if not drawn:
+        return f".include {FIXTURE}\n"
+    with open(FIXTURE) as handle:
+        lines = handle.readlines()
+    schematic = [line for line in lines if line.split()[:2] == [".include", "spice/gable_biquad.spice"]]
+    if len(schematic) != 1:
+        raise SystemExit(f"{FIXTURE}: no single include of the top-level schematic")
+    return "".join(line for line in lines if line not in schematic)
+
+
 def filter_deck(corner, title, temp, r1_code, gm1_code, sources, control):
     """A whole-filter deck at one temperature, with the given input and pd sources."""
     return (f"{title}\n"
@@ -39,7 +54,7 @@ def filter_deck(corner, title, temp, r1_code, gm1_code, sources, control):
             f".temp {temp}\n"
             f".include {corner.netlist}\n"
             + code_params(r1_code, gm1_code)
-            + f".include {FIXTURE}\n"
+            + fixture(corner.netlist)
             + sources.strip() + "\n"
             + ".control\n" + control.strip() + "\n.endc\n.end\n")
 

@@ -900,13 +900,12 @@ def extract(corner, temp, folder, codes=None, sleep=True):
 
     params.update(distortion(corner, temp, os.path.join(folder, "distortion"), params))
 
-    with open(corner.netlist) as handle:
-        text = handle.read()
+    # C1, C2 and Rz are read from the top-level schematic even where the bench has the
+    # drawn macro, whose flat netlist no longer names them. The wiring between the cells
+    # is then left out of the model (about 0.2% of f0 at tt).
     top = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "spice", "gable_biquad.spice")
-    if "subckt gable_biquad" not in text.lower():
-        with open(top) as handle:
-            text += handle.read()
-    loads = integrator_loads(text)
+    with open(top) as handle:
+        loads = integrator_loads(handle.read())
     value = {}
     units = sorted({u for load in loads.values() for u in load["units"]})
     if units:
