@@ -28,11 +28,17 @@ def pyplot():
 # provenance
 
 def netlists(cells):
-    if cells == runs.DRAWN_CELLS:
+    kind = runs.netlist_kind(cells)
+    if kind == "macro":
+        return "macro extracted"
+    if kind == "cells":
         return "DDCCTA, R1 ladder, bias cell and capacitor array extracted, top level schematic"
-    if not cells:
+    if kind == "schematic":
         return "schematic"
     return f"{', '.join(sorted(cells))} extracted, the rest schematic"
+
+
+ROW_NETLISTS = {"macro": "extracted macro", "cells": "extracted cells"}
 
 
 def folders_netlists(folders):
@@ -189,7 +195,7 @@ def row_source(run, row):
     cells = {frozenset(runs.extracted_cells(folder)) for folder in folders}
     if len(cells) != 1:
         raise runs.RunError(f"{bench_root}: runs mix netlists")
-    text = "extracted cells" if set(cells.pop()) == runs.DRAWN_CELLS else "schematic"
+    text = ROW_NETLISTS.get(runs.netlist_kind(set(cells.pop())), "schematic")
     return f"model against {text}" if model else text
 
 

@@ -44,6 +44,8 @@ def data_text(results):
 
 
 def netlist_words(cells):
+    if runs.MACRO in cells:
+        return "the macro extracted from its layout"
     if cells == runs.DRAWN_CELLS:
         return ("the DDCCTA, the R1 ladder, the bias cell and the capacitor array extracted from their "
                 "layouts, the top level from the schematic")

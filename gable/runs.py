@@ -22,6 +22,7 @@ VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 THD_COLUMNS = ["amplitude_mv", "thd_bp_pct", "thd_lp_pct"]
 LINEARITY_COLUMNS = ["corner", "amplitude_mv", "thd_bp_pct", "thd_lp_pct", "model_thd_bp_pct", "model_thd_lp_pct"]
 DRAWN_CELLS = {"ddccta", "r1_ladder", "bias", "cap_array"}
+MACRO = "gable_biquad"
 
 
 class RunError(Exception):
@@ -169,6 +170,15 @@ def extracted_cells(folder):
     text = read_text(os.path.join(folder, "cells.spice"))
     return {match.group(1) for line in text.splitlines()
             if (match := EXTRACTED.fullmatch(line.strip()))}
+
+
+def netlist_kind(cells):
+    """macro, cells (every drawn cell, top level schematic), schematic, or some."""
+    if MACRO in cells:
+        return "macro"
+    if cells == DRAWN_CELLS:
+        return "cells"
+    return "some" if cells else "schematic"
 
 
 def spec_table(run):

@@ -82,3 +82,15 @@ def test_trim_steps_need_every_code(tmp_path):
     path.write_text(text.replace("r1_ohm[15] 15165", "r1_ohm[15] 15k"))
     with pytest.raises(MeasureError):
         datasheet.trim_steps(str(path))
+
+
+def test_electrical_table_names_the_extracted_macro(tmp_path, monkeypatch):
+    import shutil
+    run = tmp_path / "run"
+    shutil.copytree(RUN, run)
+    for cells in run.glob("spec/*/*/cells.spice"):
+        cells.write_text(cells.read_text() + "* gable_biquad, extracted by Magic\n.subckt gable_biquad a b\n.ends\n")
+    monkeypatch.chdir(ROOT)
+    rows = runs.summarize(runs.spec_table(str(run)), runs.spec_values(str(run)), runs.config_rows(CONFIG))
+    text = datasheet.electrical_table(str(run), rows)
+    assert "- extracted macro" in text and "- extracted cells" not in text

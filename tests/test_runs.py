@@ -264,3 +264,11 @@ def test_linearity_without_the_corner_fails(tmp_path):
     path.write_text(LINEARITY)
     with pytest.raises(runs.RunError, match="no rows"):
         runs.read_linearity(str(path), "ss_cold")
+
+
+def test_netlist_kind_known_answers():
+    assert runs.netlist_kind({"gable_biquad"}) == "macro"
+    assert runs.netlist_kind(runs.DRAWN_CELLS | {"gable_biquad"}) == "macro"
+    assert runs.netlist_kind(set(runs.DRAWN_CELLS)) == "cells"
+    assert runs.netlist_kind({"ddccta", "r1_ladder"}) == "some"
+    assert runs.netlist_kind(set()) == "schematic"
