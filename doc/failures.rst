@@ -378,3 +378,16 @@ RPM narrower than its rule
    Each resistor had its own RPM box, under the 1.27 um minimum width and
    closer than 0.84 um to the other. One 1.27 um RPM and PSDM box now covers
    both Rref and Rncas.
+
+Top level
+---------
+
+These were met while the macro was drawn. The runs that showed them were
+``signoff run`` of the macro's own configuration on work in progress, which
+is not kept.
+
+pdb landing too close to the cell's own drop
+   The first pdb landing in each DDCCTA put a via1 and via2 stack on the pdb
+   bar, within 0.2 um of the cell's own via2 drop on the same net. KLayout
+   flagged m2.2 and via2.2, and Magic its met2 and via2 spacing, in every
+   DDCCTA. The landing now takes a via3 onto the cell's pdb met3 spine.
