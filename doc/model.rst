@@ -170,7 +170,9 @@ before it runs the model.
      - TA output current into C2 over its tail current, falling through zero
    * - ``c1_f``, ``c2_f``
      - F
-     - C1 and C2 with every load on bpi and lpi
+     - C1 and C2 from the extracted capacitor array, with U1's Z and O
+       output capacitance. The top level's wiring is left out, because the
+       extracted macro no longer names C1, C2 and Rz (about 0.2% of f0 at tt)
    * - ``rz_ohm``
      - Ohm
      - Rz, in series with C2 between lpi and C2's units
