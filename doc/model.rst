@@ -172,7 +172,10 @@ before it runs the model.
      - F
      - C1 and C2 from the extracted capacitor array, with U1's Z and O
        output capacitance. The top level's wiring is left out, because the
-       extracted macro no longer names C1, C2 and Rz (about 0.2% of f0 at tt)
+       extracted macro no longer names C1, C2 and Rz. It lowers f0 by about
+       0.2% at tt (the ac bench gave 1.567 MHz on the extracted macro and
+       1.571 MHz on the extracted cells without wiring, in exploratory
+       ``signoff sim`` runs at mid codes)
    * - ``rz_ohm``
      - Ohm
      - Rz, in series with C2 between lpi and C2's units
