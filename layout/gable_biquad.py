@@ -6,6 +6,7 @@ import sys
 
 import klayout.db as db
 
+import cap_array
 import kit
 from kit import snap
 
@@ -84,8 +85,8 @@ TRACK_FIRST = 136.5
 SIDE_PINS = {"in": "left", "vcm": "left", "bp": "left", "lp": "right"}
 
 # Capacitor array: outer edges of its bpi and lpc buses, and its met3 plate (vss)
-CAP_PORTS = {"bpi": (95.25, -5.0), "lpc": (95.25, 118.5)}
-CAP_PLATE = (-1.0, -1.0, 191.5, 114.5)
+CAP_PORTS = {"bpi": (cap_array.WIDTH / 2, cap_array.FRAME.bottom), "lpc": (cap_array.WIDTH / 2, cap_array.FRAME.top)}
+CAP_PLATE = (cap_array.PLATE.left, cap_array.PLATE.bottom, cap_array.PLATE.right, cap_array.PLATE.top)
 
 # Rz, res_high_po_1p41 l=3, upright in the gap between the array and the ladder
 RZ_WIDTH = 1.41
