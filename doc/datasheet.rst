@@ -4,9 +4,9 @@ gable-biquad datasheet
 .. make datasheet reads these names for the plot footnotes, so change them
    together with the RUN and NOISE_RUN folders it is given.
 
-.. |run| replace:: CI sign-off run of commit c05a567
-.. |noise run| replace:: CI sign-off run of commit c05a567
-.. |model run| replace:: real-number model on the tt parameters and codes of the tone bench in the CI sign-off run of commit c05a567
+.. |run| replace:: CI sign-off run of commit 87c8dfc
+.. |noise run| replace:: CI sign-off run of commit 87c8dfc
+.. |model run| replace:: real-number model on the tt parameters and codes of the tone bench in the CI sign-off run of commit 87c8dfc
 .. |linearity run| replace:: make linearity run of commit 3fa6d00 (linearity record)
 
 gable-biquad is a second-order bandpass filter for the receive path of an
@@ -16,11 +16,11 @@ words. Between bursts the meter raises ``pd``, the macro draws a few tens of
 nanoamps, and it is back in band about 2 us after ``pd`` falls.
 
 Unless a section names another source, every figure, plot and table below
-comes from the |run|. In that run the three DDCCTA cells, the R1 ladder, the
-bias cell and the C1 and C2 array are simulated from the netlists that Magic
-extracted from their layouts (capacitance only). Only the wiring between the
-cells is still an estimated wire load of the top-level schematic. The tables and plots are generated from the run's
-folders by ``make datasheet`` (gable/datasheet.py), and each plot names its run
+comes from the |run|. In that run the filter benches simulate the netlist
+that Magic extracted from the drawn macro (capacitance only), with every cell
+and the wiring between them, and the block decks that give the real-number
+model its parameters simulate the drawn cells' own extracted netlists. The
+tables and plots are generated from the run's folders by ``make datasheet`` (gable/datasheet.py), and each plot names its run
 in its footnote.
 
 Block diagram
@@ -128,9 +128,8 @@ Min and Max are taken over the five corners, and also over both supply ends
 or the ten fixed-seed mismatch samples at tt where a row has them. Typ is the
 tt figure. Where a row has several tt figures (both supply ends, or the
 mismatch samples) Typ is their mean, and where it is judged at another corner
-alone Typ is left blank. "Extracted cells" means the DDCCTA, the R1 ladder,
-the bias cell and the capacitor array from their extracted netlists, with the
-top level on the schematic, as described above. The limits are the specification's, except for the two gain-margin
+alone Typ is left blank. "Extracted macro" means the netlist extracted from
+the drawn macro, as described above. The limits are the specification's, except for the two gain-margin
 rows, the register-to-register slack, the model's wake-up and THD rows, and
 the rows for the current into iref asleep, THD at 200 mV, the bp offset and
 the stopband floor, which the project added. Stretch rows gate nothing.
@@ -277,8 +276,8 @@ Power-down
 While ``pd`` is high the bias and the supply header of every DDCCTA are off,
 and the supply current is the one in the "Supply current in power-down" row.
 bp and lp do not float. The sleeping followers pull each pin to where their
-output current is zero: bp rests at 1.23 V at tt, 1.22 V at ss_cold, 1.44 V
-at ff_hot, 1.26 V at ff_hot_low and 1.29 V at fs_hot_low, and lp 4 to 28 mV
+output current is zero: bp rests at 1.24 V at tt, 1.22 V at ss_cold, 1.44 V
+at ff_hot, 1.26 V at ff_hot_low and 1.29 V at fs_hot_low, and lp 3 to 27 mV
 below bp (``sleep_bp_v`` and ``sleep_lp_v`` of the ``supply`` bench, 10 us
 into the sleep, in the |run|). A
 receiver that reads bp or lp asleep must allow for that level. Asleep the
@@ -289,7 +288,7 @@ After ``pd`` falls, lp is within 2 mV of its final value in
 the time of the "Power-down release" row. That bench releases ``pd`` with a
 1 ns edge after a sleep that has left bpi and lpi at either rail, tries all
 four combinations and reports the slowest, so the row covers a long sleep at
-125 C. In the slowest start bp settles within 1.60 to 2.10 us, after lp at
+125 C. In the slowest start bp settles within 1.61 to 2.12 us, after lp at
 four corners (``wake_bp_us`` of the |run|). Right after release bp swings up
 to 0.96 V away from its final level (``bp_peak_mv``, same run): below it at
 four corners, where the
@@ -310,8 +309,7 @@ Output noise is taken from an ngspice .noise analysis of bp against the in
 source, at mid trim codes (r1 8, gm1 16) with the 1 kOhm source resistor in
 the circuit (the noise bench, rows "Output noise density at bp" and "Output
 noise at bp from 0.8 to 3.2 MHz", printed only). The figures in this section
-come from the |noise run|, with every cell extracted and the top level on the
-schematic. The specification sets no
+come from the |noise run|, on the extracted macro. The specification sets no
 noise limit.
 
 .. include:: plots/noise.rst
@@ -334,14 +332,14 @@ the input amplitude at f0 and 27 C. The lines come from the |model run|, and
 the points from the transistors at the same codes, with the DDCCTA and R1
 ladder extracted, in the |linearity run|, on the circuits before the review
 repairs. After them, at each corner's own f0 and temperature, bp's THD at
-200 mV is 0.65% at tt, 0.84% at ss_cold, 0.81% at ff_hot, 1.14% at ff_hot_low
-and 1.29% at fs_hot_low (in the |run|), so the row "Bandpass THD at f0, 200 mV peak" is not
-met at 1.62 V and 125 C. lp carries 0.47 to 0.82% THD at 100 mV and 1.52 to
-2.60% at 200 mV (``lp_thd_pct`` and ``lp_thd_200_pct`` of the ``tone`` bench,
+200 mV is 0.68% at tt, 0.87% at ss_cold, 0.79% at ff_hot, 1.15% at ff_hot_low
+and 1.30% at fs_hot_low (in the |run|), so the row "Bandpass THD at f0, 200 mV peak" is not
+met at 1.62 V and 125 C. lp carries 0.49 to 0.80% THD at 100 mV and 1.53 to
+2.54% at 200 mV (``lp_thd_pct`` and ``lp_thd_200_pct`` of the ``tone`` bench,
 same run).
 
 The model carries a second-order term for each block (see the model notes,
-Distortion). In the |run| it reads between 16% and 2% below the
+Distortion). In the |run| it reads between 18% and 2% below the
 transistors at 100 mV at four corners, and 39% below at ff_hot, where the
 row model_thd is not met: the second harmonic of U1's TA, driven on one
 side, is not in the model (design failures notes, Review repairs). In the
@@ -356,10 +354,9 @@ at fs_hot_low).
 Layout
 ------
 
-The DDCCTA, the R1 ladder, the bias cell and the C1 and C2 array are drawn. In
-their own sign-off configurations of the same CI run every one is clean in
-Magic and KLayout DRC and matches its schematic in Netgen LVS. The top level
-is not drawn yet, so the macro's outline and pin placement are not fixed.
+The macro and every cell in it are drawn. In their own sign-off
+configurations of the same CI run every one is clean in Magic and KLayout DRC
+and matches its schematic in Netgen LVS.
 
 .. list-table::
    :header-rows: 1
@@ -379,6 +376,9 @@ is not drawn yet, so the macro's outline and pin placement are not fixed.
    * - cap_array (C1 and C2)
      - 191.3 x 122.8 um
      - 23488 um2
+   * - gable_biquad (the macro)
+     - 330.6 x 241.7 um
+     - 79921 um2
 
 The DDCCTA has its supply header and compensation MIM at the top, then the
 output and mirror PMOS row, the cascode row, the NMOS cascodes and buffers,
@@ -423,17 +423,53 @@ to lpc is below 0.001 fF (limit 5 fF).
 
 .. image:: layout_cap_array.png
 
+The macro places U2, U1 and U3 in a row with the bias cell to their right,
+and the capacitor array, mirrored so that bpi faces up, with the R1 ladder
+below them. Every wire between the cells runs in the channel between the two
+rows, one met3 track a net, so bpi, lpi and hp stay short and under U1, with
+vcm between bpi and lpi, while the pd and code lines leave by the other edges.
+A met4 ring, vss outside and vdd inside, feeds every cell through straps and
+via arrays sized for twice the cell's current at the ratings of the kit's
+technology LEF. Its own sign-off row, the untrimmed f0 at mid codes on the
+extracted macro, reads 1.156 to 1.690 MHz over the five corners (limit 1.10 to
+1.80 MHz), and its LEF is checked against the GDS.
+
+.. image:: layout_gable_biquad.png
+
+.. list-table:: Views of the macro
+   :header-rows: 1
+
+   * - View
+     - File
+     - Made by
+   * - GDS
+     - build/layout/gable_biquad.gds
+     - ``make layout``
+   * - LEF abstract
+     - build/lef/gable_biquad.lef
+     - ``make lef``
+   * - Symbol
+     - xschem/gable_biquad.sym
+     - in the repository
+   * - SPICE netlist
+     - spice/gable_biquad.spice with the cells' files in spice/
+     - in the repository
+   * - Extracted netlist
+     - build/extracted/gable_biquad.spice
+     - ``signoff extract signoff/macro.toml gable_biquad``
+   * - Real-number model
+     - model/gable_biquad_model.sv, parameters from the trim bench's block decks
+     - ``make trim CORNER=C``
+
 Open items
 ----------
 
-* The top-level layout. Until it is drawn, the wiring between the cells is an
-  estimated wire load of the top-level schematic.
 * bp THD at 200 mV is above 1% at ff_hot_low and fs_hot_low (see
   Distortion).
 * The model's bp THD reads 40% low at ff_hot, outside its 30% row.
 * bp's swing to about 1.94 V right after release at ff_hot (see Power-down).
 * Over the mismatch samples the model's f0 is that of a typical part, up to
   6.9% from the sample's own, so the codes it finds are not the sample's.
-* lp's offset from vcm, which no row judges, spans -8.1 to +42.3 mV over the
+* lp's offset from vcm, which no row judges, spans -29.2 to +24.8 mV over the
   ten tt samples (``lp_offset_mv`` of the ``ac`` bench in the |run|); bp's
-  spans -2.3 to +3.7 mV.
+  spans -2.5 to +3.9 mV.

@@ -403,3 +403,9 @@ pdb landing too close to the cell's own drop
    bar, within 0.2 um of the cell's own via2 drop on the same net. KLayout
    flagged m2.2 and via2.2, and Magic its met2 and via2 spacing, in every
    DDCCTA. The landing now takes a via3 onto the cell's pdb met3 spine.
+
+Macro wired to the old capacitor array
+   The top level first held the array's bus ends and plate as fixed
+   coordinates. When the MIM units shrank to 17.13 um, the lpc feed missed
+   its bus, LVS found lpc open and DRC a met4 spacing error. The macro script
+   now takes those places from the array's own script.

@@ -8,10 +8,9 @@ drives 2 pF on each of its bandpass and lowpass pins, and runs from 1.62 to
 draws nanoamps, and it is back within 2 mV of its lp level about 2 us
 after release (see Results). Asleep the followers do not float their pins but
 pull them to where their output current is zero: bp rests at 1.22 to 1.44 V
-and lp 4 to 28 mV below it over the five corners, and the reference path is
-open, so at most 1.2 pA flows into iref (transistors, extracted DDCCTA and
-ladder, bias cell and capacitor array: the supply bench in the CI sign-off
-run of commit c05a567).
+and lp 3 to 27 mV below it over the five corners, and the reference path is
+open, so at most 1.2 pA flows into iref (transistors, extracted macro: the
+supply bench in the CI sign-off run of commit 87c8dfc).
 
 The filter is the DDCCTA universal biquad: three differential-difference
 current conveyors with transconductance amplifiers (DDCCTA), a grounded
@@ -76,45 +75,46 @@ doc/trim_controller.rst.
 ## Results
 
 The figures below are the spec table of the `signoff run` that CI made on commit
-c05a567 (2026-12-25) in a clean clone, which took 20 min 45 s on an 8-core
+87c8dfc (2026-12-25) in a clean clone, which took 20 min 52 s on an 8-core
 machine. The models configuration ended SIGNOFF OPEN, because two own rows
 are missed and stay on the pending list (bp THD at 200 mV at 1.62 V and
-125 C, and the model's THD at ff_hot), and the four drawn cells ended SIGNOFF
-PASS. The three DDCCTA cells, the R1 ladder, the bias cell and the C1 and C2
-array are simulated from the netlists that Magic extracted from their drawn
-layouts (capacitance only). Only the wiring between the cells is still an
-estimated wire load of the top-level schematic. The logic and flow rows come
-from Icarus and the OpenROAD flow. The trim controller found these codes
-(r1, gm1) on the real-number model at 27 C, and the transistor figures are
-taken at them:
+125 C, and the model's THD at ff_hot), and the macro and the four drawn cells
+ended SIGNOFF PASS. Every filter bench simulates the netlist that Magic
+extracted from the drawn macro (capacitance only), with all its cells and
+the wiring between them, which signoff labels "met" without "on the
+schematic". The block decks that give the real-number model its parameters
+simulate the cells' own extracted netlists. The logic and flow rows come from
+Icarus and the OpenROAD flow. The trim controller found these codes (r1, gm1)
+on the real-number model at 27 C, and the transistor figures are taken at
+them:
 
 | Corner | Process, vdd, temperature, R and C | 1.62 V | 1.98 V |
 |---|---|---|---|
 | tt | tt, 1.8 V, 27 C | 7, 16 | 7, 15 |
-| ss_cold | ss, 1.62 V, -40 C, high | 3, 24 | 3, 22 |
-| ff_hot | ff, 1.98 V, 125 C, low | 13, 11 | 12, 9 |
-| ff_hot_low | ff, 1.62 V, 125 C, low | 13, 11 | 12, 9 |
-| fs_hot_low | fs, 1.62 V, 125 C, high | 3, 22 | 3, 21 |
+| ss_cold | ss, 1.62 V, -40 C, high | 3, 23 | 3, 21 |
+| ff_hot | ff, 1.98 V, 125 C, low | 13, 10 | 13, 9 |
+| ff_hot_low | ff, 1.62 V, 125 C, low | 13, 10 | 13, 9 |
+| fs_hot_low | fs, 1.62 V, 125 C, high | 3, 22 | 3, 20 |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| f0 after trim, at 27 C, both supply ends | at least 1.536, at most 1.664 | 1.6253 | MHz | ff_hot temp=27 vdd=1.98 | 1.6079 | 1.6253 | met |
-| Q after trim, at 27 C, both supply ends | at least 0.85, at most 1.15 | 1.0374 |  | ff_hot temp=27 vdd=1.62 | 0.9747 | 1.0374 | met |
-| Q after trim, at 27 C, fixed-seed mismatch | at least 0.85, at most 1.15 | 0.9678 |  | tt sample 9 | 0.9678 | 1.0262 | met |
-| f0 drift from -40 to 125 C at the 27 C trim | at most 15 | 13.838 | % | fs_hot_low | 12.239 | 13.838 | met |
-| f0 drift from -40 to 125 C, stretch | at most 8 | 13.838 | % | fs_hot_low | 12.239 | 13.838 | missed (stretch) |
-| Bandpass THD at f0, 100 mV peak input | at most 2 | 0.473 | % | fs_hot_low | 0.2625 | 0.473 | met |
-| Bandpass THD at f0, 100 mV peak input, fixed-seed mismatch | at most 2 | 0.3354 | % | tt sample 6 | 0.2231 | 0.3354 | met |
-| Bandpass THD at f0, stretch | at most 1 | 0.473 | % | fs_hot_low | 0.2625 | 0.473 | met (stretch) |
-| Power-down release until lowpass DC is within 2 mV of final | at most 5 | 2.0079 | us | ff_hot | 1.5705 | 2.0079 | met |
+| f0 after trim, at 27 C, both supply ends | at least 1.536, at most 1.664 | 1.6171 | MHz | tt temp=27 vdd=1.98 | 1.6008 | 1.6171 | met |
+| Q after trim, at 27 C, both supply ends | at least 0.85, at most 1.15 | 1.033 |  | ff_hot temp=27 vdd=1.98 | 0.9739 | 1.033 | met |
+| Q after trim, at 27 C, fixed-seed mismatch | at least 0.85, at most 1.15 | 1.041 |  | tt sample 9 | 0.9721 | 1.041 | met |
+| f0 drift from -40 to 125 C at the 27 C trim | at most 15 | 13.834 | % | fs_hot_low | 12.19 | 13.834 | met |
+| f0 drift from -40 to 125 C, stretch | at most 8 | 13.834 | % | fs_hot_low | 12.19 | 13.834 | missed (stretch) |
+| Bandpass THD at f0, 100 mV peak input | at most 2 | 0.4774 | % | fs_hot_low | 0.2737 | 0.4774 | met |
+| Bandpass THD at f0, 100 mV peak input, fixed-seed mismatch | at most 2 | 0.2981 | % | tt sample 5 | 0.2442 | 0.2981 | met |
+| Bandpass THD at f0, stretch | at most 1 | 0.4774 | % | fs_hot_low | 0.2737 | 0.4774 | met (stretch) |
+| Power-down release until lowpass DC is within 2 mV of final | at most 5 | 2.0482 | us | ff_hot | 1.5757 | 2.0482 | met |
 | Supply current awake | at most 1000 | 936.07 | uA | tt | 936.07 | 936.07 | met |
-| Supply current in power-down | at most 2 | 0.038437 | uA | ff_hot | 0.038437 | 0.038437 | met |
-| Bandpass f0 at mid trim codes, typical corner | at least 1.44, at most 1.76 | 1.5829 | MHz | tt | 1.5829 | 1.5829 | met |
-| Bandpass gain at f0 over the larger of the gains at f0/10 and 10 f0, mid trim codes | at least 14 | 16.101 | dB | ss_cold | 16.101 | 18.077 | met |
+| Supply current in power-down | at most 2 | 0.038447 | uA | ff_hot | 0.038447 | 0.038447 | met |
+| Bandpass f0 at mid trim codes, typical corner | at least 1.44, at most 1.76 | 1.588 | MHz | tt | 1.588 | 1.588 | met |
+| Bandpass gain at f0 over the larger of the gains at f0/10 and 10 f0, mid trim codes | at least 14 | 16.147 | dB | ss_cold | 16.147 | 18.176 | met |
 | Phase margin of the gm1 DDCCTA X follower, loaded by R1 | at least 60 | 88.03 | deg | ff_hot_low | 88.03 | 92.68 | met |
 | Phase margin of an output DDCCTA X follower, loaded by 2 pF | at least 60 | 69.75 | deg | ff_hot_low | 69.75 | 79.65 | met |
-| Supply ramp end until lowpass DC is within 2 mV of final, power-down low | at most 10 | 1.7604 | us | ss_cold | 0.7664 | 1.7604 | met |
-| Model f0 against the transistors, at the codes that the model found | at most 2 | 1.536 | % | ff_hot temp=27 | 1.144 | 1.536 | met |
+| Supply ramp end until lowpass DC is within 2 mV of final, power-down low | at most 10 | 1.7533 | us | ss_cold | 0.752 | 1.7533 | met |
+| Model f0 against the transistors, at the codes that the model found | at most 2 | 1.244 | % | ff_hot temp=27 | 0.914 | 1.244 | met |
 | Self-checking trim controller bench, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Reset test in Icarus, outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Trim controller through the stock flow, routing and DRC violations | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -122,37 +122,39 @@ taken at them:
 | Trim controller worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1544 | ns | tt | 0.1544 | 0.1544 | met |
 | Gain margin of the gm1 DDCCTA X follower, loaded by R1 | at least 10 | 12.58 | dB | tt | 12.58 | 12.98 | met |
 | Gain margin of an output DDCCTA X follower, loaded by 2 pF | at least 10 | 11.42 | dB | ff_hot | 11.42 | 12.23 | met |
-| Output noise density at bp, 1.6 MHz, mid trim codes | no limit | 172.12 | nV/rtHz | tt | 161.4 | 188.78 | measured (stretch) |
-| Output noise at bp from 0.8 to 3.2 MHz, mid trim codes | no limit | 215.54 | uV rms | tt | 200.39 | 247.04 | measured (stretch) |
+| Output noise density at bp, 1.6 MHz, mid trim codes | no limit | 172.38 | nV/rtHz | tt | 161.87 | 188.75 | measured (stretch) |
+| Output noise at bp from 0.8 to 3.2 MHz, mid trim codes | no limit | 215.93 | uV rms | tt | 200.78 | 247.46 | measured (stretch) |
 | Trim controller worst register-to-register setup slack, slow and fast corners, 5% derate | at least 0 | 44.09 | ns | tt | 44.09 | 44.09 | met |
-| Model wake-up time against the transistors | at least -20, at most 20 | 10.058 | % | fs_hot_low | -4.462 | 10.058 | met |
-| Model bandpass THD against the transistors, 100 mV peak at f0 | at least -30, at most 30 | -38.59 | % | ff_hot | -38.59 | -1.52 | missed |
-| Current into or out of iref asleep, fed from a kit PMOS mirror on vdd | at least -0.05, at most 0.05 | 1.2092e-06 | uA | fs_hot_low | -1.3798e-10 | 1.2092e-06 | met |
-| Bandpass THD at f0, 200 mV peak, trimmed codes | at most 1 | 1.2906 | % | fs_hot_low | 0.6503 | 1.2906 | missed |
-| Bandpass output offset from vcm, fixed-seed mismatch | at least -10, at most 10 | 3.6651 | mV | tt sample 1 | -2.3329 | 3.6651 | met |
-| Bandpass gain at 16 kHz over the peak, mid trim codes | at most -37 | -37.015 | dB | fs_hot_low | -39.705 | -37.015 | met |
+| Model wake-up time against the transistors | at least -20, at most 20 | 9.994 | % | fs_hot_low | -5.409 | 9.994 | met |
+| Model bandpass THD against the transistors, 100 mV peak at f0 | at least -30, at most 30 | -39.35 | % | ff_hot | -39.35 | -2.38 | missed |
+| Current into or out of iref asleep, fed from a kit PMOS mirror on vdd | at least -0.05, at most 0.05 | 1.2104e-06 | uA | fs_hot_low | -3.5232e-10 | 1.2104e-06 | met |
+| Bandpass THD at f0, 200 mV peak, trimmed codes | at most 1 | 1.3018 | % | fs_hot_low | 0.6792 | 1.3018 | missed |
+| Bandpass output offset from vcm, fixed-seed mismatch | at least -10, at most 10 | 3.8768 | mV | tt sample 6 | -2.4862 | 3.8768 | met |
+| Bandpass gain at 16 kHz over the peak, mid trim codes | at most -37 | -37.046 | dB | fs_hot_low | -39.744 | -37.046 | met |
 
-The model rows are judged at the five corners: f0 within 1.14 to 1.54%, bp
-THD at 100 mV 16% to 2% below the transistors at four corners and 39% below
-at ff_hot (pending), and the wake-up time within -4.5 to +10.1%. Over the ten
-tt mismatch samples the model's f0 differs from the transistors' by 0.07 to
-4.66%, because the block decks that give the model its parameters draw their
-own mismatch, not that of the filter's cells, so f0 after trim spreads from
-1.554 to 1.667 MHz there. No row judges that yet (see Open items). The noise
-rows have no limit and gate nothing.
+The model rows are judged at the five corners: f0 within 0.91 to 1.24%, bp
+THD at 100 mV 18% to 2% below the transistors at four corners and 39% below
+at ff_hot (pending), and the wake-up time within -5.4 to +10.0%. The model
+leaves out the wiring between the cells. Over the ten tt mismatch samples
+the model's f0 differs from the transistors' by 0.62 to 5.33%, because the
+block decks that give the model its parameters draw their own mismatch, not
+that of the filter's cells, so f0 after trim spreads from 1.526 to
+1.689 MHz there. No row judges that yet (see Open items). The noise rows have
+no limit and gate nothing.
 
 The own rows hold the gain margin of each X loop at 10 dB or more, the trim
 controller's register-to-register setup slack at zero or more, the model's
 wake-up time and THD within 20% and 30% of the transistors', and the four
 rows that the review of the signed-off filter asked for: the current into
-iref asleep (at most 1.2 pA against 0.05 uA), bp THD at 200 mV (0.65 to
-1.29% against 1%, missed at ff_hot_low and fs_hot_low), the bp offset over
-the ten tt samples (-2.33 to +3.67 mV against 10 mV) and the stopband floor
-(-37.02 dB at worst, at fs_hot_low, against -37 dB). The drawn cells pass
-their own sign-off in the same CI run:
+iref asleep (at most 1.2 pA against 0.05 uA), bp THD at 200 mV (0.68 to
+1.30% against 1%, missed at ff_hot_low and fs_hot_low), the bp offset over
+the ten tt samples (-2.49 to +3.88 mV against 10 mV) and the stopband floor
+(-37.05 dB at worst, at fs_hot_low, against -37 dB). The macro and the drawn
+cells pass their own sign-off in the same CI run:
 
 | Cell | Size | DRC (Magic, KLayout) | LVS | Row on the extracted netlist, five corners |
 |---|---|---|---|---|
+| gable_biquad | 330.6 x 241.7 um | clean | match | untrimmed f0 at mid codes, 1.156 to 1.690 MHz (1.10 to 1.80), LEF checked |
 | ddccta | 69.3 x 79.0 um | clean | match | Iz/Ix at 1.6 MHz 1.020 to 1.040 (limit 0.95 to 1.06) |
 | r1_ladder | 112.1 x 26.6 um | clean | match | code 15 over code 0, 2.33 to 2.37 (at least 1.67) |
 | bias | 87.1 x 61.1 um | clean | match | worst gm1 DAC step over the mean step, 0.9988 to 0.9995 (0.5 to 1.5) |
@@ -160,20 +162,20 @@ their own sign-off in the same CI run:
 
 The planted faults are caught in that run: the nbias pull-down driven from
 `pdb` (bandpass_tt reads 0.0027 MHz) and the gm1 DAC MSB drained to vss
-(bandpass_tt reads 1.200 MHz, because the mid code 16 then gives the tail of
-code 0), both drawn into the bias cell as well as its schematic, two pair
-drains swapped in the DDCCTA's layout script (LVS) and the trim controller's
-flag sense inverted (797 failed checks in the logic bench).
+(bandpass_tt reads 1.204 MHz, because the mid code 16 then gives the tail of
+code 0), both drawn into the bias cell and the macro as well as the
+schematic, two pair drains swapped in the DDCCTA's layout script and U2's
+input drawn onto the lpi track in the macro (both LVS), and the trim
+controller's flag sense inverted (797 failed checks in the logic bench).
 
 The crossings that the five corners leave out, and the mismatch samples at
 ff_hot_low and fs_hot_low, are recorded in doc/crossings.rst (a `make
 crossings` run of commit 1f00102, with the DDCCTA and ladder extracted and
-the bias cell and capacitors on the schematic). Every locked row there holds
-except the 8% drift stretch goal. bp THD at 200 mV reads above 1% at
-ss_cold_rc_low (1.007%) and over the samples at ff_hot_low and fs_hot_low,
+the bias cell, capacitors and top level on the schematic). Every locked row
+there holds except the 8% drift stretch goal. bp THD at 200 mV reads above 1%
+at ss_cold_rc_low (1.007%) and over the samples at ff_hot_low and fs_hot_low,
 and f0 after trim over the samples spreads as at tt, for the reason given
-above. It has not been rerun since the bias cell and the capacitor array were
-drawn.
+above. It has not been rerun on the drawn macro.
 
 ## Layout
 
