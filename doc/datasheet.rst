@@ -33,7 +33,7 @@ current integrates on C1 to give bpi, and its TA integrates -gm1 (bp - vcm)
 on C2, through Rz, to give lpi. U2 and U3 are the same cell wired as unity
 followers, and they drive the pins from bpi and lpi. U1's TA senses bp, behind
 U2, so that U2's offset sits inside the TA's loop and bp rests at vcm within
-the TA's own offset; Rz (0.9 kOhm of poly) in series with C2 gives the lead
+the TA's own offset; Rz (0.9 kOhm of poly) in series with C2 gives the phase advance
 that cancels U2's lag in that loop.
 
 ::

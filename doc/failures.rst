@@ -271,7 +271,7 @@ Offset of the U2 follower
    ss_cold. What stands is U1's TA sensing bp behind U2 on a pin of its own,
    so that U2's offset sits inside the TA's loop. The follower's lag inside
    that loop raised Q by 15 to 30%, and a 0.9 kOhm poly resistor Rz in series
-   with C2 gives the lead that cancels it.
+   with C2 gives the phase advance that cancels it.
 
 TA gain against the model's f0
    With the TA pair at w = 12 um and L = 8 um its DC gain reached about 170

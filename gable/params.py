@@ -305,7 +305,7 @@ def conveyor_terms(table, f_core_hz, path="conveyor tone"):
     The X error is v(x) - (v(y1) - v(y2) + v(y3)), with its swing taken on y3
     (lpi). The Z copy
     error is what remains of the Z current after the linear copy of the X
-    current, with its lead doubled at the second harmonic, and is split
+    current, with its phase advance doubled at the second harmonic, and is split
     between a copy gain that moves with v(z) - v(x) and a current in
     (v(z) - v(x))^2.
     """
@@ -860,7 +860,7 @@ def loop_fit(figures, code):
         alpha, lead = figures[f"z_alpha[{code}]"], figures[f"z_phase_rad[{code}]"]
     except KeyError as missing:
         raise MeasureError(f"no {missing} from the conveyor deck") from None
-    for name, angle in (("X loop phase", phase), ("Z lead", lead)):
+    for name, angle in (("X loop phase", phase), ("Z phase advance", lead)):
         if not 0 < angle < math.pi / 2:
             raise MeasureError(f"{name} of {angle} rad at R1 code {code} is out of range")
     return {f"x_gain_dc[{code}]": gain / math.cos(phase), f"f_core_hz[{code}]": TARGET_HZ / math.tan(phase),
@@ -881,7 +881,7 @@ def extract(corner, temp, folder, codes=None, sleep=True):
     for name in ("go_s", "gz_s"):
         params[name] = figures[name]
 
-    # X loop as a DC gain and one pole, Z copy as a gain and one lead, both
+    # X loop as a DC gain and one pole, Z copy as a gain and one phase advance, both
     # fitted to their magnitude and phase at 1.6 MHz, at every R1 code
     for code in range(16):
         params.update(loop_fit(figures, code))

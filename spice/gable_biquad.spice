@@ -5,7 +5,7 @@
 * gm1 core: X = in - bpi + lpi, Z integrates on C1, TA integrates bp on C2
 * Its TA senses bp after the U2 follower, so that the integrator holds bp at
 * vcm and U2's own offset leaves the output. U2's lag at f0 then sits in the
-* loop and lifts Q about 15%; Rz in series with C2 gives the lead that cancels it.
+* loop and lifts Q about 15%; Rz in series with C2 gives the phase advance that cancels it.
 XU1 vdd vss pdb in bpi lpi hp hp bpi bp lpi vcm tail1 nbias ddccta
 
 * output followers, Z and O tied as a 1/gm load at vcm
@@ -20,7 +20,7 @@ XR1 vdd vss hp vcm r1_code0 r1_code1 r1_code2 r1_code3 r1_ladder
 XBIAS vdd vss iref pd gm1_code0 gm1_code1 gm1_code2 gm1_code3 gm1_code4
 + pdb nbias ncas tail1 tail2 tail3 bias
 
-XRz lpi lpc vss sky130_fd_pr__res_high_po_1p41 l=3 $ about 0.9 kOhm, 5 degrees of lead at f0
+XRz lpi lpc vss sky130_fd_pr__res_high_po_1p41 l=3 $ about 0.9 kOhm, 5 degrees of phase advance at f0
 
 * C1 on bpi and C2 behind Rz, 16 MIM units each in one common-centroid array
 XC bpi lpc vss cap_array
