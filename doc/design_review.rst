@@ -210,7 +210,9 @@ corners, and the ac, stability, wake and supply benches at the five corners
 and the ac bench's ten tt samples), those of findings 22 to 25 from the CI
 sign-off run of commit a6b304a. All have the DDCCTA and the R1 ladder
 extracted and the bias cell and top level schematic. The failures met while
-mending them are in the design failures notes, under Review repairs.
+mending them are in the design failures notes, under Review repairs. Every
+row named below ran again, at the five corners on the extracted macro, in the
+CI sign-off run of commit 87c8dfc (README, Results).
 
 .. list-table::
    :header-rows: 1

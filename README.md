@@ -227,7 +227,8 @@ the feeds run in the gaps between the dummies to buses beyond the plate, and
 vss met4 shields run between the C1 and C2 columns. Magic counts met4 over a
 MIM as wiring to its bottom plate, so the straps are kept narrow. The array
 still adds about 140 fF to each capacitor, so the units are 17.13 um square
-and C1 and C2 extract at 9.69 pF.
+and C1 and C2 extract at 9.69 pF (cap_ratio bench at tt, extracted array,
+`signoff sim` on commit c05a567).
 
 ![gable-biquad macro](doc/layout_gable_biquad.png)
 
