@@ -12,7 +12,10 @@ configuration (THD at 200 mV among them) are not judged there, so their
 figures are read off the logs below.
 
 The figures come from the run of 2026-12-25 on commit 1f00102, with a clean
-work tree and all 20 cases run to the end. The DDCCTA cells and the R1 ladder
+work tree and all 20 cases run to the end. ``make crossings`` does not build
+the layouts itself: a first launch in the same fresh clone, before
+``make layout``, marked every case FAILED because build/layout/ddccta.gds was
+missing, and the run above followed ``make layout``. The DDCCTA cells and the R1 ladder
 are simulated from their extracted netlists, the bias cell, C1 and C2 and the
 top level from their schematics. The codes are those that the trim controller
 finds on the real-number model.

@@ -409,3 +409,9 @@ Macro wired to the old capacitor array
    coordinates. When the MIM units shrank to 17.13 um, the lpc feed missed
    its bus, LVS found lpc open and DRC a met4 spacing error. The macro script
    now takes those places from the array's own script.
+
+Crossings launched without the layouts
+   In a fresh clone of commit 1f00102, ``make crossings`` marked all 20 cases
+   FAILED within seconds, because the configuration lists the drawn cells and
+   build/layout held no GDS. The target does not depend on ``make layout``,
+   so it must run first; the recorded run followed it.
