@@ -96,7 +96,7 @@ Pins
    * - bp, lp
      - output
      - Bandpass and lowpass, each loaded by at most 2 pF. In power-down
-       the sleeping followers pull them (see Power-down).
+       they are not held (see Power-down).
 
 .. include:: plots/steps.rst
 
@@ -275,13 +275,12 @@ Power-down
 
 While ``pd`` is high the bias and the supply header of every DDCCTA are off,
 and the supply current is the one in the "Supply current in power-down" row.
-bp and lp do not float. The sleeping followers pull each pin to where their
-output current is zero: bp rests at 1.24 V at tt, 1.22 V at ss_cold, 1.44 V
-at ff_hot, 1.26 V at ff_hot_low and 1.29 V at fs_hot_low, and lp 3 to 27 mV
-below bp (``sleep_bp_v`` and ``sleep_lp_v`` of the ``supply`` bench, 10 us
-into the sleep, in the |run|). A
-receiver that reads bp or lp asleep must allow for that level. Asleep the
-macro opens its reference path, so the chip's reference sees an open pin: at
+bp and lp are not held. 40 us into a sleep bp is at 1.24 V at tt, 1.22 V at
+ss_cold, 1.44 V at ff_hot, 1.26 V at ff_hot_low and 1.29 V at fs_hot_low, and
+lp 3 to 27 mV below bp (``sleep_bp_v`` and ``sleep_lp_v`` of the ``supply``
+bench in the |run|). Over a longer sleep at 125 C leakage pulls both far
+lower, so a receiver must not rely on their level asleep. Asleep the macro
+opens its reference path, so the chip's reference sees an open pin: at
 most 1.2 pA flows into iref (row "Current into or out of iref asleep").
 
 After ``pd`` falls, lp is within 2 mV of its final value in

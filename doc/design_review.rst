@@ -212,7 +212,9 @@ sign-off run of commit a6b304a. All have the DDCCTA and the R1 ladder
 extracted and the bias cell and top level schematic. The failures met while
 mending them are in the design failures notes, under Review repairs. Every
 row named below ran again, at the five corners on the extracted macro, in the
-CI sign-off run of commit 87c8dfc (README, Results).
+CI sign-off run of commit 87c8dfc (README, Results). A later reading of the
+extracted macro added finding 26, on the documents alone: no row sets the
+level of bp and lp asleep or the voltage of the iref pin, so it has no run.
 
 .. list-table::
    :header-rows: 1
@@ -350,3 +352,10 @@ CI sign-off run of commit 87c8dfc (README, Results).
      - Not mended yet.
      - None yet (``model_error_pct`` is printed over the samples, and no row
        judges it). Pending: review_model_samples.
+   * - 26
+     - The documents gave bp and lp as held asleep; at 125 C leakage pulls
+       them far lower within milliseconds. The bias comments understated the
+       iref pin's voltage.
+     - minor
+     - Wording corrected.
+     - None: no row sets either level.

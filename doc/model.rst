@@ -307,9 +307,9 @@ them with its own states:
   0.8 V apart after 2 us asleep at ff_hot, 1.3 V at tt and 1.6 V at ss_cold
   (table below).
 * bp and lp move on ``sleep_out_a`` into ``c_out_f``, towards where the
-  sleeping follower's output current is zero. They do not float. On the
-  transistors they rest near 1.2 V at tt and near 0.05 V at ff_hot (table
-  below).
+  sleeping follower's output current is zero. They are not held. On the
+  transistors they are near 1.2 V at tt and near 0.05 V at ff_hot after 2 us
+  asleep (table below).
 * hp stays at vcm plus ``sleep_hp_v``, where R1 holds it.
 
 The table gives the states at release after 2 us asleep, from ``signoff

@@ -8,11 +8,11 @@ XMpdb_n pdb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 * reference switch
 * Asleep the pin is left open rather than shorted, so the chip's reference
 * source stops at its own compliance instead of sinking its 10 uA here.
-XMiref_sw iref_in pd iref vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 20 mV at 10 uA
+XMiref_sw iref_in pd iref vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gate at vss leaves it little overdrive, so it drops more than a closed switch
 
 * reference mirror
 * Rref drops about 0.33 V at 10 uA, so the cascode leaves the unit device near
-* 0.3 V of drain voltage and iref needs only about 1.07 V.
+* 0.3 V of drain voltage.
 XRref iref_in nbias vss sky130_fd_pr__res_high_po_0p35 l=32
 XMref_cas nbias ncas ref_mid vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMref ref_mid nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the 10 uA unit that every cell copies

@@ -6,11 +6,11 @@ an ultrasonic flow meter, built as a hard macro on SKY130. It is centred at
 drives 2 pF on each of its bandpass and lowpass pins, and runs from 1.62 to
 1.98 V over -40 to 125 C. Between bursts the meter pulls `pd` high, the macro
 draws nanoamps, and it is back within 2 mV of its lp level about 2 us
-after release (see Results). Asleep the followers do not float their pins but
-pull them to where their output current is zero: bp rests at 1.22 to 1.44 V
-and lp 3 to 27 mV below it over the five corners, and the reference path is
-open, so at most 1.2 pA flows into iref (transistors, extracted macro: the
-supply bench in the CI sign-off run of commit 87c8dfc).
+after release (see Results). Asleep bp and lp are not held. 40 us into a
+sleep bp is at 1.22 to 1.44 V and lp 3 to 27 mV below it over the five
+corners, and at 125 C both fall far lower over a sleep of milliseconds. The
+reference path is open asleep, so at most 1.2 pA flows into iref (transistors,
+extracted macro: the supply bench in the CI sign-off run of commit 87c8dfc).
 
 The filter is the DDCCTA universal biquad: three differential-difference
 current conveyors with transconductance amplifiers (DDCCTA), a grounded
@@ -66,7 +66,7 @@ v(bp)/v(in) crosses 0 degrees at the pins.
 | pd | input | high for power-down |
 | r1_code0..3 | input | R1 trim, about 6.48 + 0.579 code kOhm at tt (signoff sim run of ladder_block at tt on commit 8e30af0, extracted ladder) |
 | gm1_code0..4 | input | gm1 tail, about 8.45 + 0.735 code uA at tt (signoff sim run of bias_block at tt on commit 8e30af0, schematic bias cell) |
-| bp, lp | output | bandpass and lowpass, 2 pF each; asleep the followers hold them at 1.2 to 1.45 V |
+| bp, lp | output | bandpass and lowpass, 2 pF each; asleep they are not held: they start near 1.2 to 1.45 V and, at 125 C, fall far lower within milliseconds |
 
 The trim codes come from the tester through the trim controller, whose rules
 (four-phase handshake, flag polarity, a tone of at most 20 mV peak) are in
