@@ -213,8 +213,11 @@ extracted and the bias cell and top level schematic. The failures met while
 mending them are in the design failures notes, under Review repairs. Every
 row named below ran again, at the five corners on the extracted macro, in the
 CI sign-off run of commit 87c8dfc (README, Results). A later reading of the
-extracted macro added finding 26, on the documents alone: no row sets the
-level of bp and lp asleep or the voltage of the iref pin, so it has no run.
+extracted macro added finding 26, on the documents alone. No requirement sets
+the level of bp and lp asleep or the voltage of the iref pin, so no row judges
+either: the ``supply`` bench prints bp and lp 40 us into a sleep
+(``sleep_bp_v``, ``sleep_lp_v``), and no bench of the project reads their fall
+over a longer sleep or the iref pin's voltage.
 
 .. list-table::
    :header-rows: 1
@@ -353,9 +356,8 @@ level of bp and lp asleep or the voltage of the iref pin, so it has no run.
      - None yet (``model_error_pct`` is printed over the samples, and no row
        judges it). Pending: review_model_samples.
    * - 26
-     - The documents gave bp and lp as held asleep; at 125 C leakage pulls
-       them far lower within milliseconds. The bias comments understated the
-       iref pin's voltage.
+     - Documents called bp and lp held asleep; at 125 C leakage pulls them far
+       lower within milliseconds. Comments understated the iref pin's voltage.
      - minor
-     - Wording corrected.
-     - None: no row sets either level.
+     - Reworded.
+     - ``supply`` prints the 40 us level; no run reads the later fall or iref.
