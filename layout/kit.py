@@ -47,6 +47,7 @@ LVTN_ENCLOSE_GATE = 0.18
 RES_HEAD = 2.08
 RES_SLOT = (0.19, 2.0)
 RES_SLOT_PITCH = 0.71
+RES_SLOT_BORDER = 0.08           # poly beyond the outer slots, as Magic draws xpc
 RES_SPACE = 0.48
 RES_RPM_ENCLOSE = 0.2
 RES_NPC_ENCLOSE = 0.095

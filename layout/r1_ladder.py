@@ -1,5 +1,6 @@
 # R1 trim ladder: one res_high_po array and its PMOS bypass switches
 
+import math
 import os
 import sys
 
@@ -75,8 +76,10 @@ def resistor(cell, x, dummy):
     rect(cell, kit.POLY, x, -head, x + RES_WIDTH, top + head)
     rect(cell, kit.POLY_RES, x, 0, x + RES_WIDTH, top)
 
-    # End slots and head metal
-    slots = round((RES_WIDTH - slot_width) / kit.RES_SLOT_PITCH) + 1
+    # End slots and head metal: as many as fit inside the border, so that the
+    # poly and the npc enclose every slot (four at 2.85 um)
+    inner = RES_WIDTH - 2 * kit.RES_SLOT_BORDER - slot_width
+    slots = math.floor(inner / kit.RES_SLOT_PITCH + 1e-9) + 1
     margin = snap((RES_WIDTH - (slots - 1) * kit.RES_SLOT_PITCH - slot_width) / 2)
     inside = kit.LI_ENCLOSE_LICON
     for y1, y2, li1, li2 in ((-slot_length, 0, -head, inside), (top, top + slot_length, top - inside, top + head)):
