@@ -415,3 +415,20 @@ Crossings launched without the layouts
    FAILED within seconds, because the configuration lists the drawn cells and
    build/layout held no GDS. The target does not depend on ``make layout``,
    so it must run first; the recorded run followed it.
+
+Kit rules the sign-off does not check
+-------------------------------------
+
+This was met in a run of the kit's KLayout deck (sky130A.lydrc, with its
+front-end rules on) on the layouts of commit 099c37f, which the sign-off's
+own DRC passed.
+
+Resistor contact slots beyond the poly
+   The R1 ladder's 2.85 um res_high_po heads had five 0.19 x 2.0 um licon
+   slots at a 0.71 um pitch, a count rounded rather than fitted, so the
+   outer slots stood 0.09 um beyond the poly. At the array's outer edges the
+   npc then enclosed the poly licon by 0.095 um against licon.15's 0.1 um:
+   four markers in r1_ladder and the same four in the macro. The slots are
+   now counted as Magic draws a poly resistor contact, with 0.08 um of poly
+   beyond the outer slots: four a head. The same deck on the layouts of
+   commit bd0a9fc reads no licon.15 marker in either cell.
